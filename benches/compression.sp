@@ -1,0 +1,59 @@
+Birlo input 1 dB compression point
+* ----------------------------------------------------------------------------
+* compression.sp   RF level steps through the compression point
+* ----------------------------------------------------------------------------
+
+.include ../circuits/birlo.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* The RF available power steps every 50 ns after 50 ns of settling. The
+* levels must match the --levels-dbm list of the post script.
+*   segment   0    1    2    3    4    5    6
+*   dBm     -30  -21  -18  -15  -12   -9   -6
+
+.param frf = 2.44e9
+.param flo = 2.40e9
+.func  side(p) {sqrt(200 * 1e-3 * pwr(10, p / 10))}
+
+vsup  vdd   0     {vdd}
+
+vamp  amp   0     pwl(0 {side(-30)} 99.5n {side(-30)} 100.5n {side(-21)}
++                     149.5n {side(-21)} 150.5n {side(-18)} 199.5n {side(-18)} 200.5n {side(-15)}
++                     249.5n {side(-15)} 250.5n {side(-12)} 299.5n {side(-12)} 300.5n {side(-9)}
++                     349.5n {side(-9)}  350.5n {side(-6)})
+brfp  emfp  0     v = v(amp) * sin(2 * pi * frf * time)
+brfn  emfn  0     v = -v(amp) * sin(2 * pi * frf * time)
+rsrcp emfp  rfp   50
+rsrcn emfn  rfn   50
+
+vlop  lemfp 0     sin(0 0.4 {flo} 0 0 0)
+vlon  lemfn 0     sin(0 0.4 {flo} 0 0 180)
+rlop  lemfp lop   50
+rlon  lemfn lon   50
+
+vpd   pdin  0     0
+rpd   pdin  pd    200
+
+* ----------------------------------------------------------------------------
+* Device under test and IF load
+* ----------------------------------------------------------------------------
+
+xdut  rfp rfn lop lon ifp ifn pd vdd 0 birlo
+cload ifp   ifn   2p
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 400n 0 10p
+let rf  = v(rfp) - v(rfn)
+let if  = v(ifp) - v(ifn)
+wrdata compression.txt rf if
+.endc
+
+.end

@@ -1,0 +1,58 @@
+Birlo wake-up from power-down and conversion gain
+* ----------------------------------------------------------------------------
+* function.sp   Whole macro woken from power-down
+* ----------------------------------------------------------------------------
+
+.include ../circuits/birlo.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* pd is high from the start and falls at 100 ns with a 1 ns edge behind
+* 200 ohm. LO and RF run throughout.
+
+.param prf_dbm  = -30
+.param vrf_side = {sqrt(200 * 1e-3 * pwr(10, prf_dbm / 10))}
+.param frf      = 2.44e9
+.param flo      = 2.40e9
+
+vsup  vdd   0     {vdd}
+
+vrfp  emfp  0     sin(0 {vrf_side} {frf} 0 0 0)
+vrfn  emfn  0     sin(0 {vrf_side} {frf} 0 0 180)
+rsrcp emfp  rfp   50
+rsrcn emfn  rfn   50
+
+vlop  lemfp 0     sin(0 0.4 {flo} 0 0 0)
+vlon  lemfn 0     sin(0 0.4 {flo} 0 0 180)
+rlop  lemfp lop   50
+rlon  lemfn lon   50
+
+vpd   pdin  0     pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
+rpd   pdin  pd    200
+
+* ----------------------------------------------------------------------------
+* Device under test and IF load
+* ----------------------------------------------------------------------------
+
+xdut  rfp rfn lop lon ifp ifn pd vdd 0 birlo
+cload ifp   ifn   2p
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* The terminals of the quad and the gm pair are kept for the voltage stress
+* figure.
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 500n 0 10p
+let rf  = v(rfp) - v(rfn)
+let if  = v(ifp) - v(ifn)
+wrdata function.txt v(pd) rf if
+let gnd = 0 * time
+wrdata stress.txt v(xdut.xcore.mixp) v(xdut.gatep) v(xdut.xcore.srcp) gnd v(xdut.xcore.mixn) v(xdut.gaten) v(xdut.xcore.srcp) gnd v(xdut.xcore.mixp) v(xdut.gaten) v(xdut.xcore.srcn) gnd v(xdut.xcore.mixn) v(xdut.gatep) v(xdut.xcore.srcn) gnd v(xdut.xcore.srcp) v(xdut.xcore.xgm.gp) v(xdut.xcore.xgm.sp) gnd v(xdut.xcore.srcn) v(xdut.xcore.xgm.gn) v(xdut.xcore.xgm.sn) gnd
+.endc
+
+.end

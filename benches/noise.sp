@@ -1,0 +1,105 @@
+Birlo DSB noise figure estimate with the quad held
+* ----------------------------------------------------------------------------
+* noise.sp   Noise figure estimate from .noise in two quad states
+* ----------------------------------------------------------------------------
+
+.include ../circuits/birlo.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* The quad gates are driven from vlo through 50 ohm: a 2.40 GHz sine for the
+* transient that gives the conversion gain, and a DC offset of +-0.4 V that
+* holds one switching state for .op, .ac and .noise. lo_input hangs on the
+* gates as load, with its LO pins behind the 50 ohm of the LO source.
+
+.param prf_dbm  = -30
+.param vrf_side = {sqrt(200 * 1e-3 * pwr(10, prf_dbm / 10))}
+.param frf      = 2.44e9
+.param flo      = 2.40e9
+.param state    = 1
+
+vsup  vdd   0     {vdd}
+
+vrfp  emfp  0     dc 0 ac 0.5  sin(0 {vrf_side} {frf} 0 0 0)
+vrfn  emfn  0     dc 0 ac -0.5 sin(0 {vrf_side} {frf} 0 0 180)
+rsrcp emfp  rfp   50
+rsrcn emfn  rfn   50
+
+vgp   gemfp vlo   dc {0.4 * state}  sin(0 0.4 {flo} 0 0 0)
+vgn   gemfn vlo   dc {-0.4 * state} sin(0 0.4 {flo} 0 0 180)
+rgp   gemfp gatep 50
+rgn   gemfn gaten 50
+
+rlop  lop   0     50
+rlon  lon   0     50
+xlo   lop lon gatep gaten vlo 0 lo_input
+
+vpd   pdin  0     0
+rpd   pdin  pd    200
+
+* ----------------------------------------------------------------------------
+* Device under test and IF load
+* ----------------------------------------------------------------------------
+
+xdut  rfp rfn gatep gaten vlo ifp ifn pd vdd 0 birlo_core
+cload ifp   ifn   2p
+
+* ----------------------------------------------------------------------------
+* Lone kit resistors
+* ----------------------------------------------------------------------------
+* Each poly resistor is checked for 4kT/R in .noise on its own before the
+* figure relies on it. The 1 uA DC sources only give the resistance.
+
+ihpo  0     nhpo  1u
+xhpo  nhpo  0     0     sky130_fd_pr__res_high_po w=1.41 l=10
+igpo  0     ngpo  1u
+xgpo  ngpo  0     sky130_fd_pr__res_generic_po w=2 l=3.2
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* conversion gain with the real LO
+tran 5p 150n 95n 5p
+let emf = v(emfp) - v(emfn)
+let rf  = v(rfp) - v(rfn)
+let if  = v(ifp) - v(ifn)
+wrdata noise_tran.txt emf rf if
+
+* lone resistors
+op
+let r_hpo = v(nhpo) / 1u
+let r_gpo = v(ngpo) / 1u
+wrdata noise_resistors.txt r_hpo r_gpo
+noise v(nhpo) vrfp lin 1 40e6 40e6 1
+wrdata noise_hpo.txt onoise_spectrum
+noise v(ngpo) vrfp lin 1 40e6 40e6 1
+wrdata noise_gpo.txt onoise_spectrum
+
+* state a
+ac lin 1 40e6 40e6
+let held = real((v(ifp) - v(ifn)) / (v(rfp) - v(rfn)))
+wrdata noise_held_a.txt held
+noise v(xdut.mixp, xdut.mixn) vrfp lin 1 2.44e9 2.44e9 1
+wrdata noise_rf_a.txt all
+noise v(ifp, ifn) vrfp lin 1 40e6 40e6 1
+wrdata noise_if_a.txt all
+
+* state b
+alterparam state = -1
+reset
+ac lin 1 40e6 40e6
+let held = real((v(ifp) - v(ifn)) / (v(rfp) - v(rfn)))
+wrdata noise_held_b.txt held
+noise v(xdut.mixp, xdut.mixn) vrfp lin 1 2.44e9 2.44e9 1
+wrdata noise_rf_b.txt all
+noise v(ifp, ifn) vrfp lin 1 40e6 40e6 1
+wrdata noise_if_b.txt all
+.endc
+
+.end

@@ -1,0 +1,58 @@
+* ----------------------------------------------------------------------------
+* birlo.spice   Birlo core and macro with estimated wire loads
+* ----------------------------------------------------------------------------
+
+.include transconductor.spice
+.include lo_input.spice
+.include lo_quad.spice
+.include if_amplifier.spice
+.include output_buffer.spice
+.include bias_generator.spice
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+* Everything but the LO coupling, with the quad gate nets as ports so that
+* the noise testbench can hold the quad in one switching state.
+
+.subckt birlo_core rfp rfn gatep gaten vlo ifp ifn pd vdd vss
+
+xgm    rfp rfn srcp srcn vrf ngm vss              transconductor
+xquad  gatep gaten srcp srcn mixp mixn vss        lo_quad
+xif    mixp mixn ampp ampn nif vdd vss            if_amplifier
+xbuf   ampp ampn ifp ifn nif vdd vss              output_buffer
+xbias  pd ngm nif vrf vlo vdd vss                 bias_generator
+
+* wire loads
+* Estimates for routes of 50 to 300 um on metal 2 and 3 at about 0.1 fF/um.
+cw_srcp   srcp  vss  8f
+cw_srcn   srcn  vss  8f
+cw_gatep  gatep vss  10f
+cw_gaten  gaten vss  10f
+cw_mixp   mixp  vss  15f
+cw_mixn   mixn  vss  15f
+cw_ampp   ampp  vss  10f
+cw_ampn   ampn  vss  10f
+cw_ifp    ifp   vss  20f
+cw_ifn    ifn   vss  20f
+cw_ngm    ngm   vss  30f
+cw_nif    nif   vss  60f
+cw_vrf    vrf   vss  20f
+cw_vlo    vlo   vss  20f
+cw_pd     pd    vss  10f
+
+.ends birlo_core
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+
+.subckt birlo rfp rfn lop lon ifp ifn pd vdd vss
+
+xcore  rfp rfn gatep gaten vlo ifp ifn pd vdd vss birlo_core
+xlo    lop lon gatep gaten vlo vss                lo_input
+
+cw_lop    lop   vss  10f
+cw_lon    lon   vss  10f
+
+.ends birlo

@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------------------
+# noise.py   DSB noise figure estimate from held-quad .noise runs
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+from measure.waveform import (MeasurementError, Window, decibels, parser, read_wrdata,
+                              run, run_folder)
+
+BOLTZMANN     = 1.380649e-23
+SOURCE_OHMS   = 100.0
+SUM_TOLERANCE = 0.01
+
+# Device groups by instance path. Anything that matches none of them fails the
+# run, so that no device drops out of the estimate unseen.
+SOURCE  = ("rsrcp", "rsrcn")
+RF_SIDE = ("xdut.xgm.",)
+IF_SIDE = ("xdut.xquad.", "xdut.xif.", "xdut.xbuf.", "xdut.xbias.", "xlo.")
+BENCH   = ("rgp", "rgn", "rlop", "rlon", "rpd", "xhpo.", "xgpo.")
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+def read_point(path):
+    """Header names and the single row of a one-point wrdata file."""
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.split()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) != 2:
+        raise MeasurementError(f"{path} must hold a header and exactly one row")
+    names, tokens = lines
+    if len(names) != len(tokens):
+        raise MeasurementError(f"{path} has {len(tokens)} values for {len(names)} names")
+    try:
+        values = [float(token) for token in tokens]
+    except ValueError:
+        raise MeasurementError(f"{path} holds a value that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{path} holds NaN or an infinite value")
+    return dict(zip(names, values))
+
+
+def device_powers(point, path):
+    """Noise power density of each device at the output, and the total."""
+    if "onoise_spectrum" not in point:
+        raise MeasurementError(f"{path} has no onoise_spectrum")
+    names = {name for name in point if name.startswith("onoise") and name != "onoise_spectrum"}
+    if not names:
+        raise MeasurementError(f"{path} has no device contributions")
+
+    # ngspice lists each device's total and then its parts (thermal, 1overf,
+    # id, rg ...) as the total's name plus a separator and a suffix
+    parts = {name for name in names
+             if any(name[:index] in names for index in
+                    (name.rfind("."), name.rfind("_")) if index > 6)}
+    powers = {name[7:]: point[name] ** 2 for name in names - parts}
+
+    total = point["onoise_spectrum"] ** 2
+    summed = sum(powers.values())
+    if total <= 0 or abs(summed - total) > SUM_TOLERANCE * total:
+        raise MeasurementError(f"{path}: device powers add up to {summed:.6g}, total is {total:.6g}")
+    return powers
+
+
+def group_of(device):
+    path = "." + device
+    if device in SOURCE:
+        return "source"
+    if any("." + prefix in path for prefix in RF_SIDE):
+        return "rf"
+    if any("." + prefix in path for prefix in IF_SIDE):
+        return "if"
+    if device in BENCH or any("." + prefix in path for prefix in BENCH if prefix.endswith(".")):
+        return "bench"
+    return None
+
+
+def grouped(powers, path):
+    sums = {"source": 0.0, "rf": 0.0, "if": 0.0, "bench": 0.0}
+    for device, power in powers.items():
+        group = group_of(device)
+        if group is None:
+            raise MeasurementError(f"{path}: device {device} belongs to no noise group")
+        sums[group] += power
+    return sums
+
+
+# ----------------------------------------------------------------------------
+# Figure
+# ----------------------------------------------------------------------------
+
+def noise_factor(rf_sums, if_sums, conversion_from_source, source_density):
+    """F_DSB for one held state."""
+    if rf_sums["source"] <= 0:
+        raise MeasurementError("the source makes no noise at the RF output")
+    rf_added = rf_sums["rf"] / rf_sums["source"]
+    if_added = if_sums["if"] / (2 * conversion_from_source ** 2 * source_density)
+    return rf_added, if_added
+
+
+def check_states(held_a, held_b, conversion_from_pins):
+    for name, held in (("a", held_a), ("b", held_b)):
+        if abs(held) < 0.5 * conversion_from_pins:
+            raise MeasurementError(
+                f"held state {name} gain {held:.6g} is below half the conversion gain "
+                f"{conversion_from_pins:.6g}, so the quad is not held")
+    if (held_a > 0) == (held_b > 0):
+        raise MeasurementError(f"held gains {held_a:.6g} and {held_b:.6g} have the same sign")
+
+
+def resistor_ratio(density, ohms, kelvin):
+    if ohms <= 0:
+        raise MeasurementError(f"resistance {ohms:.6g} ohm is not positive")
+    return density ** 2 / (4 * BOLTZMANN * kelvin * ohms)
+
+
+def temperature(value):
+    if value is None:
+        text = os.environ.get("SIGNOFF_TEMP")
+        if not text:
+            raise MeasurementError("temperature unknown: SIGNOFF_TEMP is not set and --temp is not given")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"SIGNOFF_TEMP '{text}' is not a number") from None
+    return value + 273.15
+
+
+def measure(argv):
+    arguments = parser("measure.noise", "DSB noise figure estimate.")
+    arguments.add_argument("--rf-hz",     type=float, default=2.44e9)
+    arguments.add_argument("--if-hz",     type=float, default=40e6)
+    arguments.add_argument("--start-ns",  type=float, required=True)
+    arguments.add_argument("--window-ns", type=float, default=50.0)
+    arguments.add_argument("--temp",      type=float, help="in C (default $SIGNOFF_TEMP)")
+    options = arguments.parse_args(argv)
+    folder = run_folder(options.dir)
+    kelvin = temperature(options.temp)
+
+    # conversion gain with the real LO
+    _, (time, emf, rf, if_out) = read_wrdata(folder / "noise_tran.txt", 4)
+    window = Window(time, options.start_ns * 1e-9, options.window_ns * 1e-9, options.rf_hz)
+    if_amplitude = window.amplitude(if_out, options.if_hz)
+    conversion_from_source = if_amplitude / window.amplitude(emf, options.rf_hz)
+    conversion_from_pins = if_amplitude / window.amplitude(rf, options.rf_hz)
+
+    # lone resistors
+    resistors = read_point(folder / "noise_resistors.txt")
+    ratios = {}
+    for name in ("hpo", "gpo"):
+        if f"r_{name}" not in resistors:
+            raise MeasurementError(f"noise_resistors.txt has no r_{name}")
+        density = read_point(folder / f"noise_{name}.txt").get("onoise_spectrum")
+        if density is None:
+            raise MeasurementError(f"noise_{name}.txt has no onoise_spectrum")
+        ratios[f"{name}_noise_ratio"] = resistor_ratio(density, resistors[f"r_{name}"], kelvin)
+
+    # held states
+    held = {}
+    terms = []
+    source_density = 4 * BOLTZMANN * kelvin * SOURCE_OHMS
+    for state in ("a", "b"):
+        held[state] = read_point(folder / f"noise_held_{state}.txt").get("held")
+        if held[state] is None:
+            raise MeasurementError(f"noise_held_{state}.txt has no held gain")
+        sums = []
+        for band in ("rf", "if"):
+            path = folder / f"noise_{band}_{state}.txt"
+            sums.append(grouped(device_powers(read_point(path), path), path))
+        terms.append(noise_factor(*sums, conversion_from_source, source_density))
+    check_states(held["a"], held["b"], conversion_from_pins)
+
+    rf_added = sum(term[0] for term in terms) / len(terms)
+    if_added = sum(term[1] for term in terms) / len(terms)
+    figures = {
+        "nf_dsb_db":          10 * math.log10(1 + rf_added + if_added),
+        "rf_added_ratio":     rf_added,
+        "if_added_ratio":     if_added,
+        "conversion_gain_db": decibels(conversion_from_pins, "IF to RF"),
+        "held_gain_a":        held["a"],
+        "held_gain_b":        held["b"],
+    }
+    figures.update(ratios)
+    return figures
+
+
+def main(argv=None):
+    return run("measure.noise", measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# test_noise.py   Noise figure estimate tests
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import noise
+from measure.tests.synthetic import jittered_time, sine, write_wrdata
+
+KELVIN  = 300.15
+SOURCE  = 4 * noise.BOLTZMANN * KELVIN * noise.SOURCE_OHMS
+ARGV    = ["--start-ns", "20", "--window-ns", "50", "--temp", "27"]
+RF_HZ   = 2.44e9
+IF_HZ   = 40e6
+
+
+def write_point(path, values):
+    names = list(values)
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{values[name]:.8e}" for name in names) + "\n")
+
+
+def device_file(path, frequency, powers):
+    """One-point .noise file: each device's total and its parts, then the total."""
+    values = {"frequency": frequency, "inoise_spectrum": 1e-9}
+    for device, power in powers.items():
+        separator = "." if device.startswith("m.") else "_"
+        values[f"onoise{separator}{device}"] = math.sqrt(power)
+        values[f"onoise{separator}{device}{separator}thermal"] = math.sqrt(0.7 * power)
+        values[f"onoise{separator}{device}{separator}1overf"] = math.sqrt(0.3 * power)
+    values["onoise_spectrum"] = math.sqrt(sum(powers.values()))
+    write_point(path, values)
+
+
+def write_run(folder, rf_added=2.0, if_added=3.0, held=(-5.0, 5.0), extra=None,
+              hpo_scale=1.0):
+    # transient: 0.02 V of EMF, 0.015 V at the pins, 0.06 V of IF
+    time = jittered_time(80e-9, 5e-12)
+    emf = sine(time, 0.02, RF_HZ)
+    rf = sine(time, 0.015, RF_HZ, 0.2)
+    if_out = sine(time, 0.06, IF_HZ, 1.0) + sine(time, 0.01, 2.40e9)
+    write_wrdata(folder / "noise_tran.txt", ["time", "emf", "rf", "if"], [time, emf, rf, if_out])
+
+    # lone resistors
+    write_point(folder / "noise_resistors.txt", {"vdd": 1.8, "r_hpo": 2000.0, "r_gpo": 80.0})
+    for name, ohms, scale in (("hpo", 2000.0, hpo_scale), ("gpo", 80.0, 1.0)):
+        density = math.sqrt(scale * 4 * noise.BOLTZMANN * KELVIN * ohms)
+        write_point(folder / f"noise_{name}.txt", {"frequency": 40e6, "onoise_spectrum": density})
+
+    # held states: source 1e-18 at the RF output, IF side from the wanted term
+    gain_from_source = 0.06 / 0.02
+    if_power = if_added * 2 * gain_from_source ** 2 * SOURCE
+    for state, gain in zip("ab", held):
+        write_point(folder / f"noise_held_{state}.txt", {"frequency": 40e6, "held": gain})
+        rf_powers = {"rsrcp": 0.5e-18, "rsrcn": 0.5e-18,
+                     "m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8": 0.75e-18 * rf_added,
+                     "r.xdut.xgm.xrt.rbody": 0.25e-18 * rf_added,
+                     "m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8": 4e-18,
+                     "rgp": 1e-20}
+        if_powers = {"rsrcp": 1e-18,
+                     "m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8": 50e-18,
+                     "m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8": 0.5 * if_power,
+                     "r.xdut.xif.xrl1.rbody": 0.3 * if_power,
+                     "r.xlo.xrbp.rbody": 0.2 * if_power}
+        if extra:
+            if_powers.update(extra)
+        device_file(folder / f"noise_rf_{state}.txt", RF_HZ, rf_powers)
+        device_file(folder / f"noise_if_{state}.txt", IF_HZ, if_powers)
+
+
+@pytest.mark.parametrize("rf_added, if_added", [(2.0, 3.0), (3.0, 2.0), (0.5, 9.0)])
+def test_known_noise_figure(tmp_path, run_main, rf_added, if_added):
+    write_run(tmp_path, rf_added, if_added)
+    code, figures, _ = run_main(noise, tmp_path, ARGV)
+    assert code == 0
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + rf_added + if_added), abs=0.01)
+    assert figures["rf_added_ratio"] == pytest.approx(rf_added, rel=3e-3)
+    assert figures["if_added_ratio"] == pytest.approx(if_added, rel=3e-3)
+    assert figures["conversion_gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.02)
+
+
+def test_held_gains_in_either_order(tmp_path, run_main):
+    for held in ((-5.0, 5.0), (5.0, -5.0)):
+        write_run(tmp_path, held=held)
+        code, figures, _ = run_main(noise, tmp_path, ARGV)
+        assert code == 0
+        assert (figures["held_gain_a"], figures["held_gain_b"]) == held
+
+
+def test_resistor_ratio(tmp_path, run_main):
+    write_run(tmp_path, hpo_scale=0.5)
+    code, figures, _ = run_main(noise, tmp_path, ARGV)
+    assert code == 0
+    assert figures["hpo_noise_ratio"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["gpo_noise_ratio"] == pytest.approx(1.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("held", [(5.0, 5.0), (-5.0, -5.0), (-1.5, 5.0), (0.0, 5.0)])
+def test_quad_not_held_fails(tmp_path, run_main, held):
+    # same sign, or a gain under half the conversion gain of 4
+    write_run(tmp_path, held=held)
+    code, _, error = run_main(noise, tmp_path, ARGV)
+    assert code == 1
+    assert "held" in error
+
+
+def test_unknown_device_fails(tmp_path, run_main):
+    write_run(tmp_path, extra={"r.xstray.rbody": 1e-18})
+    code, _, error = run_main(noise, tmp_path, ARGV)
+    assert code == 1
+    assert "no noise group" in error
+
+
+def test_parts_not_adding_up_fails(tmp_path, run_main):
+    write_run(tmp_path)
+    path = tmp_path / "noise_if_a.txt"
+    names, values = path.read_text().split("\n")[:2]
+    values = values.split()
+    values[-1] = f"{2 * float(values[-1]):.8e}"
+    path.write_text(names + "\n" + " ".join(values) + "\n")
+    code, _, error = run_main(noise, tmp_path, ARGV)
+    assert code == 1
+    assert "add up" in error
+
+
+@pytest.mark.parametrize("name", ["noise_tran.txt", "noise_rf_b.txt", "noise_held_a.txt", "noise_gpo.txt"])
+def test_missing_file_fails(tmp_path, run_main, name):
+    write_run(tmp_path)
+    (tmp_path / name).unlink()
+    code, _, _ = run_main(noise, tmp_path, ARGV)
+    assert code == 1
+
+
+def test_garbled_value_fails(tmp_path, run_main):
+    write_run(tmp_path)
+    path = tmp_path / "noise_if_b.txt"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    code, _, error = run_main(noise, tmp_path, ARGV)
+    assert code == 1
+    assert "not a number" in error
+
+
+def test_unknown_temperature_fails(tmp_path, run_main, monkeypatch):
+    write_run(tmp_path)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    code, _, error = run_main(noise, tmp_path, ARGV[:-2])
+    assert code == 1
+    assert "temperature" in error
