@@ -16,17 +16,18 @@ xrbp gp vrf vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrbn gn vrf vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * gm pair
-* 1 mA a side at Vov near 0.1 V, gm about 11 mS
-xm1  outp gp sp vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.70 pd=50.32 ps=62.9
-xm2  outn gn sn vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.70 pd=50.32 ps=62.9
+* 1.25 mA a side at Vov near 0.1 V, gm about 13.5 mS
+xm1  outp gp sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+xm2  outn gn sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 
 * degeneration
-* gm*R_S near 0.9 gives Gm near 6 mS and the linear range for P1dB
-xrsp sp tail sky130_fd_pr__res_generic_po w=2 l=3.2
-xrsn sn tail sky130_fd_pr__res_generic_po w=2 l=3.2
+* 25 ohm, gm*R_S near 0.35. Kept light because the IF amplifier sets P1dB
+* and R_S noise adds straight to the front-end noise figure.
+xrsp sp tail sky130_fd_pr__res_generic_po w=2 l=1
+xrsn sn tail sky130_fd_pr__res_generic_po w=2 l=1
 
 * tail
-* 40 bias units of 50 uA
-xmt  tail ngm vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+* 50 bias units of 50 uA
+xmt  tail ngm vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
 
 .ends transconductor

@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* output_buffer.spice   Source-follower pair driving the IF pins
+* ----------------------------------------------------------------------------
+
+.subckt output_buffer inp inn ifp ifn nif vdd vss
+
+* Followers, body tied to source
+* The bulk pins go to the sources, so each follower must be drawn in its own
+* deep n-well.
+
+xmfp   vdd  inp  ifp  ifp  sky130_fd_pr__nfet_01v8  w=60  l=0.15 nf=12 ad=8.7  as=10.15 pd=63.48 ps=74.06  $ 0.8 mA, wide for the pole against 4 pF
+xmfn   vdd  inn  ifn  ifn  sky130_fd_pr__nfet_01v8  w=60  l=0.15 nf=12 ad=8.7  as=10.15 pd=63.48 ps=74.06
+
+* Sinks
+xmsp   ifp  nif  vss  vss  sky130_fd_pr__nfet_01v8  w=64  l=0.5  nf=16 ad=9.28 as=10.4 pd=68.64 ps=77.22  $ 16 units, 0.8 mA
+xmsn   ifn  nif  vss  vss  sky130_fd_pr__nfet_01v8  w=64  l=0.5  nf=16 ad=9.28 as=10.4 pd=68.64 ps=77.22
+
+* Wire load estimates
+cw_ifp   ifp  vss  15f
+cw_ifn   ifn  vss  15f
+
+.ends output_buffer
