@@ -8,16 +8,18 @@ Birlo DSB noise figure estimate with the quad held
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* The quad gates are driven from vlo through 50 ohm: a 2.40 GHz sine for the
-* transient that gives the conversion gain, and a DC offset of +-0.4 V that
-* holds one switching state for .op, .ac and .noise. lo_input hangs on the
-* gates as load, with its LO pins behind the 50 ohm of the LO source.
+* The transient that gives the conversion gain runs the real LO path: the LO
+* EMFs behind 50 ohm drive lop and lon through lo_input, and the gate drives
+* are opened (rgate of 1 Gohm). For .op, .ac and .noise the gate drives close
+* to 50 ohm and hold one switching state with vlo plus or minus 0.4 V, while
+* lo_input stays on the gates as load.
 
 .param prf_dbm  = -30
 .param vrf_side = {sqrt(200 * 1e-3 * pwr(10, prf_dbm / 10))}
 .param frf      = 2.44e9
 .param flo      = 2.40e9
 .param state    = 1
+.param rgate    = 1e9
 
 vsup  vdd   0     {vdd}
 
@@ -26,14 +28,16 @@ vrfn  emfn  0     dc 0 ac -0.5 sin(0 {vrf_side} {frf} 0 0 180)
 rsrcp emfp  rfp   50
 rsrcn emfn  rfn   50
 
-vgp   gemfp vlo   dc {0.4 * state}  sin(0 0.4 {flo} 0 0 0)
-vgn   gemfn vlo   dc {-0.4 * state} sin(0 0.4 {flo} 0 0 180)
-rgp   gemfp gatep 50
-rgn   gemfn gaten 50
-
-rlop  lop   0     50
-rlon  lon   0     50
+vlop  lemfp 0     sin(0 0.4 {flo} 0 0 0)
+vlon  lemfn 0     sin(0 0.4 {flo} 0 0 180)
+rlop  lemfp lop   50
+rlon  lemfn lon   50
 xlo   lop lon gatep gaten vlo 0 lo_input
+
+vgp   gemfp vlo   dc {0.4 * state}
+vgn   gemfn vlo   dc {-0.4 * state}
+rgp   gemfp gatep {rgate}
+rgn   gemfn gaten {rgate}
 
 vpd   pdin  0     0
 rpd   pdin  pd    200
@@ -82,6 +86,8 @@ noise v(ngpo) vrfp lin 1 40e6 40e6 1
 wrdata noise_gpo.txt onoise_spectrum
 
 * state a
+alterparam rgate = 50
+reset
 ac lin 1 40e6 40e6
 let held = real((v(ifp) - v(ifn)) / (v(rfp) - v(rfn)))
 wrdata noise_held_a.txt held

@@ -5,10 +5,11 @@
 .subckt lo_quad gatep gaten srcp srcn outp outn vss
 
 * switches
-* 0.63 mA each at the LO crossing, Vov near 0.12 V keeps the crossing short
-xm1 outp gatep srcp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xm2 outn gaten srcp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xm3 outp gaten srcn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xm4 outn gatep srcn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+* 0.63 mA each at the LO crossing. Wide for a low Vov, because the 0.37 V
+* LO at the gates must still commutate 2 mA a side at ff_hot.
+xm1 outp gatep srcp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=41.8 ps=50.16
+xm2 outn gaten srcp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=41.8 ps=50.16
+xm3 outp gaten srcn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=41.8 ps=50.16
+xm4 outn gatep srcn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=41.8 ps=50.16
 
 .ends lo_quad

@@ -6,10 +6,11 @@
 
 * Followers, body tied to source
 * The bulk pins go to the sources, so each follower must be drawn in its own
-* deep n-well.
+* deep n-well. Low-threshold devices give back about 0.1 V of V_GS, which the
+* IF swing needs at ss_cold.
 
-xmfp   vdd  inp  ifp  ifp  sky130_fd_pr__nfet_01v8  w=60  l=0.15 nf=12 ad=8.7  as=10.15 pd=63.48 ps=74.06  $ 0.8 mA, wide for the pole against 4 pF
-xmfn   vdd  inn  ifn  ifn  sky130_fd_pr__nfet_01v8  w=60  l=0.15 nf=12 ad=8.7  as=10.15 pd=63.48 ps=74.06
+xmfp   vdd  inp  ifp  ifp  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ 0.8 mA, wide for the pole against 4 pF
+xmfn   vdd  inn  ifn  ifn  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * Sinks
 xmsp   ifp  nif  vss  vss  sky130_fd_pr__nfet_01v8  w=64  l=0.5  nf=16 ad=9.28 as=10.4 pd=68.64 ps=77.22  $ 16 units, 0.8 mA

@@ -16,9 +16,10 @@ xrbp gp vrf vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrbn gn vrf vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * gm pair
-* 1.25 mA a side at Vov near 0.1 V, gm about 13.5 mS
-xm1  outp gp sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-xm2  outn gn sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+* 1.25 mA a side, gm about 12 mS. l=0.25 for r_o, because at ff_hot the quad
+* is in triode at the LO peak and r_o then shunts R_L.
+xm1  outp gp sp vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+xm2  outn gn sn vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
 * degeneration
 * 25 ohm, gm*R_S near 0.35. Kept light because the IF amplifier sets P1dB

@@ -21,12 +21,17 @@ def stress_figures(time, voltages, devices, start):
     if not after.any():
         raise MeasurementError(f"no samples after {start * 1e9:.6g} ns")
 
+    # The channel pairs (d-g, d-s, g-s) set the oxide and drain stress. The
+    # gate to bulk voltage is given apart: with drain and source high it falls
+    # mostly across the depletion layer, not the oxide.
     worst = 0.0
+    gate_bulk = 0.0
     for index in range(len(devices)):
-        terminals = voltages[TERMINALS * index:TERMINALS * (index + 1), after]
-        for x, y in itertools.combinations(range(TERMINALS), 2):
-            worst = max(worst, np.max(np.abs(terminals[x] - terminals[y])))
-    return {"stress_v": worst}
+        drain, gate, source, bulk = voltages[TERMINALS * index:TERMINALS * (index + 1), after]
+        for x, y in itertools.combinations((drain, gate, source), 2):
+            worst = max(worst, np.max(np.abs(x - y)))
+        gate_bulk = max(gate_bulk, np.max(np.abs(gate - bulk)))
+    return {"stress_v": worst, "gate_bulk_v": gate_bulk}
 
 
 def measure(argv):

@@ -28,11 +28,24 @@ def write_run(folder, devices, spike=0.0):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_pair_over_devices(tmp_path, run_main, order):
-    devices = [device((0, 2), 1.5), device((1, 3), 1.9)]
+    devices = [device((0, 2), 1.5), device((1, 2), 1.9)]
     write_run(tmp_path, [devices[index] for index in order])
     code, figures, _ = run_main(stress, tmp_path, ["--devices", "xquad.m1,xgm.m1"])
     assert code == 0
-    assert figures == {"stress_v": pytest.approx(1.9, abs=1e-3)}
+    assert figures["stress_v"] == pytest.approx(1.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_gate_bulk_apart_from_channel(tmp_path, run_main, order):
+    # drain, gate and source 2.3 V above bulk on one device, drain 1.2 V
+    # above source on the other
+    lifted = [np.full_like(TIME, 2.3)] * 3 + [np.zeros_like(TIME)]
+    devices = [lifted, device((0, 2), 1.2)]
+    write_run(tmp_path, [devices[index] for index in order])
+    code, figures, _ = run_main(stress, tmp_path, ["--devices", "xquad.m1,xgm.m1"])
+    assert code == 0
+    assert figures["stress_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["gate_bulk_v"] == pytest.approx(2.3, abs=1e-3)
 
 
 def test_start_skips_early_spike(tmp_path, run_main):
