@@ -85,11 +85,11 @@ xif_off    nif       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * vrf replica
 * ----------------------------------------------------------------------------
 
-* gm device at 1/25 scale over 25 R_S (625 ohm) and the tail drop (5.3 kohm)
+* gm device at 1/25 scale over 25 R_S (1 kohm) and the tail drop (5.1 kohm)
 xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
 xrf_n      vrf       vrf     rf_source vss  sky130_fd_pr__nfet_01v8 w=3.2  l=0.25 nf=1 ad=0.93 as=0.93 pd=6.98  ps=6.98
-xrf_rs     rf_source rf_tail vss            sky130_fd_pr__res_high_po w=1 l=0.78
-xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=1 l=15.1
+xrf_rs     rf_source rf_tail vss            sky130_fd_pr__res_high_po w=1 l=1.95
+xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=1 l=14.8
 xrf_sw     rf_bot    pd_b    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xrf_hold   vrf       pd_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
@@ -97,10 +97,10 @@ xrf_hold   vrf       pd_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.1
 * vlo replica
 * ----------------------------------------------------------------------------
 
-* quad device at 1/12.5 scale over the source drop (11 kohm, 0.55 V at tt)
+* quad device at 1/12.5 scale over the source drop (13.3 kohm, 0.66 V at tt)
 xlo_p      vlo       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
 xlo_n      vlo       vlo     lo_source vss  sky130_fd_pr__nfet_01v8 w=3.2  l=0.15 nf=1 ad=0.93 as=0.93 pd=6.98  ps=6.98
-xlo_rs     lo_source lo_bot  vss            sky130_fd_pr__res_high_po w=1 l=32.7
+xlo_rs     lo_source lo_bot  vss            sky130_fd_pr__res_high_po w=1 l=40.5
 xlo_sw     lo_bot    pd_b    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xlo_hold   vlo       pd_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 

@@ -19,10 +19,10 @@ xcln   inn  vdd       sky130_fd_pr__cap_mim_m3_1 w=8    l=8
 * Stage 1, degenerated pair
 * ----------------------------------------------------------------------------
 
-xm1p   d1p  inp  s1p  vss  sky130_fd_pr__nfet_01v8  w=64  l=0.5 nf=16  ad=9.28 as=10.44 pd=68.64 ps=77.22  $ 0.45 mA a side, 32 um2 against 1/f noise
-xm1n   d1n  inn  s1n  vss  sky130_fd_pr__nfet_01v8  w=64  l=0.5 nf=16  ad=9.28 as=10.44 pd=68.64 ps=77.22
-xrs1p  s1p  tail1 vss sky130_fd_pr__res_high_po  w=2.85 l=1.5    $ R_S 314 ohm, 0.14 V of I*R_S for range
-xrs1n  s1n  tail1 vss sky130_fd_pr__res_high_po  w=2.85 l=1.5
+xm1p   d1p  inp  s1p  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.5  nf=24 ad=13.92 as=14.5 pd=102.96 ps=107.25 $ 0.45 mA a side, 48 um2 against 1/f noise
+xm1n   d1n  inn  s1n  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.5  nf=24 ad=13.92 as=14.5 pd=102.96 ps=107.25
+xrs1p  s1p  tail1 vss sky130_fd_pr__res_high_po  w=2.85 l=1.1    $ R_S 270 ohm, drop kept small for tail1 at ff_hot
+xrs1n  s1n  tail1 vss sky130_fd_pr__res_high_po  w=2.85 l=1.1
 xr1p   vdd  d1p  vss  sky130_fd_pr__res_high_po  w=1    l=3.35   $ 1.47 kohm, d1 level with outp
 xr1n   vdd  d1n  vss  sky130_fd_pr__res_high_po  w=1    l=3.35
 xmt1   tail1 nif vss  vss  sky130_fd_pr__nfet_01v8  w=72  l=0.5  nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8  $ 18 units, 0.9 mA
@@ -38,7 +38,7 @@ xm2p   outp d1p  tail2 vss sky130_fd_pr__nfet_01v8 w=64  l=0.25 nf=8  ad=9.28 as
 xm2n   outn d1n  tail2 vss sky130_fd_pr__nfet_01v8 w=64  l=0.25 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9
 xrd2p  vdd  outp vss  sky130_fd_pr__res_high_po  w=2.85 l=4.15   $ R_D2 616 ohm, 0.62 V drop at tt
 xrd2n  vdd  outn vss  sky130_fd_pr__res_high_po  w=2.85 l=4.15
-xrfp   outp fbp  vss  sky130_fd_pr__res_high_po  w=1    l=3.6    $ R_F 1.55 kohm, loop gain near 2.4
+xrfp   outp fbp  vss  sky130_fd_pr__res_high_po  w=1    l=3.6    $ R_F 1.55 kohm, loop gain near 2.3
 xrfn   outn fbn  vss  sky130_fd_pr__res_high_po  w=1    l=3.6
 rwfp   fbp  d1p  sky130_fd_pr__res_generic_m1 w=0.5 l=2
 rwfn   fbn  d1n  sky130_fd_pr__res_generic_m1 w=0.5 l=2

@@ -22,10 +22,10 @@ xm1  outp gp sp vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=10 ad=11.6 as=13.92 p
 xm2  outn gn sn vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
 * degeneration
-* 25 ohm, gm*R_S near 0.35. Kept light because the IF amplifier sets P1dB
-* and R_S noise adds straight to the front-end noise figure.
-xrsp sp tail sky130_fd_pr__res_generic_po w=2 l=1
-xrsn sn tail sky130_fd_pr__res_generic_po w=2 l=1
+* 40 ohm, gm*R_S near 0.5. Set by P1dB at ss_cold, where the constant-gm
+* tail is 0.6 times typical. More would cost noise figure.
+xrsp sp tail sky130_fd_pr__res_generic_po w=2 l=1.6
+xrsn sn tail sky130_fd_pr__res_generic_po w=2 l=1.6
 
 * tail
 * 50 bias units of 50 uA
