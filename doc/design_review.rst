@@ -12,8 +12,7 @@ Birlo design review record
 The plan was reviewed before design against the specification and the
 locked limits, by reading and hand calculation. Each finding is listed
 below with the fix that the design carries and the test or run that covers
-it. Severity is the one given in the review. A cover marked open is not run
-yet and stands in signoff/pending.
+it. Severity is the one given in the review.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +37,9 @@ yet and stands in signoff/pending.
      - high
      - Swing budgeted at ss_cold, headroom at ff_hot. The IF amplifier
        and buffer take the V/R current nif.
-     - open: the V_DS - V_DSsat row at ss_cold and ff_hot is not built
-       yet. The ff 1.62 V 85 C crossing is not run yet.
+     - row headroom at ss_cold and ff_hot, every saturated device of the
+       signal path, the quad at the LO crossings only. The ff 1.62 V 85 C
+       crossing is not run yet.
    * - R3
      - Stage 2 at 0.5 mA a side swings 0.07 V at ss_cold against the
        0.2 V that -15 dBm needs.
@@ -52,8 +52,8 @@ yet and stands in signoff/pending.
      - high
      - Kit termination R_T of 270 ohm across the pins, gain target
        10.5 dB at typical.
-     - compression and noise at typical (rows p1db and noise). The
-       R_T sweep of 150, 270 and 400 ohm is not run yet.
+     - compression and noise at typical (rows p1db and noise), and the
+       termination sweep in section 2.
    * - R5
      - The noise testbench held the quad through the LO sources, whose
        coupling caps are open at DC, so both states had zero gain.
@@ -98,17 +98,94 @@ yet and stands in signoff/pending.
      - Faults aimed at short benches, compression in six levels plus a
        small-signal one, function cut to 500 ns, mismatch at typical
        only.
-     - The bench times of the CI run are recorded in the README.
+     - The bench times of the CI run are recorded in the README, section 5.
    * - R11
      - Twenty-five tones at -40 dBm each overdrive the chain, and every
        third-order product lands on a tone.
      - low
      - Six tones a run at -40 dBm in total, on a 10 MHz grid chosen so
        that no second- or third-order product of a set is a tone.
-     - bandwidth at every corner (row bandwidth). The multitone against
-       single-tone comparison at ss_cold is not run yet.
+     - bandwidth at every corner (row bandwidth), and the single-tone
+       comparison in section 2.
    * - R12
      - An open pd pin drifts to mid-rail and the macro draws tens of uA.
      - low
      - Weak pull-up on pd.
      - row pd_open at ff_hot, pd started at vdd/2.
+   * - D1
+     - Split stage-1 tails in the IF amplifier, tried for tail headroom at
+       ff_hot, add their current noise to the signal.
+     - medium
+     - Not kept. Stage 1 was widened and R_S1 lowered instead.
+     - noise at typical read 14.6 dB with split tails against 13.3 dB with
+       the common tail and the same sizes, in scratch copies.
+   * - D2
+     - The quad gate reaches 2.35 V above the substrate at ff_hot in
+       power-down with the LO running (vlo at vdd plus 0.37 V of LO).
+     - low
+     - None. Drain and source sit at vdd then, so the channel terminals see
+       at most 0.6 V and the gate to bulk voltage falls mostly across the
+       depletion layer. The figure is printed as gate_bulk_v beside
+       stress_v so that it stays visible.
+     - function and powerdown at ff_hot print gate_bulk_v.
+
+2. Runs outside CI
+==================
+
+The runs below were made once with signoff sim on scratch copies of the
+circuits, which are not kept in the repository. All figures come from the
+schematic.
+
+The termination sweep for R4 replaced R_T at tt. It confirms 270 ohm,
+because 400 ohm would take about 0.65 dB off the P1dB at ss_cold, which has
+1 dB of margin, and 150 ohm costs 1.6 dB of noise figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_T (ohm, simulated)
+     - NF estimate (dB)
+     - P1dB (dBm)
+     - Gain (dB)
+   * - 151
+     - 15.20
+     - -9.03
+     - 10.82
+   * - 271
+     - 13.59
+     - -10.96
+     - 10.81
+   * - 402
+     - 12.83
+     - -11.61
+     - 10.81
+
+The single-tone check for R11 ran one RF tone of -47.8 dBm, the level of
+each tone in the multitone runs, at ss_cold. The multitone gain equals the
+single-tone gain within 0.02 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IF (MHz)
+     - Single tone (dB)
+     - Multitone (dB)
+     - Difference (dB)
+   * - 40
+     - 10.771
+     - 10.767
+     - -0.004
+   * - 190
+     - 9.519
+     - 9.510
+     - -0.009
+   * - 580
+     - 3.673
+     - 3.656
+     - -0.018
+
+The multitone sets have no 200 or 600 MHz tone, so the nearest tones (190
+and 580 MHz) were compared.
+
+The crossings outside CI (ss at -40 C, ff at 85 C and 1.62 V, passives
+against transistors) are not run yet.
