@@ -4,42 +4,31 @@ Birlo Cherry-Hooper loop gain, differential and common mode
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Supply and bias
+* Circuit
 * ----------------------------------------------------------------------------
-* The bench stands in for the bias generator. nif comes from one diode unit
-* fed with 50 uA at 1.80 V, scaled with the supply to 0.7x at 1.62 V and
-* 1.3x at 1.98 V as the V/R branch intends. The quad carries 1 mA a side at
-* tt, scaled so that I*R_L lands near 0.2 V at ss_cold and 0.55 V at ff_hot.
+* birlo_core with its own bias generator and transconductor, the RF pins
+* behind the 50 ohm of the source and the quad held in one state from vlo
+* plus and minus 0.4 V through 50 ohm, with lo_input on the gates as load. The
+* if_amplifier then sees the real switch drains and its real load.
 
-.param kif  = {1 + 1.6667*(vdd - 1.8)}
-.param iq   = {1m*(1 + 3.61*(vdd - 1.8) + 4.63*(vdd - 1.8)**2)}
-.param vlo  = 1.45
+.include ../circuits/birlo.spice
 
 vdd    vdd    0      {vdd}
-ibias  vdd    nif    {50u*kif}
-xmb    nif    nif    0    0  sky130_fd_pr__nfet_01v8  w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vpd    pd     0      0
 
-* ----------------------------------------------------------------------------
-* Source: quad held in one state
-* ----------------------------------------------------------------------------
-* The gates sit at vlo plus and minus the LO peak, so the if_amplifier inputs
-* see the real switch drains and their capacitance.
+rsrcp  rfp    0      50
+rsrcn  rfn    0      50
 
-vgp    gatep  0      {vlo + 0.4}
-vgn    gaten  0      {vlo - 0.4}
-isp    srcp   0      {iq}
-isn    srcn   0      {iq}
-csp    srcp   0      50f
-csn    srcn   0      50f
-xquad  gatep gaten srcp srcn inp inn 0 lo_quad
+vgp    gemfp  vlo    0.4
+vgn    gemfn  vlo    -0.4
+rgp    gemfp  gatep  50
+rgn    gemfn  gaten  50
+rlop   lop    0      50
+rlon   lon    0      50
+xlo    lop lon gatep gaten vlo 0 lo_input
 
-* ----------------------------------------------------------------------------
-* Amplifier and load
-* ----------------------------------------------------------------------------
-
-xamp   inp  inn  outp outn nif vdd 0 if_amplifier
-xbuf   outp outn ifp  ifn  nif vdd 0 output_buffer
-cload  ifp  ifn  2p
+xdut   rfp rfn gatep gaten vlo ifp ifn pd vdd 0 birlo_core
+cload  ifp    ifn    2p
 
 * ----------------------------------------------------------------------------
 * Loop break at each R_F, stage-2 gate side
@@ -48,22 +37,21 @@ cload  ifp  ifn  2p
 * by vinj, so the DC point is unchanged. iinj injects current into the gate
 * node.
 
-vinjp  xamp.d1p  xamp.fbp  dc 0 ac 0
-vinjn  xamp.d1n  xamp.fbn  dc 0 ac 0
-iinjp  0         xamp.d1p  dc 0 ac 0
-iinjn  0         xamp.d1n  dc 0 ac 0
+vinjp  xdut.xif.d1p  xdut.xif.fbp  dc 0 ac 0
+vinjn  xdut.xif.d1n  xdut.xif.fbn  dc 0 ac 0
+iinjp  0             xdut.xif.d1p  dc 0 ac 0
+iinjn  0             xdut.xif.d1n  dc 0 ac 0
 
 .control
-set num_threads=1
-alter @r.xamp.rwfp[resistance] = 1e12
-alter @r.xamp.rwfn[resistance] = 1e12
+alter @r.xdut.xif.rwfp[resistance] = 1e12
+alter @r.xdut.xif.rwfn[resistance] = 1e12
 
 * differential, voltage injection
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 180
 ac dec 40 1e6 50e9
-let tv = -(v(xamp.fbp) - v(xamp.fbn))/(v(xamp.d1p) - v(xamp.d1n))
+let tv = -(v(xdut.xif.fbp) - v(xdut.xif.fbn))/(v(xdut.xif.d1p) - v(xdut.xif.d1n))
 let tv_dm = tv
 
 * differential, current injection
@@ -91,7 +79,7 @@ alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 0
 ac dec 40 1e6 50e9
-let tv_cm = -(v(xamp.fbp) + v(xamp.fbn))/(v(xamp.d1p) + v(xamp.d1n))
+let tv_cm = -(v(xdut.xif.fbp) + v(xdut.xif.fbn))/(v(xdut.xif.d1p) + v(xdut.xif.d1n))
 
 * Middlebrook combination
 let t_dm  = (ac1.tv_dm*ac2.ti_dm - 1)/(ac1.tv_dm + ac2.ti_dm + 2)

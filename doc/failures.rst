@@ -67,7 +67,7 @@ at ss_cold.
 An early if_amplifier sizing with R_F of 4.6 kohm had a differential loop
 gain of only 0.13 dB at ff_hot, so the loop had no 0 dB crossing and no phase
 margin could be measured. R_F and the stage-1 degeneration were lowered, and
-the loop gain is now 6.8 to 7.6 dB with 89 to 94 degrees of margin
+the loop gain is now 7.0 to 7.8 dB with 88 to 92 degrees of margin
 (stability).
 
 2. Benches

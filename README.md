@@ -21,12 +21,11 @@ process and temperature, and a V/R current biases the IF stages.
 
 ## 1. Results
 
-The table below gives the figures of each locked row at the three corners.
-They come from `signoff sim signoff/birlo.toml BENCH --corner CORNER
---samples 0` runs of every bench on the schematics (no block is drawn yet),
-made on the committed circuits, and `signoff run` in CI repeats them. The
-noise figure is a .noise estimate with the quad held in each switching state,
-so it leaves out noise folded from the LO harmonics.
+The table below gives the figures of each locked row at the three corners,
+from `signoff run signoff/birlo.toml` in a whole .ci/run on a fresh clone.
+Every block is simulated from its schematic, because no block is drawn yet.
+The noise figure is a .noise estimate with the quad held in each switching
+state, so it leaves out noise folded from the LO harmonics.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -39,13 +38,13 @@ so it leaves out noise folded from the LO harmonics.
 | Power-down current (uA) | <= 2, ff_hot | | | 0.116 |
 | Wake-up to within 1 dB (ns) | <= 200 | 28.0 | 29.5 | 38.5 |
 | Slowest bias start-up (ns) | <= 200 | 47.9 | 48.4 | 47.5 |
-| Cherry-Hooper phase margin (deg) | >= 45 | 91.0 | 89.3 | 93.8 |
+| Cherry-Hooper phase margin (deg) | >= 45 | 90.0 | 87.9 | 92.4 |
 
-The mismatch rows ran 8 fixed-seed samples at tt with `--samples 8`. The
-conversion gain spans 10.15 to 10.97 dB and P1dB -11.00 to -10.55 dBm.
+The mismatch rows run 8 fixed-seed samples at tt. The conversion gain spans
+10.15 to 10.97 dB and P1dB -11.00 to -10.55 dBm.
 
 The project keeps rows of its own, from the design review. Their figures,
-from the same runs, are listed below.
+from the same run, are listed below.
 
 | Row | Limit | Figure |
 |---|---|---|
