@@ -95,3 +95,22 @@ missing, checks that signoff and ngspice exist, and calls `make test`.
 | signoff/ | birlo.toml, the copied limits, and the pending list |
 | tests/faults/ | planted faults, applied by `signoff run` to a copy |
 | doc/ | design review record and design failures |
+
+## 5. CI run times
+
+A whole .ci/run on a fresh clone with 8 cores took about 2 minutes: 13 s of
+measurement tests, 80 s for the spec check and 12 s for the planted fault.
+The table below gives the wall time of each bench run in that run, read from
+the file times of its run folder, with up to 8 runs in parallel.
+
+| Bench | Runs | Wall time per run (s) |
+|---|---|---|
+| conversion | 3 corners, 8 mismatch samples | 12 to 14 |
+| compression | 3 corners, 8 mismatch samples | 18 to 21 |
+| bandwidth | 3 corners | 27 to 30 |
+| function | 3 corners | 21 to 27 |
+| noise | tt | 12 |
+| powerdown | ff_hot | 18 |
+| startup | 3 corners | 8 to 9 |
+| stability | 3 corners | 1 |
+| headroom | ss_cold, ff_hot | 10 to 11 |
