@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import sys
 
-from measure.waveform import (MeasurementError, Window, decibels, parser, read_wrdata,
-                              run, run_folder)
+from measure.waveform import (MeasurementError, Window, decibels, option_or_environment, parser,
+                              read_wrdata, run, run_folder)
 
 BOLTZMANN     = 1.380649e-23
 SOURCE_OHMS   = 100.0
@@ -120,15 +119,7 @@ def resistor_ratio(density, ohms, kelvin):
 
 
 def temperature(value):
-    if value is None:
-        text = os.environ.get("SIGNOFF_TEMP")
-        if not text:
-            raise MeasurementError("temperature unknown: SIGNOFF_TEMP is not set and --temp is not given")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"SIGNOFF_TEMP '{text}' is not a number") from None
-    return value + 273.15
+    return option_or_environment(value, "SIGNOFF_TEMP", "temperature", "--temp") + 273.15
 
 
 def measure(argv):

@@ -193,15 +193,21 @@ def run_folder(directory):
     return Path(folder)
 
 
+def option_or_environment(value, variable, what, option):
+    """The option's value, else the number in the environment variable."""
+    if value is not None:
+        return value
+    text = os.environ.get(variable)
+    if not text:
+        raise MeasurementError(f"{what} unknown: {variable} is not set and {option} is not given")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"{variable} '{text}' is not a number") from None
+
+
 def supply_voltage(value):
-    if value is None:
-        text = os.environ.get("SIGNOFF_VDD")
-        if not text:
-            raise MeasurementError("supply voltage unknown: SIGNOFF_VDD is not set and --vdd is not given")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"SIGNOFF_VDD '{text}' is not a number") from None
+    value = option_or_environment(value, "SIGNOFF_VDD", "supply voltage", "--vdd")
     if not (math.isfinite(value) and value > 0):
         raise MeasurementError(f"supply voltage {value} V is not positive")
     return value
