@@ -118,7 +118,8 @@ it. Severity is the one given in the review.
      - medium
      - Not kept. Stage 1 was widened and R_S1 lowered instead.
      - noise at typical read 14.6 dB with split tails against 13.3 dB with
-       the common tail and the same sizes, in scratch copies.
+       the common tail and the same sizes, in signoff sim runs of scratch
+       copies of the schematic.
    * - D2
      - The quad gate reaches 2.35 V above the substrate at ff_hot in
        power-down with the LO running (vlo at vdd plus 0.37 V of LO).

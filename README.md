@@ -2,8 +2,8 @@
 
 Birlo is a 2.4 GHz double-balanced downconversion mixer hard macro on SKY130
 for a duty-cycled receiver. It converts 2.44 GHz RF to a 40 MHz IF with about
-10.8 dB of conversion gain, runs from one 1.8 V supply, and has a power-down
-pin with a bounded wake-up.
+10.8 dB of conversion gain at tt (schematic, CI run of section 1), runs from
+one 1.8 V supply, and has a power-down pin with a bounded wake-up.
 
 A degenerated NMOS pair turns the RF voltage into current, an LO switching
 quad commutes it into the mixer loads, a Cherry-Hooper IF amplifier lifts it,
