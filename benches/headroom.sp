@@ -37,6 +37,58 @@ xdut  rfp rfn lop lon ifp ifn pd vdd 0 birlo
 cload ifp   ifn   2p
 
 * ----------------------------------------------------------------------------
+* Saturation probes
+* ----------------------------------------------------------------------------
+* Extraction renumbers the devices of the drawn cells, so their operating
+* points cannot be read by name. Each device is copied instead, one finger of
+* its own width and length, and the copy's terminals follow the real nets
+* through unity VCVS buffers. The copy then has the same V_GS, V_DS and V_BS,
+* and so the same V_DSsat. The buffers only sense, so they load no net of the
+* macro, and the copies need no junction areas in a DC probe.
+
+e_mixp   p_mixp   0  xdut.xcore.mixp       0  1
+e_mixn   p_mixn   0  xdut.xcore.mixn       0  1
+e_gatep  p_gatep  0  xdut.gatep            0  1
+e_gaten  p_gaten  0  xdut.gaten            0  1
+e_srcp   p_srcp   0  xdut.xcore.srcp       0  1
+e_srcn   p_srcn   0  xdut.xcore.srcn       0  1
+e_gp     p_gp     0  xdut.xcore.xgm.gp     0  1
+e_gn     p_gn     0  xdut.xcore.xgm.gn     0  1
+e_sp     p_sp     0  xdut.xcore.xgm.sp     0  1
+e_sn     p_sn     0  xdut.xcore.xgm.sn     0  1
+e_gtail  p_gtail  0  xdut.xcore.xgm.tail   0  1
+e_ngm    p_ngm    0  xdut.xcore.ngm        0  1
+e_nif    p_nif    0  xdut.xcore.nif        0  1
+e_d1p    p_d1p    0  xdut.xcore.d1p        0  1
+e_d1n    p_d1n    0  xdut.xcore.d1n        0  1
+e_s1p    p_s1p    0  xdut.xcore.xif.s1p    0  1
+e_s1n    p_s1n    0  xdut.xcore.xif.s1n    0  1
+e_tail1  p_tail1  0  xdut.xcore.xif.tail1  0  1
+e_ampp   p_ampp   0  xdut.xcore.ampp       0  1
+e_ampn   p_ampn   0  xdut.xcore.ampn       0  1
+e_tail2  p_tail2  0  xdut.xcore.xif.tail2  0  1
+e_ifp    p_ifp    0  ifp                   0  1
+e_ifn    p_ifn    0  ifn                   0  1
+
+xc_gm1        p_srcp p_gp p_sp 0          sky130_fd_pr__nfet_01v8     w=8   l=0.25
+xc_gm2        p_srcn p_gn p_sn 0          sky130_fd_pr__nfet_01v8     w=8   l=0.25
+xc_gm_tail    p_gtail p_ngm 0 0           sky130_fd_pr__nfet_01v8     w=6   l=0.5
+xc_if1p       p_d1p p_mixp p_s1p 0        sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5
+xc_if1n       p_d1n p_mixn p_s1n 0        sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5
+xc_if1_tail   p_tail1 p_nif 0 0           sky130_fd_pr__nfet_01v8     w=4   l=0.5
+xc_if2p       p_ampp p_d1p p_tail2 0      sky130_fd_pr__nfet_01v8_lvt w=8   l=0.25
+xc_if2n       p_ampn p_d1n p_tail2 0      sky130_fd_pr__nfet_01v8_lvt w=8   l=0.25
+xc_if2_tail   p_tail2 p_nif 0 0           sky130_fd_pr__nfet_01v8     w=4   l=0.5
+xc_follower_p vdd p_ampp p_ifp p_ifp      sky130_fd_pr__nfet_01v8_lvt w=5   l=0.35
+xc_follower_n vdd p_ampn p_ifn p_ifn      sky130_fd_pr__nfet_01v8_lvt w=5   l=0.35
+xc_sink_p     p_ifp p_nif 0 0             sky130_fd_pr__nfet_01v8     w=4   l=0.5
+xc_sink_n     p_ifn p_nif 0 0             sky130_fd_pr__nfet_01v8     w=4   l=0.5
+xc_quad1      p_mixp p_gatep p_srcp 0     sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15
+xc_quad2      p_mixn p_gaten p_srcp 0     sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15
+xc_quad3      p_mixp p_gaten p_srcn 0     sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15
+xc_quad4      p_mixn p_gatep p_srcn 0     sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15
+
+* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 * Margins are kept from 100 ns on, one whole IF period of 25 ns. The quad
@@ -44,28 +96,29 @@ cload ifp   ifn   2p
 * crossings, where the quad must stay saturated.
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.gatep) v(xdut.gaten) @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xgm.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xif.xm1p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xif.xm1p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xif.xm1n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xif.xm1n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xif.xmt1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xif.xmt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xif.xm2p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xif.xm2p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xif.xm2n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xif.xm2n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xif.xmt2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xif.xmt2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xbuf.xmfn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xbuf.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+save v(xdut.gatep) v(xdut.gaten) @m.xc_gm1.msky130_fd_pr__nfet_01v8[vds] @m.xc_gm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_gm2.msky130_fd_pr__nfet_01v8[vds] @m.xc_gm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_gm_tail.msky130_fd_pr__nfet_01v8[vds] @m.xc_gm_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_if1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if1n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if1n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if1_tail.msky130_fd_pr__nfet_01v8[vds] @m.xc_if1_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_if2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if2n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if2n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if2_tail.msky130_fd_pr__nfet_01v8[vds] @m.xc_if2_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_follower_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_follower_p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_follower_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_follower_n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_sink_p.msky130_fd_pr__nfet_01v8[vds] @m.xc_sink_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_sink_n.msky130_fd_pr__nfet_01v8[vds] @m.xc_sink_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_quad1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_quad2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_quad3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_quad4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 tran 5p 125n 100n 5p
 let lo = v(xdut.gatep) - v(xdut.gaten)
-let gm1 = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let gm2 = @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_tail = @m.xdut.xcore.xgm.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let if1p = @m.xdut.xcore.xif.xm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xif.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
-let if1n = @m.xdut.xcore.xif.xm1n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xif.xm1n.msky130_fd_pr__nfet_01v8[vdsat]
-let if1_tail = @m.xdut.xcore.xif.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xif.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
-let if2p = @m.xdut.xcore.xif.xm2p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xif.xm2p.msky130_fd_pr__nfet_01v8[vdsat]
-let if2n = @m.xdut.xcore.xif.xm2n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xif.xm2n.msky130_fd_pr__nfet_01v8[vdsat]
-let if2_tail = @m.xdut.xcore.xif.xmt2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xif.xmt2.msky130_fd_pr__nfet_01v8[vdsat]
-let follower_p = @m.xdut.xcore.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let follower_n = @m.xdut.xcore.xbuf.xmfn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xbuf.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sink_p = @m.xdut.xcore.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_n = @m.xdut.xcore.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
-let quad1 = @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let quad2 = @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let quad3 = @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let quad4 = @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let gm1 = @m.xc_gm1.msky130_fd_pr__nfet_01v8[vds] - @m.xc_gm1.msky130_fd_pr__nfet_01v8[vdsat]
+let gm2 = @m.xc_gm2.msky130_fd_pr__nfet_01v8[vds] - @m.xc_gm2.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_tail = @m.xc_gm_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xc_gm_tail.msky130_fd_pr__nfet_01v8[vdsat]
+let if1p = @m.xc_if1p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_if1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let if1n = @m.xc_if1n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_if1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let if1_tail = @m.xc_if1_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xc_if1_tail.msky130_fd_pr__nfet_01v8[vdsat]
+let if2p = @m.xc_if2p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_if2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let if2n = @m.xc_if2n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_if2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let if2_tail = @m.xc_if2_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xc_if2_tail.msky130_fd_pr__nfet_01v8[vdsat]
+let follower_p = @m.xc_follower_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_follower_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let follower_n = @m.xc_follower_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_follower_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sink_p = @m.xc_sink_p.msky130_fd_pr__nfet_01v8[vds] - @m.xc_sink_p.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_n = @m.xc_sink_n.msky130_fd_pr__nfet_01v8[vds] - @m.xc_sink_n.msky130_fd_pr__nfet_01v8[vdsat]
+let quad1 = @m.xc_quad1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_quad1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let quad2 = @m.xc_quad2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_quad2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let quad3 = @m.xc_quad3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_quad3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let quad4 = @m.xc_quad4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc_quad4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 wrdata headroom.txt lo gm1 gm2 gm_tail if1p if1n if1_tail if2p if2n if2_tail follower_p follower_n sink_p sink_n quad1 quad2 quad3 quad4
 .endc
 

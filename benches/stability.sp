@@ -31,27 +31,28 @@ xdut   rfp rfn gatep gaten vlo ifp ifn pd vdd 0 birlo_core
 cload  ifp    ifn    2p
 
 * ----------------------------------------------------------------------------
-* Loop break at each R_F, stage-2 gate side
+* Loop break at each R_F return, stage-2 gate side
 * ----------------------------------------------------------------------------
-* The metal links rwfp and rwfn are opened in the control block and bridged
-* by vinj, so the DC point is unchanged. iinj injects current into the gate
-* node.
+* The metal links rwfp and rwfn of birlo_core are opened in the control block
+* and bridged by vinj, so the DC point is unchanged. iinj injects current into
+* the gate node. Both links sit outside if_amplifier, so the break is the same
+* on its extracted netlist.
 
-vinjp  xdut.xif.d1p  xdut.xif.fbp  dc 0 ac 0
-vinjn  xdut.xif.d1n  xdut.xif.fbn  dc 0 ac 0
-iinjp  0             xdut.xif.d1p  dc 0 ac 0
-iinjn  0             xdut.xif.d1n  dc 0 ac 0
+vinjp  xdut.d1p  xdut.fbp  dc 0 ac 0
+vinjn  xdut.d1n  xdut.fbn  dc 0 ac 0
+iinjp  0         xdut.d1p  dc 0 ac 0
+iinjn  0         xdut.d1n  dc 0 ac 0
 
 .control
-alter @r.xdut.xif.rwfp[resistance] = 1e12
-alter @r.xdut.xif.rwfn[resistance] = 1e12
+alter @r.xdut.rwfp[resistance] = 1e12
+alter @r.xdut.rwfn[resistance] = 1e12
 
 * differential, voltage injection
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 180
 ac dec 40 1e6 50e9
-let tv = -(v(xdut.xif.fbp) - v(xdut.xif.fbn))/(v(xdut.xif.d1p) - v(xdut.xif.d1n))
+let tv = -(v(xdut.fbp) - v(xdut.fbn))/(v(xdut.d1p) - v(xdut.d1n))
 let tv_dm = tv
 
 * differential, current injection
@@ -79,7 +80,7 @@ alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 0
 ac dec 40 1e6 50e9
-let tv_cm = -(v(xdut.xif.fbp) + v(xdut.xif.fbn))/(v(xdut.xif.d1p) + v(xdut.xif.d1n))
+let tv_cm = -(v(xdut.fbp) + v(xdut.fbn))/(v(xdut.d1p) + v(xdut.d1n))
 
 * Middlebrook combination
 let t_dm  = (ac1.tv_dm*ac2.ti_dm - 1)/(ac1.tv_dm + ac2.ti_dm + 2)

@@ -29,7 +29,7 @@ xpd_b_p    pd_b      sleep   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.1
 * Beta multiplier core
 * ----------------------------------------------------------------------------
 
-* PMOS unit w=20 l=0.5 for 50 uA at a V_SG near 1.15 V, which leaves the vlo
+* PMOS unit w=20 l=0.5 for 50 uA at a V_SG near 1.15 V, which leaves the vrf
 * mirror saturated at ss_cold
 xcore_p1   ncore     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
 xcore_p2   pbias     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
@@ -63,9 +63,10 @@ xcore_pn   ncore     sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.1
 * ngm reference
 * ----------------------------------------------------------------------------
 
-* two units at 100 uA, half the settling time of a single unit
+* two units at 100 uA, half the settling time of a single unit, w=6 a unit
+* to match the transconductor tail
 xgm_p      ngm       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5  nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xgm_n      ngm       ngm     vss       vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5  nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgm_n      ngm       ngm     vss       vss  sky130_fd_pr__nfet_01v8 w=12   l=0.5  nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xgm_off    ngm       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
@@ -73,7 +74,7 @@ xgm_off    ngm       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * ----------------------------------------------------------------------------
 
 * The switch is l=0.3 because an l=0.15 device leaked 0.3 uA at ff_hot. Its
-* drop of about 0.1 V is part of the V/R law and is trimmed out in R.
+* drop of about 0.1 V is part of the V/R law, and R was sized with it.
 xif_sw     if_top    sleep   vdd       vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.3  nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrif       if_top    nif     vss            sky130_fd_pr__res_high_po w=1 l=11.7
 
@@ -85,24 +86,28 @@ xif_off    nif       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * vrf replica
 * ----------------------------------------------------------------------------
 
-* gm device at 1/25 scale over 25 R_S (1 kohm) and the tail drop (5.1 kohm)
-xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xrf_n      vrf       vrf     rf_source vss  sky130_fd_pr__nfet_01v8 w=3.2  l=0.25 nf=1 ad=0.93 as=0.93 pd=6.98  ps=6.98
-xrf_rs     rf_source rf_tail vss            sky130_fd_pr__res_high_po w=1 l=1.95
-xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=1 l=14.8
+* gm device at 2/25 scale over 12.5 R_S (0.5 kohm) and the tail drop
+* (2.1 kohm, 0.22 V at tt, matched to the wider tail's V_DSsat). Two units,
+* because after a supply ramp vrf charges the 4 pF of the gm coupling caps
+* from 0 V, which took 233 ns at ss_cold with one.
+xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5  nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrf_n      vrf       vrf     rf_source vss  sky130_fd_pr__nfet_01v8 w=6.4  l=0.25 nf=2 ad=0.93 as=1.86 pd=6.98  ps=13.96
+xrf_rs     rf_source rf_tail vss            sky130_fd_pr__res_high_po w=2 l=1.95
+xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2 l=12
 xrf_sw     rf_bot    pd_b    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xrf_hold   vrf       pd_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
-* vlo replica
+* vlo load replica
 * ----------------------------------------------------------------------------
 
-* quad device at 1/12.5 scale over the source drop (13.3 kohm, 0.66 V at tt)
-xlo_p      vlo       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xlo_n      vlo       vlo     lo_source vss  sky130_fd_pr__nfet_01v8 w=3.2  l=0.15 nf=1 ad=0.93 as=0.93 pd=6.98  ps=6.98
-xlo_rs     lo_source lo_bot  vss            sky130_fd_pr__res_high_po w=1 l=40.5
-xlo_sw     lo_bot    pd_b    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xlo_hold   vlo       pd_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* One ngm unit through R_rep from vdd puts vlo 0.15 V under vdd at tt, so
+* vlo follows the mixer output level, which is vdd less a constant-gm drop
+* across R_L. A PMOS replica cannot sit this close to vdd at ff, 85 C and
+* 1.62 V. In power-down ngm is at vss, the sink is off and R_rep holds vlo at
+* vdd.
+xlo_r      vdd       vlo     vss            sky130_fd_pr__res_high_po w=1.41 l=11.8
+xlo_n      vlo       ngm     vss       vss  sky130_fd_pr__nfet_01v8 w=6    l=0.5  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ----------------------------------------------------------------------------
 * Wake boost

@@ -19,9 +19,15 @@
 
 xgm    rfp rfn srcp srcn vrf ngm vss              transconductor
 xquad  gatep gaten srcp srcn mixp mixn vss        lo_quad
-xif    mixp mixn ampp ampn nif vdd vss            if_amplifier
+xif    mixp mixn ampp ampn d1p d1n fbp fbn nif vdd vss  if_amplifier
 xbuf   ampp ampn ifp ifn nif vdd vss              output_buffer
 xbias  pd ngm nif vrf vlo vdd vss                 bias_generator
+
+* feedback links
+* Metal-1 links close the Cherry-Hooper R_F loops outside the drawn cell, so
+* that the stability testbench can open them on the extracted cell too.
+rwfp   fbp  d1p  sky130_fd_pr__res_generic_m1 w=0.5 l=2
+rwfn   fbn  d1n  sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
 * wire loads
 * Estimates for routes of 50 to 300 um on metal 2 and 3 at about 0.1 fF/um.
@@ -31,6 +37,10 @@ cw_gatep  gatep vss  10f
 cw_gaten  gaten vss  10f
 cw_mixp   mixp  vss  15f
 cw_mixn   mixn  vss  15f
+cw_d1p    d1p   vss  5f
+cw_d1n    d1n   vss  5f
+cw_fbp    fbp   vss  5f
+cw_fbn    fbn   vss  5f
 cw_ampp   ampp  vss  10f
 cw_ampn   ampn  vss  10f
 cw_ifp    ifp   vss  20f

@@ -16,7 +16,7 @@ SUM_TOLERANCE = 0.01
 # run, so that no device drops out of the estimate unseen.
 SOURCE  = ("rsrcp", "rsrcn")
 RF_SIDE = ("xdut.xgm.",)
-IF_SIDE = ("xdut.xquad.", "xdut.xif.", "xdut.xbuf.", "xdut.xbias.", "xlo.")
+IF_SIDE = ("xdut.xquad.", "xdut.xif.", "xdut.rwf", "xdut.xbuf.", "xdut.xbias.", "xlo.")
 BENCH   = ("rgp", "rgn", "rlop", "rlon", "rpd", "xhpo.", "xgpo.")
 
 
