@@ -87,13 +87,13 @@ xif_off    nif       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * ----------------------------------------------------------------------------
 
 * gm device at 2/25 scale over 12.5 R_S (0.5 kohm) and the tail drop
-* (2.1 kohm, 0.22 V at tt, matched to the wider tail's V_DSsat). Two units,
+* (1.9 kohm, 0.19 V at tt, matched to the wider tail's V_DSsat). Two units,
 * because after a supply ramp vrf charges the 4 pF of the gm coupling caps
 * from 0 V, which took 233 ns at ss_cold with one.
 xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5  nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrf_n      vrf       vrf     rf_source vss  sky130_fd_pr__nfet_01v8 w=6.4  l=0.25 nf=2 ad=0.93 as=1.86 pd=6.98  ps=13.96
 xrf_rs     rf_source rf_tail vss            sky130_fd_pr__res_high_po w=2 l=1.95
-xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2 l=12
+xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2 l=10.5
 xrf_sw     rf_bot    pd_b    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xrf_hold   vrf       pd_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
