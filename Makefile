@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: conversion bench test measure-tests signoff clean
+.PHONY: conversion bench layout figures test measure-tests signoff clean
 
 # main job: conversion gain and power at one corner
 conversion:
@@ -18,8 +18,16 @@ conversion:
 bench:
 	$(SIGNOFF) sim signoff/birlo.toml $(BENCH) --corner $(CORNER)
 
+# drawn core, into build/gds
+layout:
+	$(PYTHON) layout/core.py build/gds
+
+# layout pictures for the documents, from the built GDS
+figures: layout
+	$(PYTHON) layout/figures.py build/gds doc/figures
+
 # measurement tests, then every sign-off configuration in full
-test: measure-tests signoff
+test: measure-tests layout signoff
 
 measure-tests:
 	$(PYTHON) -m pytest -q measure
