@@ -10,9 +10,14 @@ Birlo design review record
 ===========
 
 The plan was reviewed before design against the specification and the
-locked limits, by reading and hand calculation. Each finding is listed
-below with the fix that the design carries and the test or run that covers
-it. Severity is the one given in the review.
+locked limits, by reading and hand calculation (R1 to R12). The first cut
+was then read and run at the crossings of the specification's ranges (V1 to
+V6), and the mend of V1, which changed the quad bias and the ports of
+if_amplifier, was read by a fresh reviewer who had only the specification
+and the changed plan (F1 to F4). D1 and D2 are decisions taken during the
+design. Each finding is listed below with the fix that the design carries
+and the test or run that covers it. Severity is the one given in the
+review.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +43,8 @@ it. Severity is the one given in the review.
      - Swing budgeted at ss_cold, headroom at ff_hot. The IF amplifier
        and buffer take the V/R current nif.
      - row headroom at ss_cold and ff_hot, every saturated device of the
-       signal path, the quad at the LO crossings only. The ff 1.62 V 85 C
-       crossing is not run yet.
+       signal path, the quad at the LO crossings only, and row
+       headroom_ff_1v62 at the ff, 85 C, 1.62 V crossing.
    * - R3
      - Stage 2 at 0.5 mA a side swings 0.07 V at ss_cold against the
        0.2 V that -15 dBm needs.
@@ -50,10 +55,10 @@ it. Severity is the one given in the review.
      - An open input puts P1dB near -16.5 dBm, and no termination meets
        both P1dB and noise at 11.5 dB of gain.
      - high
-     - Kit termination R_T of 270 ohm across the pins, gain target
-       10.5 dB at typical.
-     - compression and noise at typical (rows p1db and noise), and the
-       termination sweep in section 2.
+     - Kit termination R_T across the pins, 270 ohm in the first cut and
+       200 ohm since the V1 mend raised the gain (failure 1.10).
+     - compression at every corner and noise at typical (rows p1db and
+       noise), and the termination sweep in section 2.1.
    * - R5
      - The noise testbench held the quad through the LO sources, whose
        coupling caps are open at DC, so both states had zero gain.
@@ -106,7 +111,7 @@ it. Severity is the one given in the review.
      - Six tones a run at -40 dBm in total, on a 10 MHz grid chosen so
        that no second- or third-order product of a set is a tone.
      - bandwidth at every corner (row bandwidth), and the single-tone
-       comparison in section 2.
+       comparison in section 2.1.
    * - R12
      - An open pd pin drifts to mid-rail and the macro draws tens of uA.
      - low
@@ -130,12 +135,95 @@ it. Severity is the one given in the review.
        stress_v so that it stays visible.
      - function and powerdown at ff_hot print gate_bulk_v.
 
+   * - V1
+     - ff, 85 C, 1.62 V: gain 7.30 dB (6.71 dB under mismatch) with the gm
+       pair, the IF stage-1 tail and the quad out of saturation.
+     - high
+     - Low-threshold quad and IF pairs, a wider gm tail, vlo from a load
+       replica (F1), R_F raised to 2.0 kohm, R_D2 lowered to 553 ohm and
+       R_T to 200 ohm (failures 1.7 to 1.10).
+     - rows gain_ff_1v62, gain_mismatch_ff_1v62 and headroom_ff_1v62 of
+       signoff/birlo.toml, and the crossings in section 2.2.
+   * - V2
+     - Gain 2.1 dB higher at 1.98 V than at 1.62 V (ss, -40 C), because
+       nif follows the supply.
+     - medium
+     - Not mended. The supply-tracking nif is what keeps the IF stack
+       saturated at 1.62 V. A supply-independent current would have to be
+       set at its 1.62 V value, which leaves the binding gains at 1.62 V
+       as they are and only lowers those at 1.98 V. The spread is given in
+       the README.
+     - crossings in section 2.2 (gain at both supplies).
+   * - V3
+     - P1dB at ss_cold had 1.05 dB of margin on the schematic.
+     - medium
+     - R_T at 200 ohm holds the margin after the gain rose.
+     - row p1db with the drawn cells extracted, and the P1dB mismatch at
+       ss_cold in section 2.3.
+   * - V4
+     - The start-up bench loaded the bias generator with stale copies of
+       its loads.
+     - medium
+     - The bench runs the whole macro and reads the bias currents in
+       blocks that stay schematics. It showed a 233 ns start after a
+       supply ramp at ss_cold, mended with a two-unit vrf replica.
+     - row startup at every corner.
+   * - V5
+     - The stability bench opened the loop by device name, which
+       extraction renumbers.
+     - high
+     - The R_F returns leave if_amplifier as ports fbp and fbn and meet the
+       stage-2 gates d1p and d1n through metal links in birlo_core, which
+       is never drawn. The bench opens the links there.
+     - row stability at every corner on the extracted if_amplifier.
+   * - V6
+     - A comment spoke of a trim in a design that has none.
+     - low
+     - The comment now says that R was sized with the switch drop.
+     - Reading of circuits/bias_generator.spice.
+   * - F1
+     - Fresh review of the V1 mend: the vlo replica PMOS must sit within
+       0.2 V of vdd at ff, 85 C, 1.62 V, so it stays in triode and vlo
+       follows the supply.
+     - high
+     - vlo from one ngm unit through R_rep from vdd (failure 1.8).
+     - rows headroom and headroom_ff_1v62, crossings in section 2.2.
+   * - F2
+     - Fresh review: opening the links removes the R_F current, so the
+       bench would read the open-loop stage-2 gain.
+     - medium
+     - None needed. The bench bridges each opened link with the series
+       injection source of the Middlebrook double injection, so R_F keeps
+       its current and both modes are measured. Wire loads were added on
+       fbp, fbn, d1p and d1n.
+     - row stability, and measure/tests/test_stability.py for the feedback
+       sign.
+   * - F3
+     - Fresh review: res_high_po of 1 um width is not a width that the
+       kit's KLayout LVS deck extracts.
+     - high
+     - R_1 and R_F were redrawn at w=1.41 with the same resistance.
+     - LVS of if_amplifier in signoff/if_amplifier.toml.
+   * - F4
+     - Fresh review: P1dB at ss, -40 C, 1.98 V might fall under -15 dBm,
+       because the gain is 2 dB higher there.
+     - medium
+     - Not confirmed. The crossing run gave -12.54 dBm, because P1dB at
+       ss is set by the transconductor, whose current does not follow the
+       supply.
+     - crossings in section 2.2.
+
 2. Runs outside CI
 ==================
 
 The runs below were made once with signoff sim on scratch copies of the
-circuits, which are not kept in the repository. All figures come from the
-schematic.
+project, which are not kept in the repository.
+
+2.1 First cut
+-------------
+
+The two runs of this section were made on the first cut, before the V1
+mend, and come from the schematic.
 
 The termination sweep for R4 replaced R_T at tt. It confirms 270 ohm,
 because 400 ohm would take about 0.65 dB off the P1dB at ss_cold, which has
@@ -188,5 +276,114 @@ single-tone gain within 0.02 dB.
 The multitone sets have no 200 or 600 MHz tone, so the nearest tones (190
 and 580 MHz) were compared.
 
-The crossings outside CI (ss at -40 C, ff at 85 C and 1.62 V, passives
-against transistors) are not run yet.
+2.2 Crossings
+-------------
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges, on the design as committed with lo_quad and
+if_amplifier extracted and the other blocks as schematics. The scratch copy
+added two corners to the limits, ss with res and cap low and ff with res and
+cap high, and the supply was set with ``--at vdd``. No mismatch was applied.
+The table below gives the figures. Every one meets its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, res and cap
+     - Supply (V)
+     - Gain (dB)
+     - P1dB (dBm)
+     - Headroom (mV)
+     - IF BW (MHz)
+     - Phase margin (deg)
+     - Start-up (ns)
+   * - ss, -40 C, high
+     - 1.62
+     - 12.66
+     - -14.27
+     - 64.8
+     - 298
+     - 99.4
+     - 143.7
+   * - ss, -40 C, high
+     - 1.98
+     - 14.81
+     - -12.54
+     - 80.4
+     - 363
+     - 92.0
+     - 120.9
+   * - ss, -40 C, low
+     - 1.62
+     - 11.67
+     - -12.55
+     - 76.5
+     - 358
+     - 105.6
+     - 96.4
+   * - ss, -40 C, low
+     - 1.98
+     - 13.83
+     - -10.62
+     - 95.9
+     - 437
+     - 97.0
+     - 78.0
+   * - ff, 85 C, low
+     - 1.62
+     - 9.62
+     - -10.37
+     - 69.9
+     - 306
+     - 114.6
+     - 80.9
+   * - ff, 85 C, low
+     - 1.98
+     - 11.37
+     - -8.80
+     - 75.8
+     - 366
+     - 106.2
+     - 67.1
+   * - ff, 85 C, high
+     - 1.62
+     - 11.57
+     - -12.01
+     - 75.1
+     - 255
+     - 107.5
+     - 119.9
+   * - ff, 85 C, high
+     - 1.98
+     - 13.40
+     - -10.79
+     - 95.4
+     - 308
+     - 100.3
+     - 102.9
+
+The gain spans 9.62 to 14.81 dB over these crossings. The ff, 85 C, 1.62 V
+case is kept as rows of signoff/birlo.toml (gain_ff_1v62,
+gain_mismatch_ff_1v62 and headroom_ff_1v62).
+
+2.3 Mismatch away from typical
+------------------------------
+
+Eight fixed-seed mismatch samples were run once at ss_cold and at the
+ff, 85 C, 1.62 V crossing, on the same netlists. The figures are given below
+as the range over the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - P1dB (dBm)
+   * - ss_cold
+     - 11.90 to 12.75
+     - -14.40 to -13.88
+   * - ff, 85 C, 1.62 V
+     - 9.29 to 9.90
+     - -10.55 to -9.91
+
+The P1dB at ss_cold keeps at least 0.6 dB of margin in every sample.

@@ -70,6 +70,42 @@ margin could be measured. R_F and the stage-1 degeneration were lowered, and
 the loop gain is now 7.0 to 7.8 dB with 88 to 92 degrees of margin
 (stability).
 
+1.7 Gain under 8 dB at ff, 85 C and 1.62 V
+-------------------------------------------
+
+At the crossing of the fast process, 85 C and 1.62 V the first cut gave
+7.30 dB (conversion, ff_hot with vdd at 1.62 V, schematic). The mixer loads
+drop 0.61 V there, the vlo replica PMOS was in triode and clamped vlo near
+vdd, and the gm pair and the IF stage-1 tail were out of saturation at
+-13 dBm. The quad and both IF pairs became low-threshold devices, the gm tail
+and its reference were widened for a lower V_DSsat, and R_F went from 1.55 to
+2.0 kohm. The gain there is now 9.7 dB with every margin above 58 mV.
+
+1.8 vlo replica clamped at low supply
+-------------------------------------
+
+The fresh review of the mend showed that the PMOS of the vlo replica still
+had to sit within 0.2 V of vdd at ff, 85 C and 1.62 V, so it stayed in triode
+and vlo followed the supply instead of the mixer output. vlo now comes from a
+load replica: one ngm unit through R_rep from vdd, which holds vlo 0.15 to
+0.21 V under vdd at every corner and pulls it to vdd in power-down without a
+switch.
+
+1.9 Buffer sink out of saturation at ss_cold
+--------------------------------------------
+
+With R_F at 2.0 kohm the output swing at -13 dBm grew, and the buffer sinks
+kept only 12 mV at ss_cold (headroom, schematic). R_D2 went from 616 to
+553 ohm, which lifts the stage-2 output and the IF pins by about 50 mV. The
+sinks keep 71 mV.
+
+1.10 P1dB margin at ss_cold
+---------------------------
+
+The higher gain left P1dB at ss_cold 0.15 dB over the limit (compression,
+schematic). R_T went from 270 to 200 ohm, which puts less of the available
+power on the pins and brings P1dB to -14.3 dBm, for 0.3 dB more noise figure.
+
 2. Benches
 ==========
 
@@ -90,3 +126,23 @@ With a 1 us supply ramp the start-up figure counted from the 50% point of
 the supply and timed the ramp itself, because nif follows vdd. The ramp is
 now 100 ns. Trapezoidal integration also made the supply sense current ring
 by 5% at ff_hot, so the deck uses Gear integration.
+
+2.3 Start-up bench with stand-in loads
+--------------------------------------
+
+The start-up bench loaded the bias generator with copies of the tail devices
+held at fixed drain voltages, so it never saw that the transconductor tail
+depends on vrf. With the whole macro as load, the tail current after a
+supply ramp settled in 233 ns at ss_cold, because the one-unit vrf replica
+had to charge the 4 pF of the gm coupling caps from 0 V. The vrf replica now
+carries two units, and the figure is 142 ns.
+
+2.4 Probes by device name
+-------------------------
+
+The headroom bench read V_DS and V_DSsat of each device by its instance name,
+and the stability bench opened the R_F links by theirs. Extraction renumbers
+the devices of a drawn cell, so neither would have run on the drawn core. The
+headroom bench now copies each device and drives the copy from the real nets
+through unity buffers, and the R_F links moved out of if_amplifier into
+birlo_core, which is not drawn.

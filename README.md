@@ -23,43 +23,73 @@ process and temperature, and a V/R current biases the IF stages.
 
 The table below gives the figures of each locked row at the three corners,
 from `signoff run signoff/birlo.toml` in a whole .ci/run on a fresh clone.
-Every block is simulated from its schematic, because no block is drawn yet.
-The noise figure is a .noise estimate with the quad held in each switching
-state, so it leaves out noise folded from the LO harmonics.
+lo_quad and if_amplifier are simulated from their drawn layouts, extracted
+by Magic with capacitance only. The transconductor, lo_input,
+output_buffer, bias_generator and the two levels of birlo.spice are
+simulated from their schematics, with estimated wire loads. signoff's own
+table marks these rows "on the schematic", because part of each netlist is
+schematic. The noise figure is a .noise estimate with the quad held in each
+switching state, so it leaves out noise folded from the LO harmonics.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain, woken from power-down (dB) | >= 8 | 10.83 | 10.77 | 9.64 |
-| Conversion gain (dB) | >= 8 | 10.81 | 10.75 | 9.62 |
-| IF -3 dB bandwidth (MHz) | >= 150 | 344 | 313 | 382 |
-| Input P1dB (dBm) | >= -15 | -10.96 | -13.95 | -8.43 |
-| DSB noise figure estimate (dB) | <= 15, tt | 13.59 | | |
-| Power (mW) | <= 16, tt | 13.12 | | |
-| Power-down current (uA) | <= 2, ff_hot | | | 0.116 |
-| Wake-up to within 1 dB (ns) | <= 200 | 28.0 | 29.5 | 38.5 |
-| Slowest bias start-up (ns) | <= 200 | 47.9 | 48.4 | 47.5 |
-| Cherry-Hooper phase margin (deg) | >= 45 | 90.0 | 87.9 | 92.4 |
+| Conversion gain, woken from power-down (dB) | >= 8 | 12.92 | 12.68 | 11.39 |
+| Conversion gain (dB) | >= 8 | 12.90 | 12.66 | 11.37 |
+| IF -3 dB bandwidth (MHz) | >= 150 | 329 | 298 | 366 |
+| Input P1dB (dBm) | >= -15 | -11.37 | -14.27 | -8.80 |
+| DSB noise figure estimate (dB) | <= 15, tt | 13.74 | | |
+| Power (mW) | <= 16, tt | 13.35 | | |
+| Power-down current (uA) | <= 2, ff_hot | | | 0.106 |
+| Wake-up to within 1 dB (ns) | <= 200 | 28.0 | 30.5 | 36.5 |
+| Slowest bias start-up (ns) | <= 200 | 95.7 | 143.7 | 67.1 |
+| Cherry-Hooper phase margin (deg) | >= 45 | 101.9 | 99.4 | 106.2 |
 
 The mismatch rows run 8 fixed-seed samples at tt. The conversion gain spans
-10.15 to 10.97 dB and P1dB -11.00 to -10.55 dBm.
+12.52 to 12.99 dB and P1dB -11.53 to -10.99 dBm.
 
 The project keeps rows of its own, from the design review. Their figures,
 from the same run, are listed below.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Supply current with pd left open from vdd/2, ff_hot (uA) | <= 2 | 0.127 |
-| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | <= 1.98 | 1.58 awake, 0.59 powered down |
-| Worst V_DS - V_DSsat at -13 dBm (mV) | >= 50 | 68.5 at ss_cold, 74.1 at ff_hot |
+| Conversion gain at ff, 85 C, 1.62 V (dB) | >= 8 | 9.62 |
+| Conversion gain there, 8 mismatch samples (dB) | >= 8 | 9.29 to 9.90 |
+| Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | >= 50 | 69.9 |
+| Worst V_DS - V_DSsat at -13 dBm (mV) | >= 50 | 64.8 at ss_cold, 75.8 at ff_hot |
+| Supply current with pd left open from vdd/2, ff_hot (uA) | <= 2 | 0.117 |
+| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | <= 1.98 | 1.60 awake, 0.40 powered down |
 | res_high_po and res_generic_po noise against 4kT/R | 0.98 to 1.02 | 1.00 and 1.00 |
 
-The gate of the quad reaches 2.35 V above the substrate at ff_hot in
-power-down while the LO runs. That figure is printed as gate_bulk_v and
-discussed in the design review.
+The gate of the quad reaches 2.34 V above the substrate at ff_hot while the
+LO runs, because vlo sits near vdd. That figure is printed as gate_bulk_v and
+discussed in the design review (D2).
 
-The model rows (model agreement and IIP3), the layouts of lo_quad and
-if_amplifier, the layout and model faults and the datasheet are not built
-yet. They stand in signoff/pending.
+The drawn cells have configurations of their own, each with one bench on
+that cell. Both show zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, and an LVS match, in the same CI run.
+
+| Cell | Size (um) | Row | Limit | Worst of tt, ss_cold, ff_hot |
+|---|---|---|---|---|
+| lo_quad | 23.7 x 7.4 | Switch on-resistance at the LO peak (ohm) | <= 50 | 40.4 |
+| if_amplifier | 50.9 x 56.3 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 58.4 |
+| if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 308 |
+
+Over the crossings of the specification's ranges (ss at -40 C and ff at
+85 C, each with both supplies and with both passive corners), run once
+outside CI on the same netlists, the conversion gain spans 9.62 dB (ff,
+85 C, 1.62 V, res and cap low) to 14.81 dB (ss, -40 C, 1.98 V, res and cap
+high). About 2 dB of that spread comes from the supply, because the IF
+currents follow it. The design review, section 2, gives every crossing and
+the mismatch runs at ss_cold and at ff, 85 C, 1.62 V.
+
+The model rows (model agreement and IIP3), the model fault and the
+datasheet are not built yet. They stand in signoff/pending.
+
+![lo_quad](doc/figures/lo_quad.png)
+![if_amplifier](doc/figures/if_amplifier.png)
+
+The two layout pictures are made by `make figures` (layout/figures.py) from
+the GDS that layout/core.py builds.
 
 ## 2. Use
 
@@ -78,23 +108,27 @@ CORNER=ss_cold`.
 
 ## 3. Tools
 
-The project needs ngspice, the SKY130 PDK under $PDK_ROOT, Python 3 with
-numpy, scipy and pytest, and `signoff`, the sign-off tool that judges every
-row. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Magic and netgen (which signoff runs for
+extraction and LVS), KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with
+numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off
+tool that judges every row. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off. SIGNOFF OPEN means that everything that failed
+is listed in signoff/pending.
 .ci/run installs the Python packages and make and patch where they are
-missing, checks that signoff and ngspice exist, and calls `make test`.
+missing, checks that signoff, ngspice, magic, netgen and klayout exist, and
+calls `make test`, which builds the layout before the sign-off.
 
 ## 4. Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf block, birlo.spice with the core and macro levels |
-| benches/ | ngspice testbenches, one a bench of signoff/birlo.toml |
+| benches/ | ngspice testbenches, one a bench of a signoff configuration |
 | measure/ | Python measurements that the benches call, with their tests |
-| signoff/ | birlo.toml, the copied limits, and the pending list |
+| layout/ | klayout.db script of the drawn cells, and their pictures |
+| signoff/ | birlo.toml, lo_quad.toml, if_amplifier.toml, the copied limits, and the pending list |
 | tests/faults/ | planted faults, applied by `signoff run` to a copy |
-| doc/ | design review record and design failures |
+| doc/ | design review record, design failures and figures |
 
 ## 5. CI run times
 
