@@ -132,19 +132,23 @@ calls `make test`, which builds the layout before the sign-off.
 
 ## 5. CI run times
 
-A whole .ci/run on a fresh clone with 8 cores took about 2 minutes: 13 s of
-measurement tests, 80 s for the spec check and 12 s for the planted fault.
-The table below gives the wall time of each bench run in that run, read from
-the file times of its run folder, with up to 8 runs in parallel.
+A whole .ci/run on a fresh clone with 8 cores took about 7 minutes: 11 s of
+measurement tests, 326 s for the spec check of signoff/birlo.toml and 44 s
+for its planted fault, and under 20 s for each drawn cell's configuration
+(DRC, LVS, extraction, its own bench and its layout faults). The table below
+gives the wall time of each bench run of signoff/birlo.toml in that run,
+read from the file times of its run folder, with up to 8 runs in parallel.
+The extracted cells simulate every finger as a device of its own, so each
+run takes about three times as long as on the schematic.
 
 | Bench | Runs | Wall time per run (s) |
 |---|---|---|
-| conversion | 3 corners, 8 mismatch samples | 12 to 14 |
-| compression | 3 corners, 8 mismatch samples | 18 to 21 |
-| bandwidth | 3 corners | 27 to 30 |
-| function | 3 corners | 21 to 27 |
-| noise | tt | 12 |
-| powerdown | ff_hot | 18 |
-| startup | 3 corners | 8 to 9 |
-| stability | 3 corners | 1 |
-| headroom | ss_cold, ff_hot | 10 to 11 |
+| conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 41 to 51 |
+| compression | 3 corners, 8 mismatch samples | 58 to 65 |
+| bandwidth | 3 corners | 86 to 94 |
+| function | 3 corners | 76 to 78 |
+| noise | tt | 46 |
+| powerdown | ff_hot | 69 |
+| startup | 3 corners | 35 to 40 |
+| stability | 3 corners | 1 to 2 |
+| headroom | ss_cold, ff_hot, ff 1.62 V | 45 to 48 |
