@@ -79,7 +79,8 @@ drop 0.61 V there, the vlo replica PMOS was in triode and clamped vlo near
 vdd, and the gm pair and the IF stage-1 tail were out of saturation at
 -13 dBm. The quad and both IF pairs became low-threshold devices, the gm tail
 and its reference were widened for a lower V_DSsat, and R_F went from 1.55 to
-2.0 kohm. The gain there is now 9.7 dB with every margin above 58 mV.
+2.0 kohm. In the CI run, with the drawn cells extracted, the gain there is
+9.62 dB and the worst saturation margin 69.9 mV.
 
 1.8 vlo replica clamped at low supply
 -------------------------------------
@@ -97,7 +98,7 @@ switch.
 With R_F at 2.0 kohm the output swing at -13 dBm grew, and the buffer sinks
 kept only 12 mV at ss_cold (headroom, schematic). R_D2 went from 616 to
 553 ohm, which lifts the stage-2 output and the IF pins by about 50 mV. The
-sinks keep 71 mV.
+sinks keep 71 mV (headroom, ss_cold, schematic).
 
 1.10 P1dB margin at ss_cold
 ---------------------------
@@ -135,7 +136,7 @@ held at fixed drain voltages, so it never saw that the transconductor tail
 depends on vrf. With the whole macro as load, the tail current after a
 supply ramp settled in 233 ns at ss_cold, because the one-unit vrf replica
 had to charge the 4 pF of the gm coupling caps from 0 V. The vrf replica now
-carries two units, and the figure is 142 ns.
+carries two units, and the figure is 143.7 ns in the CI run.
 
 2.4 Probes by device name
 -------------------------
