@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from measure import modelfit                                     # noqa: E402
 from measure.conversion import conversion_figures                # noqa: E402
 from measure.noise import read_point                             # noqa: E402
+from measure.two_tone import two_tone_iip3                       # noqa: E402
 from measure.waveform import (MeasurementError, Window, decibels, read_wrdata,   # noqa: E402
                               run, supply_voltage)
 
@@ -290,17 +291,10 @@ def conversion_gain(folder, output):
     return decibels(window.amplitude(if_out, IF_HZ) / window.amplitude(rf, RF_HZ), "IF to RF")
 
 
-def two_tone_iip3(folder, output):
-    _, (time, _, if_out) = read_wrdata(folder / output, 3)
-    window = Window(time, SETTLE, TWO_TONE_SPAN, max(TONES_HZ))
-    low, high = (frequency - LO_HZ for frequency in TONES_HZ)
-    fundamental = [window.amplitude(if_out, frequency) for frequency in (low, high)]
-    third = [window.amplitude(if_out, frequency) for frequency in (2 * low - high, 2 * high - low)]
-    floor = 1e-9 * max(fundamental)
-    if min(third) <= floor:
-        raise MeasurementError("no third-order product above the numerical floor")
-    return min(TONE_DBM + decibels(f / t, "fundamental to third order") / 2
-               for f, t in zip(fundamental, third))
+def model_iip3(folder, output):
+    _, (time, rf, if_out) = read_wrdata(folder / output, 3)
+    iip3, _ = two_tone_iip3(time, rf, if_out, TONE_DBM, LO_HZ, TONES_HZ, SETTLE, TWO_TONE_SPAN)
+    return iip3
 
 
 def measure(argv):
@@ -332,7 +326,7 @@ def measure(argv):
              model_deck(osdi, parameters, two_tone_rf(), SETTLE + TWO_TONE_SPAN, "model_two_tone.txt"),
              "model_two_tone.txt")
     model_gain = conversion_gain(folder, "model_conversion.txt")
-    iip3 = two_tone_iip3(folder, "model_two_tone.txt")
+    iip3 = model_iip3(folder, "model_two_tone.txt")
 
     # transistor run
     simulate(folder, "transistor", transistor_conversion_deck(transistor_header(header, netlist, levels_text())),

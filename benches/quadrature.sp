@@ -1,0 +1,64 @@
+Birlo quadrature pair gain and phase balance
+* ----------------------------------------------------------------------------
+* quadrature.sp   I/Q gain and phase balance at -30 dBm
+* ----------------------------------------------------------------------------
+
+.include ../circuits/birlo_iq.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* RF EMF per side is sqrt(200 * P) for a 100 ohm differential source. Both
+* macros terminate the RF input, so the pins see 100 ohm differential.
+
+.param prf_dbm  = -30
+.param vrf_side = {sqrt(200 * 1e-3 * pwr(10, prf_dbm / 10))}
+.param frf      = 2.44e9
+.param flo      = 2.40e9
+
+vsup   vdd    0      {vdd}
+
+vrfp   emfp   0      sin(0 {vrf_side} {frf} 0 0 0)
+vrfn   emfn   0      sin(0 {vrf_side} {frf} 0 0 180)
+rsrcp  emfp   rfp    50
+rsrcn  emfn   rfn    50
+
+* LO, I at 0 and Q at 90 degrees
+vloip  liemfp 0      sin(0 0.4 {flo} 0 0 0)
+vloin  liemfn 0      sin(0 0.4 {flo} 0 0 180)
+rloip  liemfp loip   50
+rloin  liemfn loin   50
+
+vloqp  lqemfp 0      sin(0 0.4 {flo} 0 0 90)
+vloqn  lqemfn 0      sin(0 0.4 {flo} 0 0 270)
+rloqp  lqemfp loqp   50
+rloqn  lqemfn loqn   50
+
+vpd    pdin   0      0
+rpd    pdin   pd     200
+
+* ----------------------------------------------------------------------------
+* Device under test and IF loads
+* ----------------------------------------------------------------------------
+
+xdut   rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn pd vdd 0 birlo_iq
+cloadi ifip   ifin   2p
+cloadq ifqp   ifqn   2p
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* 100 ns of settling, then two 25 ns common periods of RF, LO and IF.
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p 150n 95n 5p
+let rf  = v(rfp) - v(rfn)
+let ifi = v(ifip) - v(ifin)
+let ifq = v(ifqp) - v(ifqn)
+wrdata quadrature.txt rf ifi ifq
+.endc
+
+.end
