@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: conversion bench layout figures test measure-tests signoff clean
+.PHONY: conversion bench layout figures iip3 plots test measure-tests signoff clean
 
 # main job: conversion gain and power at one corner
 conversion:
@@ -25,6 +25,18 @@ layout:
 # layout pictures for the documents, from the built GDS
 figures: layout
 	$(PYTHON) layout/figures.py build/gds doc/figures
+
+# two-tone input IP3 at the three corners, into build/iip3
+iip3:
+	@for corner in tt ss_cold ff_hot; do \
+		echo "== two_tone $$corner"; \
+		$(SIGNOFF) sim signoff/birlo.toml two_tone --corner $$corner --samples 0 \
+			--out build/iip3/$$corner || exit 1; \
+	done
+
+# datasheet curves, from runs of their own in build/plots
+plots: layout
+	$(PYTHON) doc/plots.py --signoff $(SIGNOFF)
 
 # measurement tests, then every sign-off configuration in full
 test: measure-tests layout signoff
