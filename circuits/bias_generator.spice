@@ -29,14 +29,15 @@ xpd_b_p    pd_b      sleep   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.1
 * Beta multiplier core
 * ----------------------------------------------------------------------------
 
-* PMOS unit w=20 l=0.5 for 50 uA at a V_SG near 1.15 V, which leaves the vrf
-* mirror saturated at ss_cold
-xcore_p1   ncore     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xcore_p2   pbias     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4 ad=5.8  as=5.8  pd=40.58 ps=40.58
+* PMOS unit w=40 l=1 for 50 uA. The core and its mirrors are four times the
+* area of a minimum design because two macros of a quadrature pair each have
+* their own bias, and their current mismatch sets the I/Q balance.
+xcore_p1   ncore     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
+xcore_p2   pbias     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
 
-* one bias unit against four, K = 4
-xcore_n1   ncore     ncore   vss       vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xcore_n2   pbias     ncore   nsource   vss  sky130_fd_pr__nfet_01v8 w=16   l=0.5  nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* one bias unit against four, K = 4, l=1 for matching
+xcore_n1   ncore     ncore   vss       vss  sky130_fd_pr__nfet_01v8 w=8    l=1    nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+xcore_n2   pbias     ncore   nsource   vss  sky130_fd_pr__nfet_01v8 w=32   l=1    nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
 
 * R_B near 1.9 kohm, set for 50 uA per unit at tt
 xrb        nsource   vss     vss            sky130_fd_pr__res_high_po w=2 l=10.55
@@ -65,7 +66,7 @@ xcore_pn   ncore     sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.1
 
 * two units at 100 uA, half the settling time of a single unit, w=6 a unit
 * to match the transconductor tail
-xgm_p      ngm       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5  nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xgm_p      ngm       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=80   l=1    nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xgm_n      ngm       ngm     vss       vss  sky130_fd_pr__nfet_01v8 w=12   l=0.5  nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xgm_off    ngm       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
@@ -87,13 +88,13 @@ xif_off    nif       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * ----------------------------------------------------------------------------
 
 * gm device at 2/25 scale over 12.5 R_S (0.5 kohm) and the tail drop
-* (1.9 kohm, 0.19 V at tt, matched to the wider tail's V_DSsat). Two units,
+* (1.7 kohm, 0.17 V at tt, matched to the wider tail's V_DSsat). Two units,
 * because after a supply ramp vrf charges the 4 pF of the gm coupling caps
 * from 0 V, which took 233 ns at ss_cold with one.
-xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5  nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=80   l=1    nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xrf_n      vrf       vrf     rf_source vss  sky130_fd_pr__nfet_01v8 w=6.4  l=0.25 nf=2 ad=0.93 as=1.86 pd=6.98  ps=13.96
 xrf_rs     rf_source rf_tail vss            sky130_fd_pr__res_high_po w=2 l=1.95
-xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2 l=10.5
+xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2 l=9.3
 xrf_sw     rf_bot    pd_b    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xrf_hold   vrf       pd_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
@@ -131,7 +132,7 @@ xboost_n2  boost_m   late    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 xboost_gm  ngm       boost_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xboost_if  nif       boost_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.3  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
-* core kick
-xboost_cr  ncore     boost_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* core kick, wide enough to charge the l=1 core gates within the pulse
+xboost_cr  ncore     boost_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 .ends bias_generator
