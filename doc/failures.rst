@@ -107,6 +107,33 @@ The higher gain left P1dB at ss_cold 0.15 dB over the limit (compression,
 schematic). R_T went from 270 to 200 ohm, which puts less of the available
 power on the pins and brings P1dB to -14.3 dBm, for 0.3 dB more noise figure.
 
+1.11 Image rejection at ss_cold
+-------------------------------
+
+The quadrature pair first gave an image rejection of 20.9 dB at ss_cold in
+the worst of eight mismatch samples, with 0.58 dB and 9.5 degrees of I/Q
+imbalance (quadrature, ss_cold, lo_quad and if_amplifier extracted). The
+imbalance is already at the mixer outputs, while the LO at the two quads is
+within 0.01 degree of quadrature. Each macro has its own bias generator, and
+in that sample their vrf differed by 51 mV and their pbias by 14 mV, which
+moved the transconductor tail current, its V_DS and the quad operating
+point of one macro against the other. Four attempts were recorded, each
+with eight samples at ss_cold on a scratch copy:
+
+#. Beta-multiplier NMOS at l=2 (16 times the area): 23.4 dB, no gain.
+#. The same NMOS with the PMOS core and mirrors at l=1 (four times the
+   area): 30.5 dB, met, but the IF stage-1 tail kept only 39 mV at ff,
+   85 C, 1.62 V and -13 dBm against the 50 mV row, so it was not kept.
+#. Beta-multiplier NMOS at l=1, PMOS core and mirrors at l=1, a core kick
+   four times wider so that the start-up stays at 141 ns, and the vrf
+   replica re-centred: 28.4 dB, two samples under 30 dB, every other row
+   met. This is the design as built.
+#. PMOS core and mirrors at l=1 alone: 22.6 dB.
+
+The remaining imbalance comes from bias devices that each macro has on its
+own, so a shared bias for the pair would be the next step. The pin list of
+the macro has no bias port, so the row stays open.
+
 2. Benches
 ==========
 
