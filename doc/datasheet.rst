@@ -1,0 +1,329 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   Birlo mixer datasheet
+.. ----------------------------------------------------------------------------
+
+====================================================
+Birlo 2.4 GHz downconversion mixer, SKY130 datasheet
+====================================================
+
+1. Description
+==============
+
+Birlo is a double-balanced Gilbert-cell downconversion mixer hard macro on
+SKY130 for a duty-cycled 2.4 GHz receiver. It converts a 2.44 GHz RF input
+to a 40 MHz IF with a conversion gain of 12.9 dB at the typical corner and
+at least 9.2 dB over corners, crossings and mismatch, from one 1.62 to
+1.98 V supply, and it has a power-down pin with a wake-up in under 80 ns.
+
+A degenerated nfet_01v8 pair turns the RF voltage into a current, a
+low-threshold LO switching quad commutates it into res_high_po mixer loads,
+a Cherry-Hooper IF amplifier lifts it, and two source followers drive the
+2 pF differential IF load. The Cherry-Hooper stage has shunt-feedback
+resistors around its second stage, whose low node impedances keep the IF
+pole near 300 MHz (reference thesis, Design and Implementation of RF Mixers
+with the Cherry Hooper Technique and Passive Elements, sections 3.3 and
+3.5). A constant-gm beta-multiplier bias generator sets the transconductor
+current, so that the mixer gain holds over process and temperature. It also
+sets a supply-tracking current for the IF stages and the quad and
+transconductor gate biases. There is no trim, and every figure is
+untrimmed.
+
+2. Pins
+=======
+
+The macro has the pins listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - one supply of 1.62 to 1.98 V
+   * - rfp, rfn
+     - input
+     - RF, AC-coupled on chip, 200 ohm across the pins
+   * - lop, lon
+     - input
+     - LO, AC-coupled on chip onto its own bias
+   * - ifp, ifn
+     - output
+     - IF, DC-coupled source followers
+   * - pd
+     - input
+     - CMOS level, high powers the macro down, weak pull-up so that an
+       open pin powers down
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet holds under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - RF source
+     - 2.44 GHz, 100 ohm differential, level given as available power
+   * - LO drive
+     - 2.40 GHz sine, 0.4 V peak EMF per side behind 50 ohm per side
+   * - IF load
+     - 2 pF between ifp and ifn
+   * - pd
+     - driven behind 200 ohm with 1 ns edges
+
+Conversion gain is the differential IF voltage across the load over the
+differential RF voltage at the pins.
+
+4. Electrical characteristics
+=============================
+
+The table below gives each figure at the typical corner (tt, 1.8 V, 27 C)
+and its worst value over the slow corner (ss, 1.62 V, -40 C, res and cap
+high) and the fast corner (ff, 1.98 V, 85 C, res and cap low). The figures
+come from ``signoff run signoff/birlo.toml`` in a whole CI run on a fresh
+clone,
+with lo_quad and if_amplifier simulated from their drawn layouts, extracted
+with capacitance only, and the other blocks from their schematics with
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Worst
+     - Where
+   * - Conversion gain (dB)
+     - at least 8
+     - 12.86
+     - 11.52
+     - ff
+   * - Conversion gain after wake-up (dB)
+     - at least 8
+     - 12.88
+     - 11.54
+     - ff
+   * - IF -3 dB bandwidth (MHz)
+     - at least 150
+     - 329
+     - 299
+     - ss
+   * - Input P1dB (dBm)
+     - at least -15
+     - -11.37
+     - -14.27
+     - ss
+   * - DSB noise figure, .noise estimate (dB)
+     - at most 15, tt
+     - 13.77
+     -
+     -
+   * - Power (mW)
+     - at most 16, tt
+     - 13.27
+     -
+     -
+   * - Power-down current (uA)
+     - at most 2, ff
+     -
+     - 0.198
+     - ff
+   * - Wake-up to within 1 dB of final gain (ns)
+     - at most 200
+     - 29.0
+     - 74.0
+     - ss
+   * - Slowest bias start-up (ns)
+     - at most 200
+     - 100
+     - 141
+     - ss
+   * - Cherry-Hooper loop phase margin (deg)
+     - at least 45
+     - 102
+     - 99.4
+     - ss
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so
+.noise runs with the quad held in each switching state, and noise folded
+from the LO harmonics and the switching instants is left out.
+
+5. Linearity and the model
+==========================
+
+The Verilog-A model (model/birlo.va, compiled with OpenVAF) carries the RF
+input admittance, a transconductance with a cubic term, a tanh commutation
+of the LO and two real IF poles. Its parameters are fitted at each corner
+from block runs of the transistors by the model bench (model/bench.py): the
+mixer current between the quad and the mixer loads at -40 and -20 dBm gives
+the transconductance and its cubic term, the IF output over that current
+gives the IF transimpedance, and an AC run with the quad held gives the pole
+shape. The fitted parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - gm1 (mS)
+     - 6.59
+     - 5.84
+     - 6.65
+   * - gm3 (mA/V^3)
+     - -11.0
+     - -26.1
+     - -9.1
+   * - IF transimpedance (ohm)
+     - 1058
+     - 1183
+     - 898
+   * - IF poles (MHz)
+     - 385, 779
+     - 364, 691
+     - 397, 888
+   * - Input resistance (ohm) and capacitance (fF)
+     - 194, 58
+     - 217, 59
+     - 170, 58
+
+The model's conversion gain agrees with the transistors within 0.02 dB at
+every corner, against a limit of 0.5 dB. The table below compares the
+input IP3 of the model, from a two-tone run at 2.440 and 2.445 GHz and
+-30 dBm a tone, with that of the transistors from ``make iip3`` (the same
+tones at -30 and -25 dBm a tone, the lower figure of the two levels).
+
+.. list-table::
+   :header-rows: 1
+
+   * - IIP3 (dBm)
+     - tt
+     - ss
+     - ff
+   * - Model
+     - 3.71
+     - -1.00
+     - 4.86
+   * - Transistors
+     - -1.59
+     - -4.96
+     - 0.94
+
+The model reads 3.9 to 5.3 dB higher than the transistors, because its cubic
+term comes from the mixer current alone. The IF amplifier and the followers
+add third-order distortion of their own at the IF, which the model's linear
+IF section leaves out. The stretch row of at least 0 dBm on the model is
+missed at ss, where the constant-gm current and with it the transconductor's
+linear range are lowest.
+
+6. Crossings and mismatch
+=========================
+
+The figures below come from runs outside CI on the same netlists (design
+review, section 2), made before the bias generator was enlarged for I/Q
+matching, and from the mismatch rows of the CI run. Over ss at -40 C and ff
+at 85 C, at both supplies and with both passive corners, the gain spans 9.6
+to 14.8 dB, P1dB -14.3 to -8.8 dBm and the IF bandwidth 255 to 437 MHz.
+About 2 dB of the gain spread comes from the supply, because the IF currents
+follow it. Eight fixed-seed mismatch samples at tt give a conversion gain of
+12.59 to 12.98 dB and a P1dB of -11.52 to -11.00 dBm, and at ff, 85 C,
+1.62 V a gain of 9.23 to 9.82 dB.
+
+7. Quadrature pair
+==================
+
+Two macros on one RF input with a quadrature LO (circuits/birlo_iq.spice)
+form an image-reject pair. Without mismatch they are balanced by
+construction, so the image rejection is judged over eight mismatch samples
+at each corner. The table below gives the range of the image rejection that
+their gain and phase balance allow, from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Image rejection (dB)
+   * - tt
+     - 36.8 to 50.2
+   * - ss
+     - 28.4 to 43.1
+   * - ff
+     - 33.2 to 47.2
+
+The project's limit of 30 dB is missed at ss in two of eight samples. Each
+macro has its own bias generator, and their mismatch moves the
+transconductor current and the quad operating point of one macro against
+the other. The bias generator was enlarged for matching, which raised the
+worst sample from 20.9 to 28.4 dB, and the row stays open in
+signoff/pending with its attempts in the design failures.
+
+8. Application notes
+====================
+
+The LO must reach both LO pins as a differential sine of about 0.4 V peak a
+side behind 50 ohm. The pins are AC-coupled through 1 pF onto a gate bias
+that sits 0.15 to 0.21 V under vdd, so the LO source needs no DC path. In
+power-down the gate bias is pulled to vdd and the quad gates then reach vdd
+plus the LO peak, so the LO may run in power-down.
+
+The RF pins are terminated on chip by 200 ohm across them, which sets the
+P1dB against the noise figure. A 100 ohm differential source sees the
+termination in parallel with the gate networks (about 194 ohm and 58 fF at
+2.44 GHz and tt).
+
+The IF pins are DC-coupled source followers biased by about 0.8 mA each at
+tt. The datasheet figures assume 2 pF between them. A larger load lowers
+the IF bandwidth, whose dominant pole is the followers' output resistance
+against the load.
+
+The pd pin powers the macro down when high and has a weak pull-up, so an
+open pin powers it down too. Wake-up from power-down to within 1 dB of the
+final gain takes at most 74 ns.
+
+9. Curves
+=========
+
+The curves below are made by ``make plots`` (doc/plots.py), which runs
+``signoff sim`` with no mismatch into build/plots and names the runs in
+each figure. lo_quad and if_amplifier are extracted and the other blocks
+schematics.
+
+.. figure:: figures/gain_if.png
+
+   Conversion gain against IF frequency at the three corners (bandwidth
+   bench).
+
+.. figure:: figures/output_input.png
+
+   IF output against input power at tt, with the 1 dB point (compression
+   bench) and the third-order line from the two-tone run.
+
+.. figure:: figures/wake_up.png
+
+   Wake-up from power-down at tt (function bench).
+
+.. figure:: figures/gain_supply.png
+
+   Conversion gain over supply at the three corners (conversion bench).
+
+The drawn core is shown below, from the GDS that layout/core.py builds
+(``make figures``). lo_quad is 23.7 by 7.4 um and if_amplifier 50.9 by
+56.3 um.
+
+.. figure:: figures/lo_quad.png
+
+   lo_quad, the quad interdigitated between dummies.
+
+.. figure:: figures/if_amplifier.png
+
+   if_amplifier, each pair common-centroid with its tail beside it.
