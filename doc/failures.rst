@@ -79,8 +79,8 @@ drop 0.61 V there, the vlo replica PMOS was in triode and clamped vlo near
 vdd, and the gm pair and the IF stage-1 tail were out of saturation at
 -13 dBm. The quad and both IF pairs became low-threshold devices, the gm tail
 and its reference were widened for a lower V_DSsat, and R_F went from 1.55 to
-2.0 kohm. In the CI run, with the drawn cells extracted, the gain there is
-9.62 dB and the worst saturation margin 69.9 mV.
+2.0 kohm. In the final CI run, with the drawn cells extracted, the gain
+there is 9.57 dB and the worst saturation margin 61.3 mV.
 
 1.8 vlo replica clamped at low supply
 -------------------------------------
@@ -163,7 +163,7 @@ held at fixed drain voltages, so it never saw that the transconductor tail
 depends on vrf. With the whole macro as load, the tail current after a
 supply ramp settled in 233 ns at ss_cold, because the one-unit vrf replica
 had to charge the 4 pF of the gm coupling caps from 0 V. The vrf replica now
-carries two units, and the figure is 143.7 ns in the CI run.
+carries two units, and the figure is 141.5 ns in the final CI run.
 
 2.4 Probes by device name
 -------------------------
