@@ -284,7 +284,7 @@ specification's ranges, with lo_quad and if_amplifier extracted and the
 other blocks as schematics. These runs and those of section 2.3 were made
 before the bias generator was enlarged for I/Q matching (design failures,
 section 1.11), which moved the CI figures by at most 0.2 dB of gain and
-5 mV of saturation margin. The scratch copy
+9 mV of saturation margin. The scratch copy
 added two corners to the limits, ss with res and cap low and ff with res and
 cap high, and the supply was set with ``--at vdd``. No mismatch was applied.
 The table below gives the figures. Every one meets its limit.
