@@ -175,24 +175,12 @@ wrdata input.txt y_real y_imag
 
 
 def transistor_conversion_deck(prefix):
-    return f"""Birlo model comparison: transistor conversion
-{prefix}{stimulus(sine_rf(CONVERSION_DBM))}
-xdut  rfp rfn lop lon ifp ifn pd vdd 0 birlo
-cload ifp   ifn   2p
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p {(SETTLE + WINDOW) * 1e9:.6g}n {SETTLE * 1e9 - 5:.6g}n 5p
-let rf  = v(rfp) - v(rfn)
-let if  = v(ifp) - v(ifn)
-let idd = -i(vsup)
-wrdata transistor.txt rf if idd
-.endc
-
-.end
-"""
+    """benches/conversion.sp itself, with the drawn and leaf cells of this run."""
+    deck = (ROOT / "benches" / "conversion.sp").read_text()
+    include = ".include ../circuits/birlo.spice"
+    if deck.count(include) != 1:
+        raise MeasurementError(f"benches/conversion.sp must hold '{include}' exactly once")
+    return deck.replace(include, prefix)
 
 
 def model_deck(osdi, parameters, rf_lines, stop, output):
@@ -329,8 +317,8 @@ def measure(argv):
 
     # transistor run
     simulate(folder, "transistor", transistor_conversion_deck(transistor_header(header, netlist, levels_text())),
-             "transistor.txt")
-    _, (time, rf, if_out, idd) = read_wrdata(folder / "transistor.txt", 4)
+             "conversion.txt")
+    _, (time, rf, if_out, idd) = read_wrdata(folder / "conversion.txt", 4)
     transistor = conversion_figures(time, rf, if_out, idd, RF_HZ, IF_HZ, SETTLE, WINDOW, vdd)
 
     return {
