@@ -29,9 +29,9 @@ xpd_b_p    pd_b      sleep   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.1
 * Beta multiplier core
 * ----------------------------------------------------------------------------
 
-* PMOS unit w=40 l=1 for 50 uA. The core and its mirrors are four times the
-* area of a minimum design because two macros of a quadrature pair each have
-* their own bias, and their current mismatch sets the I/Q balance.
+* PMOS unit w=40 l=1 for 50 uA. The core and its mirrors have four times the
+* area of the first cut's, because the two macros of a quadrature pair each
+* have their own bias, and their current mismatch sets the I/Q balance.
 xcore_p1   ncore     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
 xcore_p2   pbias     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
 

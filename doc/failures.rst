@@ -9,8 +9,8 @@ Birlo design failures
 1. Circuit
 ==========
 
-Each failure below was seen in a simulation of the schematic, with the
-signoff sim runs of the bench named. Figures are from the schematic.
+Each failure below names the run that showed it and its view. Notes 1.1 to
+1.6 were seen on the schematic of the first cut.
 
 1.1 Front-end gain too low
 --------------------------
@@ -89,8 +89,8 @@ The fresh review of the mend showed that the PMOS of the vlo replica still
 had to sit within 0.2 V of vdd at ff, 85 C and 1.62 V, so it stayed in triode
 and vlo followed the supply instead of the mixer output. vlo now comes from a
 load replica: one ngm unit through R_rep from vdd, which holds vlo 0.15 to
-0.21 V under vdd at every corner and pulls it to vdd in power-down without a
-switch.
+0.21 V under vdd at every corner (scratch .op runs of the schematic) and
+pulls it to vdd in power-down without a switch.
 
 1.9 Buffer sink out of saturation at ss_cold
 --------------------------------------------
@@ -174,3 +174,17 @@ the devices of a drawn cell, so neither would have run on the drawn core. The
 headroom bench now copies each device and drives the copy from the real nets
 through unity buffers, and the R_F links moved out of if_amplifier into
 birlo_core, which is not drawn.
+
+2.5 Model fit from a held quad
+------------------------------
+
+The model bench first took the IF transimpedance from an AC run with the
+quad held in one switching state. The held quad's ON switch sits in triode
+and shows the gm pair's r_o to the mixer nodes, so the transimpedance read
+6% low at ff_hot and the model missed the transistors by 0.51 dB (model,
+ff_hot, drawn cells extracted). A 40 MHz current injected into the mixer
+nodes with the LO running read lower still, because part of it flows back
+into the switching quad. The bench now takes the transimpedance from the
+front-end run itself, as the IF output over the net current that the quad
+delivers into the mixer loads, and the AC run gives only the pole shape.
+The model then agrees within 0.02 dB at every corner.
