@@ -46,27 +46,27 @@ cload ifp   ifn   2p
 * and so the same V_DSsat. The buffers only sense, so they load no net of the
 * macro, and the copies need no junction areas in a DC probe.
 
-e_mixp   p_mixp   0  xdut.xcore.mixp       0  1
-e_mixn   p_mixn   0  xdut.xcore.mixn       0  1
+e_mixp   p_mixp   0  xdut.xcore.xsig.mixp       0  1
+e_mixn   p_mixn   0  xdut.xcore.xsig.mixn       0  1
 e_gatep  p_gatep  0  xdut.gatep            0  1
 e_gaten  p_gaten  0  xdut.gaten            0  1
-e_srcp   p_srcp   0  xdut.xcore.srcp       0  1
-e_srcn   p_srcn   0  xdut.xcore.srcn       0  1
-e_gp     p_gp     0  xdut.xcore.xgm.gp     0  1
-e_gn     p_gn     0  xdut.xcore.xgm.gn     0  1
-e_sp     p_sp     0  xdut.xcore.xgm.sp     0  1
-e_sn     p_sn     0  xdut.xcore.xgm.sn     0  1
-e_gtail  p_gtail  0  xdut.xcore.xgm.tail   0  1
+e_srcp   p_srcp   0  xdut.xcore.xsig.srcp       0  1
+e_srcn   p_srcn   0  xdut.xcore.xsig.srcn       0  1
+e_gp     p_gp     0  xdut.xcore.xsig.xgm.gp     0  1
+e_gn     p_gn     0  xdut.xcore.xsig.xgm.gn     0  1
+e_sp     p_sp     0  xdut.xcore.xsig.xgm.sp     0  1
+e_sn     p_sn     0  xdut.xcore.xsig.xgm.sn     0  1
+e_gtail  p_gtail  0  xdut.xcore.xsig.xgm.tail   0  1
 e_ngm    p_ngm    0  xdut.xcore.ngm        0  1
 e_nif    p_nif    0  xdut.xcore.nif        0  1
-e_d1p    p_d1p    0  xdut.xcore.d1p        0  1
-e_d1n    p_d1n    0  xdut.xcore.d1n        0  1
-e_s1p    p_s1p    0  xdut.xcore.xif.s1p    0  1
-e_s1n    p_s1n    0  xdut.xcore.xif.s1n    0  1
-e_tail1  p_tail1  0  xdut.xcore.xif.tail1  0  1
-e_ampp   p_ampp   0  xdut.xcore.ampp       0  1
-e_ampn   p_ampn   0  xdut.xcore.ampn       0  1
-e_tail2  p_tail2  0  xdut.xcore.xif.tail2  0  1
+e_d1p    p_d1p    0  xdut.xcore.xsig.d1p        0  1
+e_d1n    p_d1n    0  xdut.xcore.xsig.d1n        0  1
+e_s1p    p_s1p    0  xdut.xcore.xsig.xif.s1p    0  1
+e_s1n    p_s1n    0  xdut.xcore.xsig.xif.s1n    0  1
+e_tail1  p_tail1  0  xdut.xcore.xsig.xif.tail1  0  1
+e_ampp   p_ampp   0  xdut.xcore.xsig.ampp       0  1
+e_ampn   p_ampn   0  xdut.xcore.xsig.ampn       0  1
+e_tail2  p_tail2  0  xdut.xcore.xsig.xif.tail2  0  1
 e_ifp    p_ifp    0  ifp                   0  1
 e_ifn    p_ifn    0  ifn                   0  1
 

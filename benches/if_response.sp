@@ -31,8 +31,8 @@ xlo    lop lon gatep gaten vlo 0 lo_input
 xdut   rfp rfn gatep gaten vlo ifp ifn pd vdd 0 birlo_core
 cload  ifp    ifn    2p
 
-iinp   0      xdut.mixp  dc 0 ac 0.5
-iinn   0      xdut.mixn  dc 0 ac -0.5
+iinp   0      xdut.xsig.mixp  dc 0 ac 0.5
+iinn   0      xdut.xsig.mixn  dc 0 ac -0.5
 
 * ----------------------------------------------------------------------------
 * Run

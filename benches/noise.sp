@@ -91,7 +91,7 @@ reset
 ac lin 1 40e6 40e6
 let held = real((v(ifp) - v(ifn)) / (v(rfp) - v(rfn)))
 wrdata noise_held_a.txt held
-noise v(xdut.mixp, xdut.mixn) vrfp lin 1 2.44e9 2.44e9 1
+noise v(xdut.xsig.mixp, xdut.xsig.mixn) vrfp lin 1 2.44e9 2.44e9 1
 wrdata noise_rf_a.txt all
 noise v(ifp, ifn) vrfp lin 1 40e6 40e6 1
 wrdata noise_if_a.txt all
@@ -102,7 +102,7 @@ reset
 ac lin 1 40e6 40e6
 let held = real((v(ifp) - v(ifn)) / (v(rfp) - v(rfn)))
 wrdata noise_held_b.txt held
-noise v(xdut.mixp, xdut.mixn) vrfp lin 1 2.44e9 2.44e9 1
+noise v(xdut.xsig.mixp, xdut.xsig.mixn) vrfp lin 1 2.44e9 2.44e9 1
 wrdata noise_rf_b.txt all
 noise v(ifp, ifn) vrfp lin 1 40e6 40e6 1
 wrdata noise_if_b.txt all

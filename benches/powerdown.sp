@@ -63,7 +63,7 @@ let idd_open = -i(vsupo)
 wrdata powerdown.txt idd
 wrdata powerdown_open.txt idd_open
 let gnd = 0 * time
-wrdata stress.txt v(xdut.xcore.mixp) v(xdut.gatep) v(xdut.xcore.srcp) gnd v(xdut.xcore.mixn) v(xdut.gaten) v(xdut.xcore.srcp) gnd v(xdut.xcore.mixp) v(xdut.gaten) v(xdut.xcore.srcn) gnd v(xdut.xcore.mixn) v(xdut.gatep) v(xdut.xcore.srcn) gnd v(xdut.xcore.srcp) v(xdut.xcore.xgm.gp) v(xdut.xcore.xgm.sp) gnd v(xdut.xcore.srcn) v(xdut.xcore.xgm.gn) v(xdut.xcore.xgm.sn) gnd
+wrdata stress.txt v(xdut.xcore.xsig.mixp) v(xdut.gatep) v(xdut.xcore.xsig.srcp) gnd v(xdut.xcore.xsig.mixn) v(xdut.gaten) v(xdut.xcore.xsig.srcp) gnd v(xdut.xcore.xsig.mixp) v(xdut.gaten) v(xdut.xcore.xsig.srcn) gnd v(xdut.xcore.xsig.mixn) v(xdut.gatep) v(xdut.xcore.xsig.srcn) gnd v(xdut.xcore.xsig.srcp) v(xdut.xcore.xsig.xgm.gp) v(xdut.xcore.xsig.xgm.sp) gnd v(xdut.xcore.xsig.srcn) v(xdut.xcore.xsig.xgm.gn) v(xdut.xcore.xsig.xgm.sn) gnd
 .endc
 
 .end

@@ -8,8 +8,7 @@ Birlo quadrature pair gain and phase balance
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* RF EMF per side is sqrt(200 * P) for a 100 ohm differential source. Both
-* macros terminate the RF input, so the pins see 100 ohm differential.
+* RF EMF per side is sqrt(200 * P) for a 100 ohm differential source.
 
 .param prf_dbm  = -30
 .param vrf_side = {sqrt(200 * 1e-3 * pwr(10, prf_dbm / 10))}

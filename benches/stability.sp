@@ -33,26 +33,26 @@ cload  ifp    ifn    2p
 * ----------------------------------------------------------------------------
 * Loop break at each R_F return, stage-2 gate side
 * ----------------------------------------------------------------------------
-* The metal links rwfp and rwfn of birlo_core are opened in the control block
+* The metal links rwfp and rwfn of birlo_signal are opened in the control block
 * and bridged by vinj, so the DC point is unchanged. iinj injects current into
 * the gate node. Both links sit outside if_amplifier, so the break is the same
 * on its extracted netlist.
 
-vinjp  xdut.d1p  xdut.fbp  dc 0 ac 0
-vinjn  xdut.d1n  xdut.fbn  dc 0 ac 0
-iinjp  0         xdut.d1p  dc 0 ac 0
-iinjn  0         xdut.d1n  dc 0 ac 0
+vinjp  xdut.xsig.d1p  xdut.xsig.fbp  dc 0 ac 0
+vinjn  xdut.xsig.d1n  xdut.xsig.fbn  dc 0 ac 0
+iinjp  0         xdut.xsig.d1p  dc 0 ac 0
+iinjn  0         xdut.xsig.d1n  dc 0 ac 0
 
 .control
-alter @r.xdut.rwfp[resistance] = 1e12
-alter @r.xdut.rwfn[resistance] = 1e12
+alter @r.xdut.xsig.rwfp[resistance] = 1e12
+alter @r.xdut.xsig.rwfn[resistance] = 1e12
 
 * differential, voltage injection
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 180
 ac dec 40 1e6 50e9
-let tv = -(v(xdut.fbp) - v(xdut.fbn))/(v(xdut.d1p) - v(xdut.d1n))
+let tv = -(v(xdut.xsig.fbp) - v(xdut.xsig.fbn))/(v(xdut.xsig.d1p) - v(xdut.xsig.d1n))
 let tv_dm = tv
 
 * differential, current injection
@@ -80,7 +80,7 @@ alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 0
 ac dec 40 1e6 50e9
-let tv_cm = -(v(xdut.fbp) + v(xdut.fbn))/(v(xdut.d1p) + v(xdut.d1n))
+let tv_cm = -(v(xdut.xsig.fbp) + v(xdut.xsig.fbn))/(v(xdut.xsig.d1p) + v(xdut.xsig.d1n))
 
 * Middlebrook combination
 let t_dm  = (ac1.tv_dm*ac2.ti_dm - 1)/(ac1.tv_dm + ac2.ti_dm + 2)

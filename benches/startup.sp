@@ -47,12 +47,12 @@ cload    ifp        ifn    2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pd) @m.xdut.xcore.xgm.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbuf.xmsp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbuf.xmsn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xcore_p2.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(pd) @m.xdut.xcore.xsig.xgm.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xsig.xbuf.xmsp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xsig.xbuf.xmsn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xcore_p2.msky130_fd_pr__pfet_01v8[id]
 tran 0.2n 7u 0 0.2n
 let supply = v(vdd)
 let pd     = v(pd)
-let i_ngm  = @m.xdut.xcore.xgm.xmt.msky130_fd_pr__nfet_01v8[id]
-let i_nif  = @m.xdut.xcore.xbuf.xmsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbuf.xmsn.msky130_fd_pr__nfet_01v8[id]
+let i_ngm  = @m.xdut.xcore.xsig.xgm.xmt.msky130_fd_pr__nfet_01v8[id]
+let i_nif  = @m.xdut.xcore.xsig.xbuf.xmsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsig.xbuf.xmsn.msky130_fd_pr__nfet_01v8[id]
 let i_core = abs(@m.xdut.xcore.xbias.xcore_p2.msky130_fd_pr__pfet_01v8[id])
 wrdata startup.txt supply pd i_ngm i_nif i_core
 .endc

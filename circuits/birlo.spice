@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* birlo.spice   Birlo core and macro with estimated wire loads
+* birlo.spice   Birlo signal path, core and macro with wire loads
 * ----------------------------------------------------------------------------
 
 .include transconductor.spice
@@ -10,18 +10,17 @@
 .include bias_generator.spice
 
 * ----------------------------------------------------------------------------
-* Core
+* Signal path
 * ----------------------------------------------------------------------------
-* Everything but the LO coupling, with the quad gate nets as ports so that
-* the noise testbench can hold the quad in one switching state.
+* One path from the RF pins to the IF pins, without termination, LO coupling
+* or bias, so that the quadrature pair can share those.
 
-.subckt birlo_core rfp rfn gatep gaten vlo ifp ifn pd vdd vss
+.subckt birlo_signal rfp rfn gatep gaten vlo ifp ifn ngm nif vrf vdd vss
 
 xgm    rfp rfn srcp srcn vrf ngm vss              transconductor
 xquad  gatep gaten srcp srcn mixp mixn vss        lo_quad
 xif    mixp mixn ampp ampn d1p d1n fbp fbn nif vdd vss  if_amplifier
 xbuf   ampp ampn ifp ifn nif vdd vss              output_buffer
-xbias  pd ngm nif vrf vlo vdd vss                 bias_generator
 
 * feedback links
 * Metal-1 links close the Cherry-Hooper R_F loops outside the drawn cell, so
@@ -31,6 +30,7 @@ rwfn   fbn  d1n  sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
 * wire loads
 * Estimates for routes of 50 to 300 um on metal 2 and 3 at about 0.1 fF/um.
+* The bias lines are counted once a path, from the generator to its blocks.
 cw_srcp   srcp  vss  8f
 cw_srcn   srcn  vss  8f
 cw_gatep  gatep vss  10f
@@ -49,6 +49,25 @@ cw_ngm    ngm   vss  30f
 cw_nif    nif   vss  60f
 cw_vrf    vrf   vss  20f
 cw_vlo    vlo   vss  20f
+
+.ends birlo_signal
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+* Everything but the LO coupling, with the quad gate nets as ports so that
+* the noise testbench can hold the quad in one switching state.
+
+.subckt birlo_core rfp rfn gatep gaten vlo ifp ifn pd vdd vss
+
+* termination
+* 200 ohm across the pins sets P1dB against noise (review R4). It went down
+* from 270 ohm to hold 0.5 dB of P1dB margin at ss_cold once R_F was raised.
+xrt    rfp rfn vss  sky130_fd_pr__res_high_po w=2.85 l=0.5
+
+xsig   rfp rfn gatep gaten vlo ifp ifn ngm nif vrf vdd vss  birlo_signal
+xbias  pd ngm nif vrf vlo vdd vss                 bias_generator
+
 cw_pd     pd    vss  10f
 
 .ends birlo_core

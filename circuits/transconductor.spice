@@ -1,13 +1,8 @@
 * ----------------------------------------------------------------------------
-* transconductor.spice   Degenerated RF transconductor with termination
+* transconductor.spice   Degenerated RF transconductor
 * ----------------------------------------------------------------------------
 
 .subckt transconductor rfp rfn outp outn vrf ngm vss
-
-* termination
-* 200 ohm across the pins sets P1dB against noise (review R4). It went down
-* from 270 ohm to hold 0.5 dB of P1dB margin at ss_cold once R_F was raised.
-xrt  rfp rfn vss sky130_fd_pr__res_high_po w=2.85 l=0.5
 
 * coupling
 * 2 pF against 5 kohm gives 10 ns of bias settling

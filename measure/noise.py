@@ -15,8 +15,8 @@ SUM_TOLERANCE = 0.01
 # Device groups by instance path. Anything that matches none of them fails the
 # run, so that no device drops out of the estimate unseen.
 SOURCE  = ("rsrcp", "rsrcn")
-RF_SIDE = ("xdut.xgm.",)
-IF_SIDE = ("xdut.xquad.", "xdut.xif.", "xdut.rwf", "xdut.xbuf.", "xdut.xbias.", "xlo.")
+RF_SIDE = ("xdut.xrt", "xdut.xsig.xgm.")
+IF_SIDE = ("xdut.xsig.xquad.", "xdut.xsig.xif.", "xdut.xsig.rwf", "xdut.xsig.xbuf.", "xdut.xbias.", "xlo.")
 BENCH   = ("rgp", "rgn", "rlop", "rlon", "rpd", "xhpo.", "xgpo.")
 
 

@@ -56,12 +56,15 @@ def replace_once(text, pattern, replacement):
 def sensed_levels_text():
     """The same levels with 0 V sense sources between the quad and the mixer loads."""
     text = levels_text()
-    text = replace_once(text, r"^\.subckt birlo_core ", ".subckt birlo_core_sensed ")
-    text = replace_once(text, r"^\.ends birlo_core\b", ".ends birlo_core_sensed")
+    text = replace_once(text, r"^\.subckt birlo_signal ", ".subckt birlo_signal_sensed ")
+    text = replace_once(text, r"^\.ends birlo_signal\b", ".ends birlo_signal_sensed")
     text = replace_once(text, r"^(xquad\s+gatep\s+gaten\s+srcp\s+srcn\s+)mixp\s+mixn\b",
                         r"\1mixqp mixqn")
     text = replace_once(text, r"^(xquad\b.*)$",
                         r"\1\nvsensep   mixqp mixp  0\nvsensen   mixqn mixn  0")
+    text = replace_once(text, r"^\.subckt birlo_core ", ".subckt birlo_core_sensed ")
+    text = replace_once(text, r"^\.ends birlo_core\b", ".ends birlo_core_sensed")
+    text = replace_once(text, r"^(xsig\b.*)birlo_signal$", r"\1birlo_signal_sensed")
     text = replace_once(text, r"^\.subckt birlo ", ".subckt birlo_sensed ")
     text = replace_once(text, r"^\.ends birlo\b", ".ends birlo_sensed")
     text = replace_once(text, r"^(xcore\b.*)birlo_core$", r"\1birlo_core_sensed")
@@ -118,10 +121,10 @@ cload ifp   ifn   2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfp) v(rfn) v(ifp) v(ifn) i(v.xdut.xcore.vsensep) i(v.xdut.xcore.vsensen)
+save v(rfp) v(rfn) v(ifp) v(ifn) i(v.xdut.xcore.xsig.vsensep) i(v.xdut.xcore.xsig.vsensen)
 tran 5p {stop * 1e9:.6g}n {SETTLE * 1e9 - 5:.6g}n 5p
 let rf  = v(rfp) - v(rfn)
-let mix = i(v.xdut.xcore.vsensep) - i(v.xdut.xcore.vsensen)
+let mix = i(v.xdut.xcore.xsig.vsensep) - i(v.xdut.xcore.xsig.vsensen)
 let if  = v(ifp) - v(ifn)
 wrdata front_end.txt rf mix if
 .endc
@@ -147,8 +150,8 @@ rlon   lon    0      50
 xlo    lop lon gatep gaten vlo 0 lo_input
 xdut   rfp rfn gatep gaten vlo ifp ifn pd vdd 0 birlo_core
 cload  ifp    ifn    2p
-iinp   0      xdut.mixp  dc 0 ac 0.5
-iinn   0      xdut.mixn  dc 0 ac -0.5
+iinp   0      xdut.xsig.mixp  dc 0 ac 0.5
+iinn   0      xdut.xsig.mixn  dc 0 ac -0.5
 
 .control
 set num_threads=1

@@ -55,14 +55,14 @@ def write_run(folder, rf_added=2.0, if_added=3.0, held=(-5.0, 5.0), extra=None,
     for state, gain in zip("ab", held):
         write_point(folder / f"noise_held_{state}.txt", {"frequency": 40e6, "held": gain})
         rf_powers = {"rsrcp": 0.5e-18, "rsrcn": 0.5e-18,
-                     "m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8": 0.75e-18 * rf_added,
-                     "r.xdut.xgm.xrt.rbody": 0.25e-18 * rf_added,
-                     "m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8": 4e-18,
+                     "m.xdut.xsig.xgm.xm1.msky130_fd_pr__nfet_01v8": 0.75e-18 * rf_added,
+                     "r.xdut.xrt.rbody": 0.25e-18 * rf_added,
+                     "m.xdut.xsig.xquad.xm1.msky130_fd_pr__nfet_01v8": 4e-18,
                      "rgp": 1e-20}
         if_powers = {"rsrcp": 1e-18,
-                     "m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8": 50e-18,
-                     "m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8": 0.5 * if_power,
-                     "r.xdut.xif.xrl1.rbody": 0.3 * if_power,
+                     "m.xdut.xsig.xgm.xm1.msky130_fd_pr__nfet_01v8": 50e-18,
+                     "m.xdut.xsig.xquad.xm1.msky130_fd_pr__nfet_01v8": 0.5 * if_power,
+                     "r.xdut.xsig.xif.xrl1.rbody": 0.3 * if_power,
                      "r.xlo.xrbp.rbody": 0.2 * if_power}
         if extra:
             if_powers.update(extra)
