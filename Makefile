@@ -10,12 +10,13 @@ CORNER  ?= tt
 
 .PHONY: conversion bench layout figures iip3 plots test measure-tests signoff clean
 
-# main job: conversion gain and power at one corner
-conversion:
-	$(SIGNOFF) sim signoff/birlo.toml conversion --corner $(CORNER)
+# main job: conversion gain and power at one corner, one run
+conversion: layout
+	$(SIGNOFF) sim signoff/birlo.toml conversion_once --corner $(CORNER) --samples 0 \
+		--out build/conversion/$(CORNER)
 
 # any bench at one corner, e.g. make bench BENCH=function CORNER=ss_cold
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/birlo.toml $(BENCH) --corner $(CORNER)
 
 # drawn core, into build/gds
@@ -27,7 +28,7 @@ figures: layout
 	$(PYTHON) layout/figures.py build/gds doc/figures
 
 # two-tone input IP3 at the three corners, into build/iip3
-iip3:
+iip3: layout
 	@for corner in tt ss_cold ff_hot; do \
 		echo "== two_tone $$corner"; \
 		$(SIGNOFF) sim signoff/birlo.toml two_tone --corner $$corner --samples 0 \
