@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: conversion bench layout figures iip3 plots test measure-tests signoff clean
+.PHONY: conversion bench layout figures iip3 crossings plots test measure-tests signoff clean
 
 # main job: conversion gain and power at one corner, one run
 conversion: layout
@@ -34,6 +34,26 @@ iip3: layout
 		$(SIGNOFF) sim signoff/birlo.toml two_tone --corner $$corner --samples 0 \
 			--out build/iip3/$$corner || exit 1; \
 	done
+
+# Crossings of the specification's ranges and mismatch away from typical,
+# outside CI, into build/crossings. Each line of the list is one run: bench,
+# corner, supplies and samples. The figures are read from each run's log.
+CROSSING_CONFIG  := signoff/crossings/birlo_crossings.toml
+CROSSING_BENCHES := conversion_once compression headroom bandwidth stability startup
+CROSSING_CORNERS := ss_cold ss_cold_low ff_hot ff_hot_high
+JOBS             ?= $(shell nproc)
+
+crossings: layout
+	@mkdir -p build/crossings
+	@{ for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		echo "$$bench $$corner 1.62,1.98 0"; done; done; \
+	   for bench in conversion_once compression; do \
+		echo "$$bench ss_cold 1.62 8"; echo "$$bench ff_hot 1.62 8"; done; \
+	   echo "function_iq ss_cold 1.62 0"; echo "function_iq ss_cold_low 1.62 0"; } | \
+	xargs -P $(JOBS) -L 1 sh -c 'run=build/crossings/$$0_$$1_$$2_$$3; \
+		$(SIGNOFF) sim $(CROSSING_CONFIG) $$0 --corner $$1 --at vdd=$$2 --samples $$3 \
+			--out $$run > $$run.log 2>&1 || { echo "failed: $$0 $$1 $$2 $$3, see $$run.log"; exit 255; }'
+	@grep -h "^[a-z_]* [a-z_]* vdd=\|^[a-z_]* [a-z_]* sample" build/crossings/*.log
 
 # datasheet curves, from runs of their own in build/plots
 plots: layout
