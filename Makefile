@@ -53,7 +53,7 @@ crossings: layout
 	xargs -P $(JOBS) -L 1 sh -c 'run=build/crossings/$$0_$$1_$$2_$$3; \
 		$(SIGNOFF) sim $(CROSSING_CONFIG) $$0 --corner $$1 --at vdd=$$2 --samples $$3 \
 			--out $$run > $$run.log 2>&1 || { echo "failed: $$0 $$1 $$2 $$3, see $$run.log"; exit 255; }'
-	@grep -h "^[a-z_]* [a-z_]* vdd=\|^[a-z_]* [a-z_]* sample" build/crossings/*.log
+	@grep -h "^[a-z_]* [a-z_]* vdd=" build/crossings/*.log
 
 # datasheet curves, from runs of their own in build/plots
 plots: layout
