@@ -11,6 +11,8 @@ from measure.waveform import MeasurementError
 
 COMMUTATION_POINTS = 4096
 POLE_FIT_TOLERANCE = 0.05          # largest relative misfit of |Z| over the band
+PRODUCT_SLOPE_SLACK = 0.5          # dB/dB off 3 between two-tone levels
+PRODUCT_ALIGNMENT  = 0.7           # least |cos| of a product against 2 phi1 - phi2
 
 
 def commutation_coefficient(lo_peak, v_switch):
@@ -21,29 +23,94 @@ def commutation_coefficient(lo_peak, v_switch):
     return 2 * np.mean(np.tanh(lo_peak * np.sin(angle) / v_switch) * np.sin(angle))
 
 
+def cubic_terms(drive, response):
+    """k1 and k3 of y = k1 x + k3 x^3 from fundamental amplitudes at two or more levels.
+
+    The fundamental of a sine of amplitude A through that law is k1 A + 3/4 k3 A^3.
+    """
+    drive = np.asarray(drive, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if drive.shape != response.shape or drive.ndim != 1 or drive.size < 2:
+        raise MeasurementError("two or more levels with one response each are needed")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(response))):
+        raise MeasurementError("a drive or response amplitude is not finite")
+    if np.any(drive <= 0) or np.any(response <= 0):
+        raise MeasurementError("a drive or response amplitude is not positive")
+    if np.ptp(drive) <= 0.1 * np.max(drive):
+        raise MeasurementError("the levels are too close to separate the linear from the cubic term")
+
+    basis = np.column_stack([drive, 0.75 * drive ** 3])
+    (linear, cubic), *_ = np.linalg.lstsq(basis, response, rcond=None)
+    if linear <= 0:
+        raise MeasurementError(f"linear term {linear:.6g} is not positive")
+    return linear, cubic
+
+
+def intermodulation_terms(drive, fundamentals, products):
+    """k1 and k3 of y = k1 x + k3 x^3 from two-tone runs at two or more levels.
+
+    drive holds the input amplitude of each tone at each level. fundamentals
+    and products hold the output phasors at (f1, f2) and (2 f1 - f2, 2 f2 - f1),
+    one pair a level, with phases taken at a common instant. Each product is
+    3/4 k3 A^3, and its phase against 2 phi1 - phi2 of the fundamentals gives
+    the sign of k3 against k1. Each fundamental is k1 A + 9/4 k3 A^3.
+    """
+    drive = np.asarray(drive, dtype=float)
+    fundamentals = np.asarray(fundamentals, dtype=complex)
+    products = np.asarray(products, dtype=complex)
+    if drive.ndim != 1 or drive.size < 2 or fundamentals.shape != (drive.size, 2) \
+            or products.shape != (drive.size, 2):
+        raise MeasurementError("two or more levels, each with two fundamentals and two products, are needed")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(fundamentals))
+            and np.all(np.isfinite(products))):
+        raise MeasurementError("a drive amplitude or output phasor is not finite")
+    if np.any(drive <= 0) or np.any(fundamentals == 0) or np.any(products == 0):
+        raise MeasurementError("a drive amplitude or output phasor is zero or negative")
+    if np.ptp(drive) <= 0.1 * np.max(drive):
+        raise MeasurementError("the levels are too close to check the third-order slope")
+
+    # third-order slope
+    magnitude = np.mean(np.abs(products), axis=1)
+    slope = np.diff(np.log(magnitude)) / np.diff(np.log(drive))
+    if np.any(np.abs(slope - 3) > PRODUCT_SLOPE_SLACK):
+        raise MeasurementError(f"products rise {np.min(slope):.3g} to {np.max(slope):.3g} dB/dB "
+                               f"between levels, not a third-order term")
+
+    # sign against the fundamentals
+    lower = products[:, 0] / (fundamentals[:, 0] ** 2 / fundamentals[:, 1])
+    upper = products[:, 1] / (fundamentals[:, 1] ** 2 / fundamentals[:, 0])
+    alignment = np.cos(np.angle(np.concatenate([lower, upper])))
+    if np.all(alignment > PRODUCT_ALIGNMENT):
+        sign = 1.0
+    elif np.all(alignment < -PRODUCT_ALIGNMENT):
+        sign = -1.0
+    else:
+        raise MeasurementError("the products are neither in phase nor in antiphase with the tones")
+
+    cubic = sign * np.mean(4 / 3 * magnitude / drive ** 3)
+    linear = np.mean(np.mean(np.abs(fundamentals), axis=1) / drive - 9 / 4 * cubic * drive ** 2)
+    if linear <= 0:
+        raise MeasurementError(f"linear term {linear:.6g} is not positive")
+    return linear, cubic
+
+
 def transconductance_terms(rf_amplitudes, if_currents, commutation):
     """gm1 and gm3 of i = gm1 v + gm3 v^3 from the IF current at two or more RF levels.
 
     The IF current at each level is commutation / 2 times the fundamental of
-    the RF current, gm1 A + 3/4 gm3 A^3.
+    the RF current.
     """
-    amplitudes = np.asarray(rf_amplitudes, dtype=float)
     currents = np.asarray(if_currents, dtype=float)
-    if amplitudes.shape != currents.shape or amplitudes.size < 2:
-        raise MeasurementError("two or more RF levels with one IF current each are needed")
-    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(currents))):
-        raise MeasurementError("an RF amplitude or IF current is not finite")
-    if np.any(amplitudes <= 0) or np.any(currents <= 0):
-        raise MeasurementError("an RF amplitude or IF current is not positive")
-    if np.ptp(amplitudes) <= 0.1 * np.max(amplitudes):
-        raise MeasurementError("the RF levels are too close to separate gm1 from gm3")
+    return cubic_terms(rf_amplitudes, currents * 2 / commutation)
 
-    gain = currents / amplitudes * 2 / commutation
-    basis = np.column_stack([np.ones_like(amplitudes), 0.75 * amplitudes ** 2])
-    (gm1, gm3), *_ = np.linalg.lstsq(basis, gain, rcond=None)
-    if gm1 <= 0:
-        raise MeasurementError(f"gm1 of {gm1:.6g} S is not positive")
-    return gm1, gm3
+
+def intercept_amplitude(linear, cubic):
+    """Input amplitude of each tone at the third-order intercept of y = k1 x + k3 x^3."""
+    if not (math.isfinite(linear) and math.isfinite(cubic)) or linear <= 0:
+        raise MeasurementError(f"terms {linear:.6g} and {cubic:.6g} give no intercept")
+    if cubic == 0:
+        raise MeasurementError("a zero cubic term has no intercept")
+    return math.sqrt(4 / 3 * linear / abs(cubic))
 
 
 def two_poles(frequency, response, low_hz, high_hz):

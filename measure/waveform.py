@@ -124,10 +124,14 @@ class Window:
 
     def amplitude(self, values, frequency):
         """Peak amplitude of the sine component at frequency."""
+        return abs(self.phasor(values, frequency))
+
+    def phasor(self, values, frequency):
+        """Complex peak amplitude at frequency, phase from the window start."""
         check_whole_periods(self.span, frequency)
         samples = np.interp(self.grid, self.time, values[self.near])
         phase = 2 * np.pi * frequency * (self.grid - self.start)
-        return 2 * abs(np.mean(samples * np.exp(-1j * phase)))
+        return 2 * np.mean(samples * np.exp(-1j * phase))
 
 
 def window_mean(time, values, start, span):

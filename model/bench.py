@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from measure import modelfit                                     # noqa: E402
 from measure.conversion import conversion_figures                # noqa: E402
 from measure.noise import read_point                             # noqa: E402
-from measure.two_tone import two_tone_iip3                       # noqa: E402
+from measure import two_tone                                     # noqa: E402
 from measure.waveform import (MeasurementError, Window, decibels, read_wrdata,   # noqa: E402
                               run, supply_voltage)
 
@@ -24,15 +25,17 @@ RF_HZ          = 2.44e9
 LO_HZ          = 2.40e9
 IF_HZ          = 40e6
 CONVERSION_DBM = -30
-FRONT_DBM      = (-40, -20)          # two levels for gm1 and gm3
 TONES_HZ       = (2.440e9, 2.445e9)
-TONE_DBM       = -30
+TONES_DBM      = (-30, -25)          # as benches/two_tone.sp
 LO_PEAK        = 0.8                 # differential, at the model's open LO pins
 V_SWITCH       = 0.05
 POLE_BAND_HZ   = (1e6, 1e9)
 SETTLE         = 100e-9
 WINDOW         = 50e-9
+TWO_TONE_SETTLE = 50e-9
 TWO_TONE_SPAN  = 200e-9
+TWO_TONE_STEP  = 10e-12
+IF_STEP        = 0.1e-9
 
 
 # ----------------------------------------------------------------------------
@@ -104,29 +107,49 @@ def transistor_header(header, netlist, levels):
 # Decks
 # ----------------------------------------------------------------------------
 
+def two_tone_lines(level):
+    tones = " + ".join(f"sin(2 * pi * {frequency} * time)" for frequency in TONES_HZ)
+    return (f"brfp  emfp  0     v = {level} * ({tones})\n"
+            f"brfn  emfn  0     v = -v(emfp)")
+
+
 def front_end_deck(prefix):
-    low, high = (side(level) for level in FRONT_DBM)
-    step = SETTLE + WINDOW
-    rf = (f"vamp  amp   0     pwl(0 {low:.6g} {step * 1e9 + 0.5}n {low:.6g} "
-          f"{step * 1e9 + 1.5}n {high:.6g})\n"
-          f"brfp  emfp  0     v = v(amp) * sin(2 * pi * {RF_HZ} * time)\n"
-          f"brfn  emfn  0     v = -v(amp) * sin(2 * pi * {RF_HZ} * time)")
-    stop = step + WINDOW + WINDOW
-    return f"""Birlo model fit: front-end transconductance at two levels
-{prefix}{stimulus(rf)}
+    """Two-tone run of the macro at both levels of benches/two_tone.sp.
+
+    The sense sources are the only change to the circuit, so the IF output
+    gives the transistor IIP3 and the mixer current gives gm1 and gm3. The
+    run settles for 50 ns instead of 100 ns and takes steps of at most 10 ps
+    instead of 5 ps. Neither moved the transistor IIP3 by more than 0.02 dB
+    at tt.
+    """
+    stop = TWO_TONE_SETTLE + TWO_TONE_SPAN
+    tran = (f"tran {TWO_TONE_STEP * 1e9:.6g}n {stop * 1e9:.6g}n {TWO_TONE_SETTLE * 1e9 - 5:.6g}n "
+            f"{TWO_TONE_STEP * 1e9:.6g}n")
+    runs = []
+    for letter, dbm in zip("ab", TONES_DBM):
+        runs.append(f"""alterparam ptone_dbm = {dbm}
+reset
+{tran}
+let rf  = v(rfp) - v(rfn)
+let mix = i(v.xdut.xcore.xsig.vsensep) - i(v.xdut.xcore.xsig.vsensen)
+let if  = v(ifp) - v(ifn)
+wrdata front_end_{letter}.txt rf mix if
+wrdata two_tone_{letter}.txt rf if""")
+    runs = "\n\n".join(runs)
+    return f"""Birlo model fit: front end and transistor two-tone
+{prefix}.param ptone_dbm = {TONES_DBM[0]}
+.param tone      = {{sqrt(200 * 1e-3 * pwr(10, ptone_dbm / 10))}}
+{stimulus(two_tone_lines("tone"))}
 xdut  rfp rfn lop lon ifp ifn pd vdd 0 birlo_sensed
 cload ifp   ifn   2p
+.save v(rfp) v(rfn) v(ifp) v(ifn) i(v.xdut.xcore.xsig.vsensep) i(v.xdut.xcore.xsig.vsensen)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfp) v(rfn) v(ifp) v(ifn) i(v.xdut.xcore.xsig.vsensep) i(v.xdut.xcore.xsig.vsensen)
-tran 5p {stop * 1e9:.6g}n {SETTLE * 1e9 - 5:.6g}n 5p
-let rf  = v(rfp) - v(rfn)
-let mix = i(v.xdut.xcore.xsig.vsensep) - i(v.xdut.xcore.xsig.vsensen)
-let if  = v(ifp) - v(ifn)
-wrdata front_end.txt rf mix if
+
+{runs}
 .endc
 
 .end
@@ -177,16 +200,64 @@ wrdata input.txt y_real y_imag
 """
 
 
-def transistor_conversion_deck(prefix):
-    """benches/conversion.sp itself, with the drawn and leaf cells of this run."""
-    deck = (ROOT / "benches" / "conversion.sp").read_text()
+def if_compression_deck(prefix, drive):
+    """IF chain driven by two tones at the quad side of the sense sources.
+
+    The quad is held in one switching state instead of commutating. The sense
+    sources read the net current into the mixer loads whatever the quad's
+    output impedance, and a held quad feeds each load the same DC current as
+    a switching one, so the fit needs no LO and can take 0.1 ns steps instead
+    of the 10 ps that the LO needs.
+    """
+    level = TWO_TONE_SETTLE + TWO_TONE_SPAN
+    low, high = drive
+    tones = " + ".join(f"sin(2 * pi * {abs(frequency - LO_HZ):.9g} * time)" for frequency in TONES_HZ)
+    return f"""Birlo model fit: IF chain two-tone at two levels
+{prefix}vdd    vdd    0      {{vdd}}
+vpd    pd     0      0
+rsrcp  rfp    0      50
+rsrcn  rfn    0      50
+vgp    gemfp  vlo    0.4
+vgn    gemfn  vlo    -0.4
+rgp    gemfp  gatep  50
+rgn    gemfn  gaten  50
+rlop   lop    0      50
+rlon   lon    0      50
+xlo    lop lon gatep gaten vlo 0 lo_input
+xdut   rfp rfn gatep gaten vlo ifp ifn pd vdd 0 birlo_core_sensed
+cload  ifp    ifn    2p
+vamp   amp    0      pwl(0 {low:.6g} {level * 1e9 - 1:.6g}n {low:.6g} {level * 1e9:.6g}n {high:.6g})
+binp   0      xdut.xsig.mixqp  i = 0.5 * v(amp) * ({tones})
+binn   0      xdut.xsig.mixqn  i = -0.5 * v(amp) * ({tones})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn) i(v.xdut.xsig.vsensep) i(v.xdut.xsig.vsensen)
+tran {IF_STEP * 1e9:.6g}n {2 * level * 1e9:.6g}n 0 {IF_STEP * 1e9:.6g}n
+let mix = i(v.xdut.xsig.vsensep) - i(v.xdut.xsig.vsensen)
+let if  = v(ifp) - v(ifn)
+wrdata if_compression.txt mix if
+.endc
+
+.end
+"""
+
+
+def bench_deck(name, prefix):
+    """A deck of benches/ itself, with the drawn and leaf cells of this run."""
+    deck = (ROOT / "benches" / name).read_text()
     include = ".include ../circuits/birlo.spice"
     if deck.count(include) != 1:
-        raise MeasurementError(f"benches/conversion.sp must hold '{include}' exactly once")
-    return deck.replace(include, prefix)
+        raise MeasurementError(f"benches/{name} must hold '{include}' exactly once")
+    deck = deck.replace(include, prefix)
+    if "set num_threads=1" not in deck:
+        deck = deck.replace("\n.control\n", "\n.control\nset num_threads=1\n", 1)
+    return deck
 
 
-def model_deck(osdi, parameters, rf_lines, stop, output):
+def model_deck(osdi, parameters, rf_lines, settle, stop, output):
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     return f"""Birlo Verilog-A model run
 {stimulus(rf_lines, macro=False)}
@@ -199,7 +270,7 @@ pre_osdi {osdi}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop * 1e9:.6g}n {SETTLE * 1e9 - 5:.6g}n 5p
+tran 5p {stop * 1e9:.6g}n {settle * 1e9 - 5:.6g}n 5p
 let rf = v(rfp) - v(rfn)
 let if = v(ifp) - v(ifn)
 wrdata {output} rf if
@@ -209,11 +280,8 @@ wrdata {output} rf if
 """
 
 
-def two_tone_rf():
-    amplitude = side(TONE_DBM)
-    tones = " + ".join(f"sin(2 * pi * {frequency} * time)" for frequency in TONES_HZ)
-    return (f"brfp  emfp  0     v = {amplitude:.6g} * ({tones})\n"
-            f"brfn  emfn  0     v = -{amplitude:.6g} * ({tones})")
+def two_tone_rf(dbm):
+    return two_tone_lines(f"{side(dbm):.6g}")
 
 
 # ----------------------------------------------------------------------------
@@ -223,9 +291,13 @@ def two_tone_rf():
 def simulate(folder, name, deck, output):
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        log.write(f"\nngspice CPU time (user + sys): {seconds:.1f} s\n")
     if status != 0:
         raise MeasurementError(f"ngspice failed on {name}.sp (exit {status}), see {name}.log")
     if not (folder / output).is_file():
@@ -242,26 +314,33 @@ def compile_model(folder):
     return target
 
 
+def tone_phasors(window, values, frequencies):
+    return [window.phasor(values, frequency) for frequency in frequencies]
+
+
 def front_end_terms(folder):
-    """gm1 and gm3 from the mixer current at two RF levels, and the IF
-    transimpedance at the IF from the small level, with the LO switching.
+    """gm1 and gm3 from the mixer current of the two-tone runs, the IF
+    transimpedance at the lower tone, and the mixer current a tone at each level.
 
     The mixer current is the net current that leaves the quad into the mixer
     loads, so the transimpedance is that of the loads and the IF chain alone.
     A held quad (in the AC run) loads the mixer nodes through an ON switch in
     triode, which shows the gm pair's r_o, so that run gives only the poles.
     """
-    _, (time, rf, mix, if_out) = read_wrdata(folder / "front_end.txt", 4)
-    amplitudes, currents = [], []
-    for start in (SETTLE, SETTLE + 2 * WINDOW):
-        window = Window(time, start, WINDOW, RF_HZ)
-        amplitudes.append(window.amplitude(rf, RF_HZ))
-        currents.append(window.amplitude(mix, IF_HZ))
-    small = Window(time, SETTLE, WINDOW, RF_HZ)
-    at_if = small.amplitude(if_out, IF_HZ) / currents[0]
-    commutation = modelfit.commutation_coefficient(LO_PEAK, V_SWITCH)
-    gm1, gm3 = modelfit.transconductance_terms(amplitudes, currents, commutation)
-    return gm1, gm3, at_if
+    if_hz, im3_hz = two_tone.tone_plan(LO_HZ, TONES_HZ)
+    drive, fundamentals, products, currents = [], [], [], []
+    for letter in "ab":
+        _, (time, rf, mix, if_out) = read_wrdata(folder / f"front_end_{letter}.txt", 4)
+        window = Window(time, TWO_TONE_SETTLE, TWO_TONE_SPAN, max(TONES_HZ))
+        drive.append(sum(window.amplitude(rf, frequency) for frequency in TONES_HZ) / 2)
+        fundamentals.append(tone_phasors(window, mix, if_hz))
+        products.append(tone_phasors(window, mix, im3_hz))
+        currents.append(sum(abs(phasor) for phasor in fundamentals[-1]) / 2)
+        if letter == "a":
+            at_if = window.amplitude(if_out, if_hz[0]) / abs(fundamentals[-1][0])
+    linear, cubic = modelfit.intermodulation_terms(drive, fundamentals, products)
+    half = modelfit.commutation_coefficient(LO_PEAK, V_SWITCH) / 2
+    return linear / half, cubic / half, at_if, currents
 
 
 def if_chain_terms(folder, at_if):
@@ -281,10 +360,43 @@ def conversion_gain(folder, output):
     return decibels(window.amplitude(if_out, IF_HZ) / window.amplitude(rf, RF_HZ), "IF to RF")
 
 
-def model_iip3(folder, output):
-    _, (time, rf, if_out) = read_wrdata(folder / output, 3)
-    iip3, _ = two_tone_iip3(time, rf, if_out, TONE_DBM, LO_HZ, TONES_HZ, SETTLE, TWO_TONE_SPAN)
-    return iip3
+def if_compression_terms(folder):
+    """Linear and cubic transimpedance of the IF chain at the IF, from the net
+    current into the mixer loads at two two-tone levels."""
+    if_hz, im3_hz = two_tone.tone_plan(LO_HZ, TONES_HZ)
+    _, (time, mix, if_out) = read_wrdata(folder / "if_compression.txt", 3)
+    drive, fundamentals, products = [], [], []
+    for start in (TWO_TONE_SETTLE, 2 * TWO_TONE_SETTLE + TWO_TONE_SPAN):
+        window = Window(time, start, TWO_TONE_SPAN, max(if_hz))
+        drive.append(sum(window.amplitude(mix, frequency) for frequency in if_hz) / 2)
+        fundamentals.append(tone_phasors(window, if_out, if_hz))
+        products.append(tone_phasors(window, if_out, im3_hz))
+    return modelfit.intermodulation_terms(drive, fundamentals, products)
+
+
+def compression_term(z_if, pole1, pole2, linear, cubic):
+    """z3 of the model's v = z_if i + z3 i^3, where i is the current behind the
+    two poles. The block run sets the ratio of cubic to linear term, and the
+    front end sets z_if, so the model's small-signal gain is left as it was."""
+    passband = 1 / ((1 + (IF_HZ / pole1) ** 2) * (1 + (IF_HZ / pole2) ** 2))
+    return z_if * cubic / linear / passband
+
+
+def two_tone_figure(folder, runs):
+    """Input IP3 of two-tone runs at TONES_DBM, the lower of the two levels."""
+    argv = ["--dir", str(folder), "--tone-dbm=" + ",".join(f"{dbm:g}" for dbm in TONES_DBM),
+            "--run", ",".join(runs), "--lo-hz", f"{LO_HZ:g}",
+            "--rf-hz", ",".join(f"{frequency:g}" for frequency in TONES_HZ),
+            "--start-ns", f"{TWO_TONE_SETTLE * 1e9:g}", "--window-ns", f"{TWO_TONE_SPAN * 1e9:g}"]
+    return two_tone.measure(argv)["iip3_dbm"]
+
+
+def referred_dbm(amplitude, r_in, c_in):
+    """Available power per tone that gives amplitude across the model's input pins."""
+    source = 2 * side(0)
+    admittance = 1 / r_in + 2j * math.pi * RF_HZ * c_in
+    pins = abs(source / (1 + 100 * admittance))
+    return decibels(amplitude / pins, "intercept to 0 dBm at the pins")
 
 
 def measure(argv):
@@ -297,45 +409,65 @@ def measure(argv):
         raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     vdd = supply_voltage(None)
 
+    levels = transistor_header(header, netlist, levels_text())
+    sensed = transistor_header(header, netlist, sensed_levels_text())
+
     # block runs
-    simulate(folder, "front_end", front_end_deck(transistor_header(header, netlist, sensed_levels_text())),
-             "front_end.txt")
-    simulate(folder, "if_chain", if_chain_deck(transistor_header(header, netlist, levels_text())),
-             "if_chain.txt")
-    gm1, gm3, at_if = front_end_terms(folder)
+    simulate(folder, "front_end", front_end_deck(sensed), "two_tone_b.txt")
+    simulate(folder, "if_chain", if_chain_deck(levels), "if_chain.txt")
+    gm1, gm3, at_if, currents = front_end_terms(folder)
     z_if, pole1, pole2, r_in, c_in = if_chain_terms(folder, at_if)
+    simulate(folder, "if_compression", if_compression_deck(sensed, currents), "if_compression.txt")
+    linear, cubic = if_compression_terms(folder)
+    z3 = compression_term(z_if, pole1, pole2, linear, cubic)
+
+    # IIP3 of each part, referred to the RF pins
+    commutation = modelfit.commutation_coefficient(LO_PEAK, V_SWITCH)
+    gm_intercept = modelfit.intercept_amplitude(gm1, gm3)
+    chain_intercept = modelfit.intercept_amplitude(linear, cubic) / (gm1 * commutation / 2)
 
     # Verilog-A runs
     osdi = compile_model(folder)
     parameters = {"r_in": r_in, "c_in": c_in, "gm1": gm1, "gm3": gm3, "v_switch": V_SWITCH,
-                  "z_if": z_if, "f_pole1": pole1, "f_pole2": pole2}
+                  "z_if": z_if, "f_pole1": pole1, "f_pole2": pole2, "z3": z3}
     simulate(folder, "model_conversion",
-             model_deck(osdi, parameters, sine_rf(CONVERSION_DBM), SETTLE + WINDOW, "model_conversion.txt"),
+             model_deck(osdi, parameters, sine_rf(CONVERSION_DBM), SETTLE, SETTLE + WINDOW,
+                        "model_conversion.txt"),
              "model_conversion.txt")
-    simulate(folder, "model_two_tone",
-             model_deck(osdi, parameters, two_tone_rf(), SETTLE + TWO_TONE_SPAN, "model_two_tone.txt"),
-             "model_two_tone.txt")
+    model_runs = []
+    for letter, dbm in zip("ab", TONES_DBM):
+        output = f"model_two_tone_{letter}.txt"
+        simulate(folder, f"model_two_tone_{letter}",
+                 model_deck(osdi, parameters, two_tone_rf(dbm), TWO_TONE_SETTLE,
+                            TWO_TONE_SETTLE + TWO_TONE_SPAN, output), output)
+        model_runs.append(output)
     model_gain = conversion_gain(folder, "model_conversion.txt")
-    iip3 = model_iip3(folder, "model_two_tone.txt")
+    model_iip3 = two_tone_figure(folder, model_runs)
 
-    # transistor run
-    simulate(folder, "transistor", transistor_conversion_deck(transistor_header(header, netlist, levels_text())),
-             "conversion.txt")
+    # transistor runs
+    simulate(folder, "transistor", bench_deck("conversion.sp", levels), "conversion.txt")
     _, (time, rf, if_out, idd) = read_wrdata(folder / "conversion.txt", 4)
     transistor = conversion_figures(time, rf, if_out, idd, RF_HZ, IF_HZ, SETTLE, WINDOW, vdd)
+    transistor_iip3 = two_tone_figure(folder, ["two_tone_a.txt", "two_tone_b.txt"])
 
     return {
-        "gain_error_db":      abs(model_gain - transistor["gain_db"]),
-        "iip3_dbm":           iip3,
-        "model_gain_db":      model_gain,
-        "transistor_gain_db": transistor["gain_db"],
-        "gm1_ms":             gm1 * 1e3,
-        "gm3_ma_per_v3":      gm3 * 1e3,
-        "z_if_ohm":           z_if,
-        "pole1_mhz":          pole1 / 1e6,
-        "pole2_mhz":          pole2 / 1e6,
-        "r_in_ohm":           r_in,
-        "c_in_ff":            c_in * 1e15,
+        "gain_error_db":          abs(model_gain - transistor["gain_db"]),
+        "iip3_error_db":          abs(model_iip3 - transistor_iip3),
+        "iip3_dbm":               model_iip3,
+        "transistor_iip3_dbm":    transistor_iip3,
+        "gm_iip3_dbm":            referred_dbm(gm_intercept, r_in, c_in),
+        "if_chain_iip3_dbm":      referred_dbm(chain_intercept, r_in, c_in),
+        "model_gain_db":          model_gain,
+        "transistor_gain_db":     transistor["gain_db"],
+        "gm1_ms":                 gm1 * 1e3,
+        "gm3_ma_per_v3":          gm3 * 1e3,
+        "z_if_ohm":               z_if,
+        "if_chain_z1_ohm":        linear,
+        "z3_ohm_per_ma2":         z3 * 1e-6,
+        "pole1_mhz":              pole1 / 1e6,
+        "pole2_mhz":              pole2 / 1e6,
+        "r_in_ohm":               r_in,
+        "c_in_ff":                c_in * 1e15,
     }
 
 

@@ -22,12 +22,15 @@ module birlo(rfp, rfn, lop, lon, ifp, ifn);
     parameter real v_switch = 0.05   from (0:inf);
 
     // IF transimpedance and its two poles
-    parameter real z_if     = 1000.0;
+    parameter real z_if     = 1000.0 exclude 0;
     parameter real f_pole1  = 300e6  from (0:inf);
     parameter real f_pole2  = 1e9    from (0:inf);
     parameter real v_cm     = 0.5;
 
-    real v_rf, i_rf, commutation, i_if;
+    // IF amplifier and buffer compression, cubic in the IF current
+    parameter real z3       = 0.0;
+
+    real v_rf, i_rf, commutation, i_if, i_chain, v_if;
 
     analog begin
         // input admittance
@@ -45,8 +48,15 @@ module birlo(rfp, rfn, lop, lon, ifp, ifn);
         I(pole2) <+ V(pole2) - V(pole1);
         I(pole2) <+ ddt(V(pole2)) / (2 * `M_PI * f_pole2);
 
+        // IF chain compression
+        // The cubic acts on the filtered current, so that the LO-harmonic
+        // terms of i_if do not fold into the IF band as they would in the
+        // raw product.
+        i_chain = V(pole2) / z_if;
+        v_if = z_if * i_chain + z3 * i_chain * i_chain * i_chain;
+
         // differential IF pins
-        V(ifp) <+ v_cm + 0.5 * V(pole2);
-        V(ifn) <+ v_cm - 0.5 * V(pole2);
+        V(ifp) <+ v_cm + 0.5 * v_if;
+        V(ifn) <+ v_cm - 0.5 * v_if;
     end
 endmodule
