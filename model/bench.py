@@ -207,7 +207,8 @@ def if_compression_deck(prefix, drive):
     sources read the net current into the mixer loads whatever the quad's
     output impedance, and a held quad feeds each load the same DC current as
     a switching one, so the fit needs no LO and can take 0.1 ns steps instead
-    of the 10 ps that the LO needs.
+    of the 10 ps that the LO needs. At tt the same drive with the LO running
+    put the chain's intercept 0.08 dB higher.
     """
     level = TWO_TONE_SETTLE + TWO_TONE_SPAN
     low, high = drive
@@ -226,7 +227,7 @@ rlon   lon    0      50
 xlo    lop lon gatep gaten vlo 0 lo_input
 xdut   rfp rfn gatep gaten vlo ifp ifn pd vdd 0 birlo_core_sensed
 cload  ifp    ifn    2p
-vamp   amp    0      pwl(0 {low:.6g} {level * 1e9 - 1:.6g}n {low:.6g} {level * 1e9:.6g}n {high:.6g})
+vamp   amp    0      pwl(0 {low:.6g} {level * 1e9:.6g}n {low:.6g} {level * 1e9 + 1:.6g}n {high:.6g})
 binp   0      xdut.xsig.mixqp  i = 0.5 * v(amp) * ({tones})
 binn   0      xdut.xsig.mixqn  i = -0.5 * v(amp) * ({tones})
 
