@@ -162,12 +162,17 @@ from the LO harmonics and the switching instants is left out.
 
 The Verilog-A model (model/birlo.va, compiled with OpenVAF) carries the RF
 input admittance, a transconductance with a cubic term, a tanh commutation
-of the LO and two real IF poles. Its parameters are fitted at each corner
-from block runs of the transistors by the model bench (model/bench.py): the
-mixer current between the quad and the mixer loads at -40 and -20 dBm gives
-the transconductance and its cubic term, the IF output over that current
-gives the IF transimpedance, and an AC run with the quad held gives the pole
-shape. The fitted parameters are listed below.
+of the LO, two real IF poles and a cubic compression term of the IF
+amplifier and buffer, v = z_if·i + z3·i³, on the IF current behind the
+poles. Its parameters are fitted at each corner from block runs of the
+transistors by the model bench (model/bench.py). A two-tone run of the macro
+at 2.440 and 2.445 GHz, -30 and -25 dBm a tone, gives the transconductance
+and its cubic term from the mixer current between the quad and the mixer
+loads, and the IF transimpedance from the IF output over that current. An
+AC run with the quad held gives the pole shape. A transient run with the
+quad held drives the mixer nodes with the same two-tone currents at 40 and
+45 MHz, and the IF chain's third-order products give z3. The fitted
+parameters are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -177,17 +182,21 @@ shape. The fitted parameters are listed below.
      - ss
      - ff
    * - gm1 (mS)
-     - 6.59
-     - 5.84
-     - 6.65
+     - 6.61
+     - 5.86
+     - 6.66
    * - gm3 (mA/V^3)
-     - -11.0
-     - -26.1
-     - -9.1
+     - -14.8
+     - -33.4
+     - -9.9
    * - IF transimpedance (ohm)
-     - 1058
-     - 1183
-     - 898
+     - 1055
+     - 1178
+     - 897
+   * - z3 (ohm/mA^2)
+     - -217
+     - -498
+     - -88
    * - IF poles (MHz)
      - 385, 779
      - 364, 691
@@ -197,11 +206,20 @@ shape. The fitted parameters are listed below.
      - 217, 59
      - 170, 58
 
-The model's conversion gain agrees with the transistors within 0.02 dB at
-every corner, against a limit of 0.5 dB. The table below compares the
-input IP3 of the model, from a two-tone run at 2.440 and 2.445 GHz and
--30 dBm a tone, with that of the transistors from ``make iip3`` (the same
-tones at -30 and -25 dBm a tone, the lower figure of the two levels).
+The cubic terms come from the third-order products of two tones, not from
+the compression of one tone. At tt a one-tone fit at two levels put both
+the gm pair's and the IF chain's intercept about 1.2 to 2 dB higher than
+their two-tone products show.
+
+The model's conversion gain agrees with the transistors (benches/conversion.sp)
+within 0.01 dB at every corner, against a limit of 0.5 dB. The table below
+compares the input IP3 of the model and of the transistors, each from
+two-tone runs with the tones and levels of benches/two_tone.sp and the lower
+figure of the two levels. The transistor figure comes from the model bench's
+own two-tone run, which settles for 50 ns and steps by at most 10 ps, and
+agrees with ``make iip3`` within 0.01 dB. The intercepts of the gm pair
+(with the quad) and of the IF chain are referred to the RF input from the
+fit.
 
 .. list-table::
    :header-rows: 1
@@ -211,20 +229,32 @@ tones at -30 and -25 dBm a tone, the lower figure of the two levels).
      - ss
      - ff
    * - Model
-     - 3.71
-     - -1.00
-     - 4.86
+     - -1.79
+     - -5.08
+     - 1.15
    * - Transistors
-     - -1.59
+     - -1.60
      - -4.96
      - 0.94
+   * - Difference, at most 1 dB
+     - 0.19
+     - 0.12
+     - 0.21
+   * - gm pair, from the fit
+     - 2.34
+     - -2.04
+     - 4.52
+   * - IF chain, from the fit
+     - 0.30
+     - -2.08
+     - 3.84
 
-The model reads 3.9 to 5.3 dB higher than the transistors, because its cubic
-term comes from the mixer current alone. The IF amplifier and the followers
-add third-order distortion of their own at the IF, which the model's linear
-IF section leaves out. The stretch row of at least 0 dBm on the model is
-missed at ss, where the constant-gm current and with it the transconductor's
-linear range are lowest.
+The IF chain's intercept lies 2 dB below the gm pair's at tt and level with
+it at ss, so the IF amplifier and buffer limit the linearity as much as the
+transconductor does. The model adds the two third-order terms in phase. In
+the transistors at tt the gm pair's products lie about 30 degrees off those
+of the IF chain, and there the model reads 0.19 dB low. The stretch row of
+at least 0 dBm on the model is met at ff only.
 
 6. Crossings and mismatch
 =========================

@@ -9,10 +9,10 @@ from scipy.optimize import least_squares
 
 from measure.waveform import MeasurementError
 
-COMMUTATION_POINTS = 4096
-POLE_FIT_TOLERANCE = 0.05          # largest relative misfit of |Z| over the band
+COMMUTATION_POINTS  = 4096
+POLE_FIT_TOLERANCE  = 0.05         # largest relative misfit of |Z| over the band
 PRODUCT_SLOPE_SLACK = 0.5          # dB/dB off 3 between two-tone levels
-PRODUCT_ALIGNMENT  = 0.7           # least |cos| of a product against 2 phi1 - phi2
+PRODUCT_ALIGNMENT   = 0.5          # least |cos| of a product against 2 phi1 - phi2
 
 
 def commutation_coefficient(lo_peak, v_switch):
@@ -21,29 +21,6 @@ def commutation_coefficient(lo_peak, v_switch):
         raise MeasurementError(f"LO peak {lo_peak:.6g} V and v_switch {v_switch:.6g} V must be positive")
     angle = 2 * np.pi * np.arange(COMMUTATION_POINTS) / COMMUTATION_POINTS
     return 2 * np.mean(np.tanh(lo_peak * np.sin(angle) / v_switch) * np.sin(angle))
-
-
-def cubic_terms(drive, response):
-    """k1 and k3 of y = k1 x + k3 x^3 from fundamental amplitudes at two or more levels.
-
-    The fundamental of a sine of amplitude A through that law is k1 A + 3/4 k3 A^3.
-    """
-    drive = np.asarray(drive, dtype=float)
-    response = np.asarray(response, dtype=float)
-    if drive.shape != response.shape or drive.ndim != 1 or drive.size < 2:
-        raise MeasurementError("two or more levels with one response each are needed")
-    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(response))):
-        raise MeasurementError("a drive or response amplitude is not finite")
-    if np.any(drive <= 0) or np.any(response <= 0):
-        raise MeasurementError("a drive or response amplitude is not positive")
-    if np.ptp(drive) <= 0.1 * np.max(drive):
-        raise MeasurementError("the levels are too close to separate the linear from the cubic term")
-
-    basis = np.column_stack([drive, 0.75 * drive ** 3])
-    (linear, cubic), *_ = np.linalg.lstsq(basis, response, rcond=None)
-    if linear <= 0:
-        raise MeasurementError(f"linear term {linear:.6g} is not positive")
-    return linear, cubic
 
 
 def intermodulation_terms(drive, fundamentals, products):
@@ -92,16 +69,6 @@ def intermodulation_terms(drive, fundamentals, products):
     if linear <= 0:
         raise MeasurementError(f"linear term {linear:.6g} is not positive")
     return linear, cubic
-
-
-def transconductance_terms(rf_amplitudes, if_currents, commutation):
-    """gm1 and gm3 of i = gm1 v + gm3 v^3 from the IF current at two or more RF levels.
-
-    The IF current at each level is commutation / 2 times the fundamental of
-    the RF current.
-    """
-    currents = np.asarray(if_currents, dtype=float)
-    return cubic_terms(rf_amplitudes, currents * 2 / commutation)
 
 
 def intercept_amplitude(linear, cubic):

@@ -21,21 +21,21 @@ from measure import two_tone                                     # noqa: E402
 from measure.waveform import (MeasurementError, Window, decibels, read_wrdata,   # noqa: E402
                               run, supply_voltage)
 
-RF_HZ          = 2.44e9
-LO_HZ          = 2.40e9
-IF_HZ          = 40e6
-CONVERSION_DBM = -30
-TONES_HZ       = (2.440e9, 2.445e9)
-TONES_DBM      = (-30, -25)          # as benches/two_tone.sp
-LO_PEAK        = 0.8                 # differential, at the model's open LO pins
-V_SWITCH       = 0.05
-POLE_BAND_HZ   = (1e6, 1e9)
-SETTLE         = 100e-9
-WINDOW         = 50e-9
+RF_HZ           = 2.44e9
+LO_HZ           = 2.40e9
+IF_HZ           = 40e6
+CONVERSION_DBM  = -30
+TONES_HZ        = (2.440e9, 2.445e9)
+TONES_DBM       = (-30, -25)          # as benches/two_tone.sp
+LO_PEAK         = 0.8                 # differential, at the model's open LO pins
+V_SWITCH        = 0.05
+POLE_BAND_HZ    = (1e6, 1e9)
+SETTLE          = 100e-9
+WINDOW          = 50e-9
 TWO_TONE_SETTLE = 50e-9
-TWO_TONE_SPAN  = 200e-9
-TWO_TONE_STEP  = 10e-12
-IF_STEP        = 0.1e-9
+TWO_TONE_SPAN   = 200e-9
+TWO_TONE_STEP   = 10e-12
+IF_STEP         = 0.1e-9
 
 
 # ----------------------------------------------------------------------------
@@ -119,8 +119,8 @@ def front_end_deck(prefix):
     The sense sources are the only change to the circuit, so the IF output
     gives the transistor IIP3 and the mixer current gives gm1 and gm3. The
     run settles for 50 ns instead of 100 ns and takes steps of at most 10 ps
-    instead of 5 ps. Neither moved the transistor IIP3 by more than 0.02 dB
-    at tt.
+    instead of 5 ps, which moved the transistor IIP3 by at most 0.02 dB a
+    level at tt.
     """
     stop = TWO_TONE_SETTLE + TWO_TONE_SPAN
     tran = (f"tran {TWO_TONE_STEP * 1e9:.6g}n {stop * 1e9:.6g}n {TWO_TONE_SETTLE * 1e9 - 5:.6g}n "

@@ -35,66 +35,8 @@ def test_commutation_needs_positive_values():
 
 
 # ----------------------------------------------------------------------------
-# Cubic term
+# Third-order terms and intercepts
 # ----------------------------------------------------------------------------
-
-def currents_of(gm1, gm3, amplitudes, commutation):
-    return [commutation / 2 * (gm1 * a + 0.75 * gm3 * a ** 3) for a in amplitudes]
-
-
-@pytest.mark.parametrize("gm3", [-10e-3, 4e-3])
-def test_known_cubic(gm3):
-    amplitudes = [0.004, 0.04]
-    currents = currents_of(6e-3, gm3, amplitudes, 1.27)
-    gm1, fitted = modelfit.transconductance_terms(amplitudes, currents, 1.27)
-    assert gm1 == pytest.approx(6e-3, rel=1e-9)
-    assert fitted == pytest.approx(gm3, rel=1e-6)
-
-
-def test_levels_in_either_order():
-    amplitudes = [0.04, 0.004]
-    currents = currents_of(6e-3, -10e-3, amplitudes, 1.27)
-    assert modelfit.transconductance_terms(amplitudes, currents, 1.27)[1] == pytest.approx(-10e-3, rel=1e-6)
-
-
-@pytest.mark.parametrize("amplitudes, currents", [
-    ([0.004], [1e-5]),
-    ([0.004, 0.0041], [1e-5, 1.02e-5]),
-    ([0.004, 0.04], [1e-5, 0.0]),
-    ([0.004, 0.04], [1e-5, float("nan")]),
-])
-def test_unusable_levels_fail(amplitudes, currents):
-    with pytest.raises(MeasurementError):
-        modelfit.transconductance_terms(amplitudes, currents, 1.27)
-
-
-# ----------------------------------------------------------------------------
-# IF chain cubic term and intercepts
-# ----------------------------------------------------------------------------
-
-def responses_of(linear, cubic, drive):
-    return [linear * x + 0.75 * cubic * x ** 3 for x in drive]
-
-
-@pytest.mark.parametrize("drive", [[40e-6, 400e-6], [400e-6, 40e-6]])
-@pytest.mark.parametrize("cubic", [-2e9, 5e8])
-def test_known_chain_cubic(drive, cubic):
-    linear, fitted = modelfit.cubic_terms(drive, responses_of(1000.0, cubic, drive))
-    assert linear == pytest.approx(1000.0, rel=1e-9)
-    assert fitted == pytest.approx(cubic, rel=1e-6)
-
-
-@pytest.mark.parametrize("drive, response", [
-    ([40e-6], [0.04]),
-    ([40e-6, 400e-6], [0.04]),
-    ([40e-6, 400e-6], [0.04, -0.4]),
-    ([40e-6, float("inf")], [0.04, 0.4]),
-    ([40e-6, 41e-6], [0.04, 0.041]),
-])
-def test_unusable_chain_levels_fail(drive, response):
-    with pytest.raises(MeasurementError):
-        modelfit.cubic_terms(drive, response)
-
 
 def intermodulation_of(linear, cubic, drive, phases=(0.4, -1.1)):
     """Output phasors of y = k1 x + k3 x^3 for two tones of amplitude A."""
