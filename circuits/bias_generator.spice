@@ -39,8 +39,9 @@ xcore_p2   pbias     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=1  
 xcore_n1   ncore     ncore   vss       vss  sky130_fd_pr__nfet_01v8 w=8    l=1    nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 xcore_n2   pbias     ncore   nsource   vss  sky130_fd_pr__nfet_01v8 w=32   l=1    nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
 
-* R_B near 1.9 kohm, set for 50 uA per unit at tt
-xrb        nsource   vss     vss            sky130_fd_pr__res_high_po w=2 l=10.55
+* R_B near 1.9 kohm, set for 50 uA per unit at tt. w=2.85 is the widest
+* width that LVS extracts below 5.73, for matching.
+xrb        nsource   vss     vss            sky130_fd_pr__res_high_po w=2.85 l=15.55
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -77,7 +78,7 @@ xgm_off    ngm       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * The switch is l=0.3 because an l=0.15 device leaked 0.3 uA at ff_hot. Its
 * drop of about 0.1 V is part of the V/R law, and R was sized with it.
 xif_sw     if_top    sleep   vdd       vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.3  nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrif       if_top    nif     vss            sky130_fd_pr__res_high_po w=1 l=11.7
+xrif       if_top    nif     vss            sky130_fd_pr__res_high_po w=1.41 l=16.95
 
 * four units at 200 uA
 xif_n      nif       nif     vss       vss  sky130_fd_pr__nfet_01v8 w=16   l=0.5  nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -93,8 +94,8 @@ xif_off    nif       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * from 0 V, which took 233 ns at ss_cold with one.
 xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=80   l=1    nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xrf_n      vrf       vrf     rf_source vss  sky130_fd_pr__nfet_01v8 w=6.4  l=0.25 nf=2 ad=0.93 as=1.86 pd=6.98  ps=13.96
-xrf_rs     rf_source rf_tail vss            sky130_fd_pr__res_high_po w=2 l=1.95
-xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2 l=9.3
+xrf_rs     rf_source rf_tail vss            sky130_fd_pr__res_high_po w=2.85 l=3.29
+xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2.85 l=13.77
 xrf_sw     rf_bot    pd_b    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xrf_hold   vrf       pd_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
