@@ -88,15 +88,18 @@ xif_off    nif       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * vrf replica
 * ----------------------------------------------------------------------------
 
-* gm device at 2/25 scale over 12.5 R_S (0.5 kohm) and the tail drop
-* (1.7 kohm, 0.17 V at tt, matched to the wider tail's V_DSsat). Two units,
-* because after a supply ramp vrf charges the 4 pF of the gm coupling caps
-* from 0 V, which took 233 ns at ss_cold with one.
-xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=80   l=1    nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xrf_n      vrf       vrf     rf_source vss  sky130_fd_pr__nfet_01v8 w=6.4  l=0.25 nf=2 ad=0.93 as=1.86 pd=6.98  ps=13.96
-xrf_rs     rf_source rf_tail vss            sky130_fd_pr__res_high_po w=2.85 l=3.29
-xrf_rt     rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2.85 l=13.77
-xrf_sw     rf_bot    pd_b    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* gm device at 4/25 scale over 6.25 R_S and the tail drop (0.84 kohm, 0.17 V
+* at tt, matched to the wider tail's V_DSsat), each resistor as two 2.85 um
+* strips in parallel. Four units, because after a supply ramp vrf charges
+* the 8 pF of the pair's gm coupling caps from 0 V, which took 231 ns at
+* ss_cold with two.
+xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=160  l=1    nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xrf_n      vrf       vrf     rf_source vss  sky130_fd_pr__nfet_01v8 w=12.8 l=0.25 nf=4 ad=1.86 as=2.78 pd=13.96 ps=20.94
+xrf_rs1    rf_source rf_tail vss            sky130_fd_pr__res_high_po w=2.85 l=3.29
+xrf_rs2    rf_source rf_tail vss            sky130_fd_pr__res_high_po w=2.85 l=3.29
+xrf_rt1    rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2.85 l=13.77
+xrf_rt2    rf_tail   rf_bot  vss            sky130_fd_pr__res_high_po w=2.85 l=13.77
+xrf_sw     rf_bot    pd_b    vss       vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xrf_hold   vrf       pd_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
@@ -133,7 +136,9 @@ xboost_n2  boost_m   late    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 xboost_gm  ngm       boost_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xboost_if  nif       boost_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.3  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
-* core kick, wide enough to charge the l=1 core gates within the pulse
-xboost_cr  ncore     boost_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* core kick, wide enough to charge the l=1 core gates within the pulse. At
+* w=2 the pulse left the core near zero current at ss_cold once pbias also
+* drove the four-unit vrf replica, and the slow start-up path took 130 ns.
+xboost_cr  ncore     boost_b vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 .ends bias_generator
