@@ -19,6 +19,22 @@ RF_SIDE = ("xdut.xrt", "xdut.xsig.xgm.")
 IF_SIDE = ("xdut.xsig.xquad.", "xdut.xsig.xif.", "xdut.xsig.rwf", "xdut.xsig.xbuf.", "xdut.xbias.", "xlo.")
 BENCH   = ("rgp", "rgn", "rlop", "rlon", "rpd", "xhpo.", "xgpo.")
 
+# Quadrature pair, for either path. The other path's transconductor reaches
+# this one through the shared RF pins, so it is RF side, and the rest of it
+# only through the shared bias lines at the IF.
+PAIR_PATHS   = ("xdut.xsigi.", "xdut.xsigq.")
+PAIR_RF_SIDE = ("xdut.xrt",) + tuple(path + "xgm." for path in PAIR_PATHS)
+PAIR_IF_SIDE = (tuple(path + block for path in PAIR_PATHS
+                      for block in ("xquad.", "xif.", "rwf", "xbuf."))
+                + ("xdut.xbias.", "xloi.", "xloq."))
+PAIR_BENCH   = ("rgip", "rgin", "rgqp", "rgqn", "rloip", "rloin", "rloqp", "rloqn", "rpd")
+
+GROUPS = {
+    None: {"source": SOURCE, "rf": RF_SIDE, "if": IF_SIDE, "bench": BENCH},
+    "i":  {"source": SOURCE, "rf": PAIR_RF_SIDE, "if": PAIR_IF_SIDE, "bench": PAIR_BENCH},
+    "q":  {"source": SOURCE, "rf": PAIR_RF_SIDE, "if": PAIR_IF_SIDE, "bench": PAIR_BENCH},
+}
+
 
 # ----------------------------------------------------------------------------
 # Files
@@ -66,23 +82,24 @@ def device_powers(point, path):
     return powers
 
 
-def group_of(device):
+def group_of(device, groups=GROUPS[None]):
     path = "." + device
-    if device in SOURCE:
+    if device in groups["source"]:
         return "source"
-    if any("." + prefix in path for prefix in RF_SIDE):
+    if any("." + prefix in path for prefix in groups["rf"]):
         return "rf"
-    if any("." + prefix in path for prefix in IF_SIDE):
+    if any("." + prefix in path for prefix in groups["if"]):
         return "if"
-    if device in BENCH or any("." + prefix in path for prefix in BENCH if prefix.endswith(".")):
+    bench = groups["bench"]
+    if device in bench or any("." + prefix in path for prefix in bench if prefix.endswith(".")):
         return "bench"
     return None
 
 
-def grouped(powers, path):
+def grouped(powers, path, groups=GROUPS[None]):
     sums = {"source": 0.0, "rf": 0.0, "if": 0.0, "bench": 0.0}
     for device, power in powers.items():
-        group = group_of(device)
+        group = group_of(device, groups)
         if group is None:
             raise MeasurementError(f"{path}: device {device} belongs to no noise group")
         sums[group] += power
@@ -129,52 +146,60 @@ def measure(argv):
     arguments.add_argument("--start-ns",  type=float, required=True)
     arguments.add_argument("--window-ns", type=float, default=50.0)
     arguments.add_argument("--temp",      type=float, help="in C (default $SIGNOFF_TEMP)")
+    arguments.add_argument("--path",      choices=("i", "q"),
+                           help="one path of the quadrature pair (default: the single macro)")
     options = arguments.parse_args(argv)
     folder = run_folder(options.dir)
     kelvin = temperature(options.temp)
+    groups = GROUPS[options.path]
+    files = f"noise_{options.path}_" if options.path else "noise_"
+    names = f"_{options.path}" if options.path else ""
 
     # conversion gain with the real LO
-    _, (time, emf, rf, if_out) = read_wrdata(folder / "noise_tran.txt", 4)
+    _, (time, emf, rf, if_out) = read_wrdata(folder / f"{files}tran.txt", 4)
     window = Window(time, options.start_ns * 1e-9, options.window_ns * 1e-9, options.rf_hz)
     if_amplitude = window.amplitude(if_out, options.if_hz)
     conversion_from_source = if_amplitude / window.amplitude(emf, options.rf_hz)
     conversion_from_pins = if_amplitude / window.amplitude(rf, options.rf_hz)
 
     # lone resistors
-    resistors = read_point(folder / "noise_resistors.txt")
+    # The pair's testbench leaves them out, because the single macro's
+    # testbench checks the same kit resistors.
     ratios = {}
-    for name in ("hpo", "gpo"):
-        if f"r_{name}" not in resistors:
-            raise MeasurementError(f"noise_resistors.txt has no r_{name}")
-        density = read_point(folder / f"noise_{name}.txt").get("onoise_spectrum")
-        if density is None:
-            raise MeasurementError(f"noise_{name}.txt has no onoise_spectrum")
-        ratios[f"{name}_noise_ratio"] = resistor_ratio(density, resistors[f"r_{name}"], kelvin)
+    if not options.path:
+        resistors = read_point(folder / "noise_resistors.txt")
+        for name in ("hpo", "gpo"):
+            if f"r_{name}" not in resistors:
+                raise MeasurementError(f"noise_resistors.txt has no r_{name}")
+            density = read_point(folder / f"noise_{name}.txt").get("onoise_spectrum")
+            if density is None:
+                raise MeasurementError(f"noise_{name}.txt has no onoise_spectrum")
+            ratios[f"{name}_noise_ratio"] = resistor_ratio(density, resistors[f"r_{name}"], kelvin)
 
     # held states
     held = {}
     terms = []
     source_density = 4 * BOLTZMANN * kelvin * SOURCE_OHMS
     for state in ("a", "b"):
-        held[state] = read_point(folder / f"noise_held_{state}.txt").get("held")
+        held[state] = read_point(folder / f"{files}held_{state}.txt").get("held")
         if held[state] is None:
-            raise MeasurementError(f"noise_held_{state}.txt has no held gain")
+            raise MeasurementError(f"{files}held_{state}.txt has no held gain")
         sums = []
         for band in ("rf", "if"):
-            path = folder / f"noise_{band}_{state}.txt"
-            sums.append(grouped(device_powers(read_point(path), path), path))
+            path = folder / f"{files}{band}_{state}.txt"
+            sums.append(grouped(device_powers(read_point(path), path), path, groups))
         terms.append(noise_factor(*sums, conversion_from_source, source_density))
     check_states(held["a"], held["b"], conversion_from_pins)
 
     rf_added = sum(term[0] for term in terms) / len(terms)
     if_added = sum(term[1] for term in terms) / len(terms)
     figures = {
-        "nf_dsb_db":          10 * math.log10(1 + rf_added + if_added),
-        "rf_added_ratio":     rf_added,
-        "if_added_ratio":     if_added,
-        "conversion_gain_db": decibels(conversion_from_pins, "IF to RF"),
-        "held_gain_a":        held["a"],
-        "held_gain_b":        held["b"],
+        f"nf_dsb{names}_db":          10 * math.log10(1 + rf_added + if_added),
+        f"rf_added{names}_ratio":     rf_added,
+        f"if_added{names}_ratio":     if_added,
+        f"conversion_gain{names}_db": decibels(conversion_from_pins, "IF to RF"),
+        f"held_gain{names}_a":        held["a"],
+        f"held_gain{names}_b":        held["b"],
     }
     figures.update(ratios)
     return figures

@@ -148,3 +148,77 @@ def test_unknown_temperature_fails(tmp_path, run_main, monkeypatch):
     code, _, error = run_main(noise, tmp_path, ARGV[:-2])
     assert code == 1
     assert "temperature" in error
+
+
+# ----------------------------------------------------------------------------
+# Quadrature pair
+# ----------------------------------------------------------------------------
+
+PAIR_PATHS = {"i": "xdut.xsigi.", "q": "xdut.xsigq."}
+
+
+def write_pair_path(folder, path, rf_added=2.0, if_added=3.0, held=(-5.0, 5.0), extra=None):
+    """Files of one path, with the other path's devices in both runs."""
+    own, other = PAIR_PATHS[path], PAIR_PATHS["q" if path == "i" else "i"]
+    time = jittered_time(80e-9, 5e-12)
+    emf = sine(time, 0.02, RF_HZ)
+    rf = sine(time, 0.015, RF_HZ, 0.2)
+    if_out = sine(time, 0.06, IF_HZ, 1.0) + sine(time, 0.01, 2.40e9)
+    write_wrdata(folder / f"noise_{path}_tran.txt", ["time", "emf", "rf", "if"],
+                 [time, emf, rf, if_out])
+
+    gain_from_source = 0.06 / 0.02
+    if_power = if_added * 2 * gain_from_source ** 2 * SOURCE
+    for state, gain in zip("ab", held):
+        write_point(folder / f"noise_{path}_held_{state}.txt", {"frequency": 40e6, "held": gain})
+        rf_powers = {"rsrcp": 0.5e-18, "rsrcn": 0.5e-18,
+                     f"m.{own}xgm.xm1.msky130_fd_pr__nfet_01v8": 0.5e-18 * rf_added,
+                     f"r.{other}xgm.xrbp.rbody": 0.25e-18 * rf_added,
+                     "r.xdut.xrt.rbody": 0.25e-18 * rf_added,
+                     f"m.{other}xquad.xm1.msky130_fd_pr__nfet_01v8": 3e-18,
+                     "rgqp": 1e-20}
+        if_powers = {"rsrcp": 1e-18,
+                     f"m.{own}xgm.xm1.msky130_fd_pr__nfet_01v8": 50e-18,
+                     f"m.{other}xgm.xm1.msky130_fd_pr__nfet_01v8": 20e-18,
+                     f"m.{own}xquad.xm1.msky130_fd_pr__nfet_01v8": 0.4 * if_power,
+                     f"r.{other}xif.xrl1.rbody": 0.1 * if_power,
+                     "m.xdut.xbias.xif_n.msky130_fd_pr__nfet_01v8": 0.2 * if_power,
+                     "r.xloq.xrbp.rbody": 0.3 * if_power}
+        if extra:
+            if_powers.update(extra)
+        device_file(folder / f"noise_{path}_rf_{state}.txt", RF_HZ, rf_powers)
+        device_file(folder / f"noise_{path}_if_{state}.txt", IF_HZ, if_powers)
+
+
+@pytest.mark.parametrize("path, rf_added, if_added", [("i", 2.0, 3.0), ("q", 3.0, 2.0)])
+def test_pair_path_known_noise_figure(tmp_path, run_main, path, rf_added, if_added):
+    write_pair_path(tmp_path, path, rf_added, if_added)
+    code, figures, _ = run_main(noise, tmp_path, ARGV + ["--path", path])
+    assert code == 0
+    expected = 10 * math.log10(1 + rf_added + if_added)
+    assert figures[f"nf_dsb_{path}_db"] == pytest.approx(expected, abs=0.01)
+    assert figures[f"rf_added_{path}_ratio"] == pytest.approx(rf_added, rel=3e-3)
+    assert "nf_dsb_db" not in figures and "hpo_noise_ratio" not in figures
+
+
+def test_pair_reads_its_own_path(tmp_path, run_main):
+    write_pair_path(tmp_path, "i", 2.0, 3.0)
+    write_pair_path(tmp_path, "q", 0.5, 9.0)
+    for path, total in (("i", 6.0), ("q", 10.5)):
+        code, figures, _ = run_main(noise, tmp_path, ARGV + ["--path", path])
+        assert code == 0
+        assert figures[f"nf_dsb_{path}_db"] == pytest.approx(10 * math.log10(total), abs=0.01)
+
+
+def test_pair_single_macro_device_fails(tmp_path, run_main):
+    write_pair_path(tmp_path, "i", extra={"m.xdut.xsig.xif.xm1.msky130_fd_pr__nfet_01v8": 1e-18})
+    code, _, error = run_main(noise, tmp_path, ARGV + ["--path", "i"])
+    assert code == 1
+    assert "no noise group" in error
+
+
+def test_pair_missing_path_files_fail(tmp_path, run_main):
+    write_pair_path(tmp_path, "i")
+    code, _, error = run_main(noise, tmp_path, ARGV + ["--path", "q"])
+    assert code == 1
+    assert "noise_q_tran.txt" in error
