@@ -7,8 +7,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
+JOBS    ?= 2
 
-.PHONY: conversion bench layout figures iip3 plots test measure-tests signoff clean
+.PHONY: conversion bench layout figures iip3 image-rejection plots test measure-tests signoff clean
 
 # main job: conversion gain and power at one corner
 conversion:
@@ -32,6 +33,14 @@ iip3:
 		echo "== two_tone $$corner"; \
 		$(SIGNOFF) sim signoff/birlo.toml two_tone --corner $$corner --samples 0 \
 			--out build/iip3/$$corner || exit 1; \
+	done
+
+# quadrature pair in 32 mismatch samples at tt and ss_cold, into build/image_rejection
+image-rejection: layout
+	@for corner in tt ss_cold; do \
+		echo "== quadrature $$corner"; \
+		$(SIGNOFF) sim signoff/birlo.toml quadrature --corner $$corner --samples 32 -j $(JOBS) \
+			--out build/image_rejection/$$corner || exit 1; \
 	done
 
 # datasheet curves, from runs of their own in build/plots

@@ -67,9 +67,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* conversion gain with the real LOs
+* conversion gain with the real LOs, timed as in quadrature.sp
 save v(emfp) v(emfn) v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 5p 150n 95n 5p
+tran 10p 125n 95n 10p
 let emf = v(emfp) - v(emfn)
 let rf  = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)

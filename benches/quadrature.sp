@@ -47,13 +47,16 @@ cloadq ifqp   ifqn   2p
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* 100 ns of settling, then two 25 ns common periods of RF, LO and IF.
+* 100 ns of settling, then one 25 ns common period of RF, LO and IF. The
+* phase error still moves by 0.1 degree after 50 ns of settling, and a 10 ps
+* step reads the same balance as 5 ps.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 150n 95n 5p
+save v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn)
+tran 10p 125n 95n 10p
 let rf  = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
