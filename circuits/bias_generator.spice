@@ -30,8 +30,8 @@ xpd_b_p    pd_b      sleep   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.1
 * ----------------------------------------------------------------------------
 
 * PMOS unit w=40 l=1 for 50 uA. The core and its mirrors have four times the
-* area of the first cut's, because the two macros of a quadrature pair each
-* have their own bias, and their current mismatch sets the I/Q balance.
+* area of the first cut's, which keeps the mirror error of ngm, nif and vrf
+* against the core small in the mismatch samples.
 xcore_p1   ncore     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
 xcore_p2   pbias     pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=40   l=1    nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
 
@@ -78,6 +78,8 @@ xgm_off    ngm       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * The switch is l=0.3 because an l=0.15 device leaked 0.3 uA at ff_hot. Its
 * drop of about 0.1 V is part of the V/R law, and R was sized with it.
 xif_sw     if_top    sleep   vdd       vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.3  nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* R near 4.1 kohm, at a width that LVS extracts
 xrif       if_top    nif     vss            sky130_fd_pr__res_high_po w=1.41 l=16.95
 
 * four units at 200 uA
