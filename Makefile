@@ -7,8 +7,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
+JOBS    ?= $(shell nproc)
 
-.PHONY: conversion bench layout figures iip3 crossings plots test measure-tests signoff clean
+.PHONY: conversion bench layout figures iip3 image-rejection crossings plots test measure-tests \
+        signoff clean
 
 # main job: conversion gain and power at one corner, one run
 conversion: layout
@@ -35,13 +37,20 @@ iip3: layout
 			--out build/iip3/$$corner || exit 1; \
 	done
 
+# quadrature pair in 32 mismatch samples at tt and ss_cold, into build/image_rejection
+image-rejection: layout
+	@for corner in tt ss_cold; do \
+		echo "== quadrature $$corner"; \
+		$(SIGNOFF) sim signoff/birlo.toml quadrature --corner $$corner --samples 32 -j $(JOBS) \
+			--out build/image_rejection/$$corner || exit 1; \
+	done
+
 # Crossings of the specification's ranges and mismatch away from typical,
 # outside CI, into build/crossings. Each line of the list is one run: bench,
 # corner, supplies and samples. The figures are read from each run's log.
 CROSSING_CONFIG  := signoff/crossings/birlo_crossings.toml
 CROSSING_BENCHES := conversion_once compression headroom bandwidth stability startup
 CROSSING_CORNERS := ss_cold ss_cold_low ff_hot ff_hot_high
-JOBS             ?= $(shell nproc)
 
 crossings: layout
 	@mkdir -p build/crossings
