@@ -10,8 +10,8 @@
 * The MIM caps shunt the LO and 2*LO products that the quad leaves on inp and
 * inn, so stage 1 is not driven into clipping by carriers it never amplifies.
 
-xrlp   vdd  inp  vss  sky130_fd_pr__res_high_po  w=2.85 l=2.3    $ R_L 405 ohm, 1.25 mA a side
-xrln   vdd  inn  vss  sky130_fd_pr__res_high_po  w=2.85 l=2.3
+xrlp   vdd  inp  vss  sky130_fd_pr__res_high_po  w=2.85 l=1.8    $ R_L 348 ohm, 1.25 mA a side, sets the gain at ss_cold against P1dB
+xrln   vdd  inn  vss  sky130_fd_pr__res_high_po  w=2.85 l=1.8
 xclp   inp  vdd       sky130_fd_pr__cap_mim_m3_1 w=8    l=8      $ ~130 fF, pole near 1.9 GHz
 xcln   inn  vdd       sky130_fd_pr__cap_mim_m3_1 w=8    l=8
 
@@ -34,12 +34,12 @@ xmt1   tail1 nif vss  vss  sky130_fd_pr__nfet_01v8  w=72  l=0.5  nf=18 ad=10.44 
 * (d1p, d1n) through metal links in birlo_core. The stability testbench opens
 * the links there, which the extracted cell cannot renumber.
 
-xm2p   outp d1p  tail2 vss sky130_fd_pr__nfet_01v8_lvt w=64  l=0.25 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9   $ 1 mA a side, g_m2 near 11 mS, lvt for tail2 V_DS at 1.62 V
+xm2p   outp d1p  tail2 vss sky130_fd_pr__nfet_01v8_lvt w=64  l=0.25 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9   $ 1.2 mA a side, g_m2 near 12 mS, lvt for tail2 V_DS at 1.62 V
 xm2n   outn d1n  tail2 vss sky130_fd_pr__nfet_01v8_lvt w=64  l=0.25 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9
-xrd2p  vdd  outp vss  sky130_fd_pr__res_high_po  w=2.85 l=3.6    $ R_D2 553 ohm, 0.53 V drop at tt, set by the buffer sink margin at ss_cold
-xrd2n  vdd  outn vss  sky130_fd_pr__res_high_po  w=2.85 l=3.6
+xrd2p  vdd  outp vss  sky130_fd_pr__res_high_po  w=2.85 l=4.5    $ R_D2 656 ohm, 0.79 V drop at tt, for the stage-2 swing at ss_cold
+xrd2n  vdd  outn vss  sky130_fd_pr__res_high_po  w=2.85 l=4.5
 xrfp   outp fbp  vss  sky130_fd_pr__res_high_po  w=1.41 l=7.5    $ R_F 2.0 kohm, sets the gain at ff, 85 C, 1.62 V
 xrfn   outn fbn  vss  sky130_fd_pr__res_high_po  w=1.41 l=7.5
-xmt2   tail2 nif vss  vss  sky130_fd_pr__nfet_01v8  w=160 l=0.5  nf=40 ad=23.2 as=24.4 pd=171.6 ps=180.2  $ 40 units, 2.0 mA
+xmt2   tail2 nif vss  vss  sky130_fd_pr__nfet_01v8  w=192 l=0.5  nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5  $ 48 units, 2.4 mA, sinks the output swing at ss_cold
 
 .ends if_amplifier

@@ -442,7 +442,7 @@ def if_amplifier():
     width = Row.span(len(gates), 250)
     stage2 = Row(sheet, -width // 2, base, 8000, 250, [(strips, gates)], {"d1p": "top", "d1n": "bottom"}, lvt=True)
 
-    strips = ["vss"] * 2 + ["tail2", "vss"] * 10 + ["vss"]
+    strips = ["vss"] * 2 + ["tail2", "vss"] * 12 + ["vss"]
     gates = gates_between(strips, {"tail2": "nif"})
     width = Row.span(len(gates), 500)
     tails = [Row(sheet, stage2.left - 1000 - width, base + 2000, 4000, 500, [(strips, gates)], {"nif": "top"}),
@@ -517,10 +517,13 @@ def if_amplifier():
     # ------------------------------------------------------------------
     # Stage 1, ABBA with a diffusion break between groups
     # ------------------------------------------------------------------
+    # Every group ends in a dummy on both sides, so that the inp and inn
+    # fingers all see the same diffusion edge stress.
     gate_of = {"d1p": "inp", "d1n": "inn"}
-    outer = ["s1p"] + ["s1p", "d1p"] * 6 + ["s1p"]
+    outer = ["s1p"] + ["s1p", "d1p"] * 6 + ["s1p", "s1p"]
+    centre = ["s1n"] + ["s1n", "d1n"] * 12 + ["s1n", "s1n"]
     groups = [(outer, gates_between(outer, gate_of)),
-              (["s1n", "d1n"] * 12 + ["s1n"], ["inn"] * 24),
+              (centre, gates_between(centre, gate_of)),
               (outer[::-1], gates_between(outer[::-1], gate_of))]
     width = sum(Row.span(len(gates), 500) for _, gates in groups) + GROUP_GAP * (len(groups) - 1)
     stage1 = Row(sheet, -width // 2, floor + ROW_RISE, 4000, 500, groups, {"inp": "top", "inn": "bottom"}, lvt=True)
@@ -552,10 +555,10 @@ def if_amplifier():
     ceiling = summit + 700
     span = (lines["outn"][1] + 600, ceiling)
     nets = [None, ("inp", "vdd"), ("inn", "vdd"), None]
-    mixer_loads = Bank(sheet, inner_left, summit - 2300 - 2 * HEAD, 2850, 2300, nets, span)
+    mixer_loads = Bank(sheet, inner_left, summit - 1800 - 2 * HEAD, 2850, 1800, nets, span)
     plates = mim_pair(sheet, -(2 * 8000 + 1200) // 2, capacitor_bottom, 8000)
     nets = [None, ("outp", "vdd"), ("outn", "vdd"), None]
-    second_loads = Bank(sheet, inner_right - Bank.span(2850, 4), summit - 3600 - 2 * HEAD, 2850, 3600, nets, span)
+    second_loads = Bank(sheet, inner_right - Bank.span(2850, 4), summit - 4500 - 2 * HEAD, 2850, 4500, nets, span)
 
     bus = (summit - 2100, summit - 30)
     sheet.stack(mixer_loads.left + TAP, bus[0], second_loads.right - TAP, bus[1], "m2", "m3")
