@@ -36,8 +36,8 @@ xmt1   tail1 nif vss  vss  sky130_fd_pr__nfet_01v8  w=72  l=0.5  nf=18 ad=10.44 
 
 xm2p   outp d1p  tail2 vss sky130_fd_pr__nfet_01v8_lvt w=64  l=0.25 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9   $ 1.2 mA a side, g_m2 near 12 mS, lvt for tail2 V_DS at 1.62 V
 xm2n   outn d1n  tail2 vss sky130_fd_pr__nfet_01v8_lvt w=64  l=0.25 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9
-xrd2p  vdd  outp vss  sky130_fd_pr__res_high_po  w=2.85 l=4.5    $ R_D2 656 ohm, 0.79 V drop at tt, for the stage-2 swing at ss_cold
-xrd2n  vdd  outn vss  sky130_fd_pr__res_high_po  w=2.85 l=4.5
+xrd2p  vdd  outp vss  sky130_fd_pr__res_high_po  w=2.85 l=3.6    $ R_D2 553 ohm, 0.74 V drop at tt, set by the buffer sink margin at ss_cold
+xrd2n  vdd  outn vss  sky130_fd_pr__res_high_po  w=2.85 l=3.6
 xrfp   outp fbp  vss  sky130_fd_pr__res_high_po  w=1.41 l=7.5    $ R_F 2.0 kohm, sets the gain at ff, 85 C, 1.62 V
 xrfn   outn fbn  vss  sky130_fd_pr__res_high_po  w=1.41 l=7.5
 xmt2   tail2 nif vss  vss  sky130_fd_pr__nfet_01v8  w=192 l=0.5  nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5  $ 48 units, 2.4 mA, sinks the output swing at ss_cold

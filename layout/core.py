@@ -558,7 +558,7 @@ def if_amplifier():
     mixer_loads = Bank(sheet, inner_left, summit - 1800 - 2 * HEAD, 2850, 1800, nets, span)
     plates = mim_pair(sheet, -(2 * 8000 + 1200) // 2, capacitor_bottom, 8000)
     nets = [None, ("outp", "vdd"), ("outn", "vdd"), None]
-    second_loads = Bank(sheet, inner_right - Bank.span(2850, 4), summit - 4500 - 2 * HEAD, 2850, 4500, nets, span)
+    second_loads = Bank(sheet, inner_right - Bank.span(2850, 4), summit - 3600 - 2 * HEAD, 2850, 3600, nets, span)
 
     bus = (summit - 2100, summit - 30)
     sheet.stack(mixer_loads.left + TAP, bus[0], second_loads.right - TAP, bus[1], "m2", "m3")
