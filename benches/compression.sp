@@ -9,9 +9,10 @@ Birlo input 1 dB compression point
 * Stimulus
 * ----------------------------------------------------------------------------
 * The RF available power steps every 50 ns after 50 ns of settling. The
-* levels must match the --levels-dbm list of the post script.
-*   segment   0    1    2    3    4    5    6
-*   dBm     -30  -21  -18  -15  -12   -9   -6
+* levels must match the --levels-dbm list of the post script, and bracket the
+* compression point at every corner.
+*   segment   0    1    2    3    4    5
+*   dBm     -30  -18  -15  -12   -9   -6
 
 .param frf = 2.44e9
 .param flo = 2.40e9
@@ -19,10 +20,9 @@ Birlo input 1 dB compression point
 
 vsup  vdd   0     {vdd}
 
-vamp  amp   0     pwl(0 {side(-30)} 99.5n {side(-30)} 100.5n {side(-21)}
-+                     149.5n {side(-21)} 150.5n {side(-18)} 199.5n {side(-18)} 200.5n {side(-15)}
-+                     249.5n {side(-15)} 250.5n {side(-12)} 299.5n {side(-12)} 300.5n {side(-9)}
-+                     349.5n {side(-9)}  350.5n {side(-6)})
+vamp  amp   0     pwl(0 {side(-30)} 99.5n {side(-30)} 100.5n {side(-18)}
++                     149.5n {side(-18)} 150.5n {side(-15)} 199.5n {side(-15)} 200.5n {side(-12)}
++                     249.5n {side(-12)} 250.5n {side(-9)}  299.5n {side(-9)}  300.5n {side(-6)})
 brfp  emfp  0     v = v(amp) * sin(2 * pi * frf * time)
 brfn  emfn  0     v = -v(amp) * sin(2 * pi * frf * time)
 rsrcp emfp  rfp   50
@@ -50,7 +50,8 @@ cload ifp   ifn   2p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 400n 0 10p
+save v(rfp) v(rfn) v(ifp) v(ifn)
+tran 10p 350n 0 10p
 let rf  = v(rfp) - v(rfn)
 let if  = v(ifp) - v(ifn)
 wrdata compression.txt rf if
