@@ -34,9 +34,9 @@ xmt1   tail1 nif vss  vss  sky130_fd_pr__nfet_01v8  w=72  l=0.5  nf=18 ad=10.44 
 * (d1p, d1n) through metal links in birlo_core. The stability testbench opens
 * the links there, which the extracted cell cannot renumber.
 
-xm2p   outp d1p  tail2 vss sky130_fd_pr__nfet_01v8_lvt w=64  l=0.25 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9   $ 1.2 mA a side, g_m2 near 12 mS, lvt for tail2 V_DS at 1.62 V
+xm2p   outp d1p  tail2 vss sky130_fd_pr__nfet_01v8_lvt w=64  l=0.25 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9   $ 1.2 mA a side, g_m2 near 11 mS, lvt for tail2 V_DS at 1.62 V
 xm2n   outn d1n  tail2 vss sky130_fd_pr__nfet_01v8_lvt w=64  l=0.25 nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9
-xrd2p  vdd  outp vss  sky130_fd_pr__res_high_po  w=2.85 l=3.6    $ R_D2 553 ohm, 0.74 V drop at tt, set by the buffer sink margin at ss_cold
+xrd2p  vdd  outp vss  sky130_fd_pr__res_high_po  w=2.85 l=3.6    $ R_D2 553 ohm, 0.71 V drop at tt, set by the buffer sink margin at ss_cold
 xrd2n  vdd  outn vss  sky130_fd_pr__res_high_po  w=2.85 l=3.6
 xrfp   outp fbp  vss  sky130_fd_pr__res_high_po  w=1.41 l=7.5    $ R_F 2.0 kohm, sets the gain at ff, 85 C, 1.62 V
 xrfn   outn fbn  vss  sky130_fd_pr__res_high_po  w=1.41 l=7.5
