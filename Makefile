@@ -60,9 +60,9 @@ crossings: layout
 		echo "$$bench ss_cold 1.62 8"; echo "$$bench ff_hot 1.62 8"; done; \
 	   echo "function_iq ss_cold 1.62 0"; echo "function_iq ss_cold_low 1.62 0"; } | \
 	xargs -P $(JOBS) -L 1 sh -c 'run=build/crossings/$$0_$$1_$$2_$$3; \
-		$(SIGNOFF) sim $(CROSSING_CONFIG) $$0 --corner $$1 --at vdd=$$2 --samples $$3 \
-			--out $$run > $$run.log 2>&1 || { echo "failed: $$0 $$1 $$2 $$3, see $$run.log"; exit 255; }'
-	@grep -h "^[a-z_]* [a-z_]* vdd=" build/crossings/*.log
+		$(SIGNOFF) sim $(CROSSING_CONFIG) $$0 --corner $$1 --at vdd=$$2 --samples $$3 -j 1 \
+			--out $$run > $$run.log 2>&1 || { echo "failed: $$0 $$1 $$2 $$3, see $$run.log"; exit 1; }'; \
+	status=$$?; grep -h "^[a-z_]* [a-z_]* vdd=" build/crossings/*.log; exit $$status
 
 # datasheet curves, from runs of their own in build/plots
 plots: layout

@@ -23,8 +23,8 @@ xm1p   d1p  inp  s1p  vss  sky130_fd_pr__nfet_01v8_lvt  w=96  l=0.5  nf=24 ad=13
 xm1n   d1n  inn  s1n  vss  sky130_fd_pr__nfet_01v8_lvt  w=96  l=0.5  nf=24 ad=13.92 as=14.5 pd=102.96 ps=107.25
 xrs1p  s1p  tail1 vss sky130_fd_pr__res_high_po  w=2.85 l=1.1    $ R_S 270 ohm, drop kept small for tail1 at ff_hot
 xrs1n  s1n  tail1 vss sky130_fd_pr__res_high_po  w=2.85 l=1.1
-xr1p   vdd  d1p  vss  sky130_fd_pr__res_high_po  w=1.41 l=5.17   $ 1.47 kohm, d1 level with outp
-xr1n   vdd  d1n  vss  sky130_fd_pr__res_high_po  w=1.41 l=5.17
+xr1p   vdd  d1p  vss  sky130_fd_pr__res_high_po  w=1.41 l=4.2    $ 1.25 kohm, d1 0.1 V over outp for stage-1 V_DS at ff, 85 C, 1.98 V, res high
+xr1n   vdd  d1n  vss  sky130_fd_pr__res_high_po  w=1.41 l=4.2 
 xmt1   tail1 nif vss  vss  sky130_fd_pr__nfet_01v8  w=72  l=0.5  nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8  $ 18 units, 0.9 mA
 
 * ----------------------------------------------------------------------------

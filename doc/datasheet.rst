@@ -11,9 +11,11 @@ Birlo 2.4 GHz downconversion mixer, SKY130 datasheet
 
 Birlo is a double-balanced Gilbert-cell downconversion mixer hard macro on
 SKY130 for a duty-cycled 2.4 GHz receiver. It converts a 2.44 GHz RF input
-to a 40 MHz IF with a conversion gain of 12.9 dB at the typical corner and
-at least 9.2 dB over corners, crossings and mismatch, from one 1.62 to
-1.98 V supply, and it has a power-down pin with a wake-up in under 80 ns.
+to a 40 MHz IF with a conversion gain of 12.0 dB at the typical corner and
+at least 8.7 dB over corners, crossings and mismatch, from one 1.62 to
+1.98 V supply, and it has a power-down pin with a wake-up in under 60 ns.
+birlo_iq is a quadrature macro of two such signal paths on one RF input,
+one termination and one bias generator, for image rejection (section 7).
 
 A degenerated nfet_01v8 pair turns the RF voltage into a current, a
 low-threshold LO switching quad commutates it into res_high_po mixer loads,
@@ -104,53 +106,53 @@ estimated wire loads.
      - Where
    * - Conversion gain (dB)
      - at least 8
-     - 12.86
-     - 11.52
+     - 11.96
+     - 11.00
      - ff
    * - Conversion gain after wake-up (dB)
      - at least 8
-     - 12.88
-     - 11.54
+     - 11.98
+     - 11.02
      - ff
    * - IF -3 dB bandwidth (MHz)
      - at least 150
-     - 329
-     - 299
+     - 427
+     - 373
      - ss
    * - Input P1dB (dBm)
      - at least -15
-     - -11.37
-     - -14.27
+     - -10.00
+     - -13.03
      - ss
    * - DSB noise figure, .noise estimate (dB)
      - at most 15, tt
-     - 13.77
+     - 14.25
      -
      -
    * - Power (mW)
      - at most 16, tt
-     - 13.27
+     - 14.11
      -
      -
    * - Power-down current (uA)
      - at most 2, ff
      -
-     - 0.198
+     - 0.249
      - ff
    * - Wake-up to within 1 dB of final gain (ns)
      - at most 200
-     - 29.0
-     - 74.0
+     - 27.5
+     - 51.0
      - ss
    * - Slowest bias start-up (ns)
      - at most 200
-     - 100
-     - 141
+     - 73.3
+     - 99.2
      - ss
    * - Cherry-Hooper loop phase margin (deg)
      - at least 45
-     - 102
-     - 99.4
+     - 89.4
+     - 86.6
      - ss
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
@@ -182,29 +184,29 @@ parameters are listed below.
      - ss
      - ff
    * - gm1 (mS)
-     - 6.61
-     - 5.86
-     - 6.66
+     - 6.71
+     - 5.89
+     - 7.09
    * - gm3 (mA/V^3)
-     - -14.8
-     - -33.4
-     - -9.9
+     - -14.6
+     - -33.5
+     - -6.6
    * - IF transimpedance (ohm)
-     - 1055
-     - 1178
-     - 897
+     - 934
+     - 1049
+     - 791
    * - z3 (ohm/mA^2)
-     - -217
-     - -498
-     - -88
+     - -111
+     - -257
+     - -50
    * - IF poles (MHz)
-     - 385, 779
-     - 364, 691
-     - 397, 888
+     - 519, 962
+     - 475, 820
+     - 546, 1125
    * - Input resistance (ohm) and capacitance (fF)
-     - 194, 58
+     - 195, 58
      - 217, 59
-     - 170, 58
+     - 171, 58
 
 The cubic terms come from the third-order products of two tones, not from
 the compression of one tone. At tt a one-tone fit at two levels put both
@@ -212,7 +214,7 @@ the gm pair's and the IF chain's intercept about 1.2 to 2 dB higher than
 their two-tone products show.
 
 The model's conversion gain agrees with the transistors (benches/conversion.sp)
-within 0.01 dB at every corner, against a limit of 0.5 dB. The table below
+within 0.02 dB at every corner, against a limit of 0.5 dB. The table below
 compares the input IP3 of the model and of the transistors, each from
 two-tone runs with the tones and levels of benches/two_tone.sp and the lower
 figure of the two levels. The transistor figure comes from the model bench's
@@ -229,32 +231,34 @@ fit.
      - ss
      - ff
    * - Model
-     - -1.79
-     - -5.08
-     - 1.15
+     - -0.52
+     - -4.02
+     - 2.77
    * - Transistors
-     - -1.60
-     - -4.96
-     - 0.94
+     - -0.39
+     - -4.02
+     - 2.61
    * - Difference, at most 1 dB
-     - 0.19
      - 0.12
-     - 0.21
+     - 0.01
+     - 0.16
    * - gm pair, from the fit
-     - 2.34
-     - -2.04
-     - 4.52
+     - 2.45
+     - -2.02
+     - 6.56
    * - IF chain, from the fit
-     - 0.30
-     - -2.08
-     - 3.84
+     - 2.51
+     - 0.22
+     - 5.17
 
-The IF chain's intercept lies 2 dB below the gm pair's at tt and level with
-it at ss, so the IF amplifier and buffer limit the linearity as much as the
-transconductor does. The model adds the two third-order terms in phase. In
-the transistors at tt the gm pair's products lie about 30 degrees off those
-of the IF chain, and there the model reads 0.19 dB low. The stretch row of
-at least 0 dBm on the model is met at ff only.
+The IF chain's intercept was 2 dB below the gm pair's at tt and level with
+it at ss before the IF chain was resized for P1dB at ss (lower mixer loads,
+2.4 mA in stage 2 and wider followers). It now lies level with the gm pair's
+at tt and 2.2 dB above it at ss, where the gm pair sets the figure. The
+model adds the two third-order terms in phase, while in the transistors at
+tt the gm pair's products lie off those of the IF chain, and there the model
+reads 0.12 dB low. The stretch row of at least 0 dBm on the model is met at
+ff only.
 
 6. Crossings and mismatch
 =========================
@@ -272,30 +276,72 @@ follow it. Eight fixed-seed mismatch samples at tt give a conversion gain of
 7. Quadrature pair
 ==================
 
-Two macros on one RF input with a quadrature LO (circuits/birlo_iq.spice)
-form an image-reject pair. Without mismatch they are balanced by
-construction, so the image rejection is judged over eight mismatch samples
-at each corner. The table below gives the range of the image rejection that
-their gain and phase balance allow, from the CI run.
+birlo_iq (circuits/birlo_iq.spice) holds two signal paths (birlo_signal:
+transconductor, quad, IF amplifier and buffer) on one RF input, with one
+200 ohm termination, one bias generator and an lo_input for each path. Its
+pins are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Image rejection (dB)
-   * - tt
-     - 36.8 to 50.2
-   * - ss
-     - 28.4 to 43.1
-   * - ff
-     - 33.2 to 47.2
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - one supply of 1.62 to 1.98 V
+   * - rfp, rfn
+     - input
+     - RF, shared by both paths, 200 ohm across the pins
+   * - loip, loin, loqp, loqn
+     - input
+     - I and Q LO, each as the single macro's LO
+   * - ifip, ifin, ifqp, ifqn
+     - output
+     - I and Q IF, each into 2 pF differential
+   * - pd
+     - input
+     - as the single macro's
 
-The project's limit of 30 dB is missed at ss in two of eight samples. Each
-macro has its own bias generator, and their mismatch moves the
-transconductor current and the quad operating point of one macro against
-the other. The bias generator was enlarged for matching, which raised the
-worst sample from 20.9 to 28.4 dB, and the row stays open in
-signoff/pending with its attempts in the design failures.
+The paths share the bias, so only their own devices set the gain and phase
+balance. Without mismatch they are balanced by construction, so the image
+rejection is judged over eight mismatch samples at each corner. The table
+below gives the pair's figures from the CI run of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Image rejection, 8 samples (dB)
+     - at least 30
+     - 32.3 to 73.7
+     - 31.6 to 55.1
+     - 32.7 to 70.5
+   * - Wake-up of the slower path (ns)
+     - at most 200
+     - 33.0
+     - 55.5
+     - 39.0
+   * - Bias start-up after a supply ramp (ns)
+     - at most 200
+     - 101
+     - 141
+     - 77
+   * - DSB noise figure estimate of each path (dB)
+     - at most 15
+     - 14.37
+     -
+     -
+
+Thirty-two samples at tt and at ss (``make image-rejection``, design review
+section 2.4) reach down to 31.2 and 30.9 dB. The remaining imbalance is each
+path's own gain mismatch, with phase errors under 0.3 degree. The I and Q
+LO routes must be matched in the assembly, because any skew between them
+adds phase error.
 
 8. Application notes
 ====================
@@ -308,7 +354,7 @@ plus the LO peak, so the LO may run in power-down.
 
 The RF pins are terminated on chip by 200 ohm across them, which sets the
 P1dB against the noise figure. A 100 ohm differential source sees the
-termination in parallel with the gate networks (about 194 ohm and 58 fF at
+termination in parallel with the gate networks (about 195 ohm and 58 fF at
 2.44 GHz and tt).
 
 The IF pins are DC-coupled source followers biased by about 0.8 mA each at
@@ -318,7 +364,7 @@ against the load.
 
 The pd pin powers the macro down when high and has a weak pull-up, so an
 open pin powers it down too. Wake-up from power-down to within 1 dB of the
-final gain takes at most 74 ns.
+final gain takes at most 51 ns, and 56 ns for both paths of birlo_iq.
 
 9. Curves
 =========

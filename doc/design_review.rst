@@ -9,15 +9,17 @@ Birlo design review record
 1. Findings
 ===========
 
-The plan was reviewed before design against the specification and the
-locked limits, by reading and hand calculation (R1 to R12). The first cut
-was then read and run at the crossings of the specification's ranges (V1 to
-V6), and the mend of V1, which changed the quad bias and the ports of
-if_amplifier, was read by a fresh reviewer who had only the specification
-and the changed plan (F1 to F4). D1 and D2 are decisions taken during the
-design. Each finding is listed below with the fix that the design carries
-and the test or run that covers it. Severity is the one given in the
-review.
+The plan was reviewed before design against the specification and the locked
+limits, by reading and hand calculation (R1 to R12). The first cut was then
+read and run at the crossings of the specification's ranges (V1 to V6), and
+the mend of V1, which changed the quad bias and the ports of if_amplifier,
+was read by a fresh reviewer who had only the specification and the changed
+plan (F1 to F4). D1 and D2 are decisions taken during the design. The drawn
+core, the model and the quadrature pair were then read and run (W1 to W6),
+and the plan of the work after the specification was read by a fresh
+reviewer who had only the specification, the plan and the netlists (G1 to
+G4). Each finding is listed below with the fix that the design carries and
+the test or run that covers it. Severity is the one given in the review.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +214,84 @@ review.
        ss is set by the transconductor, whose current does not follow the
        supply.
      - crossings in section 2.2.
+
+   * - W1
+     - The model's cubic term left out the IF amplifier and buffer, so its
+       IIP3 read 4 to 5 dB above the transistors' two-tone IIP3.
+     - high
+     - A cubic term of the IF chain fitted from two-tone products of a
+       block run that drives the mixer nodes with current, and the
+       transconductor's term from the front-end run's products (failures
+       2.6 and 2.7).
+     - row model_iip3 at every corner (model bench, which runs the
+       transistor two-tone itself), measure/tests/test_modelfit.py.
+   * - W2
+     - Image rejection of two macros with a generator each reached 28.4 dB
+       at ss_cold and 30.2 dB in 24 samples at tt.
+     - high
+     - birlo_iq holds two birlo_signal paths on one bias generator and one
+       R_T (failure 1.11).
+     - row image_rejection, 8 samples at every corner, and make
+       image-rejection (32 samples at tt and ss_cold) in section 2.4.
+   * - W3
+     - P1dB at ss_cold had 0.6 dB of margin in the worst mismatch sample.
+     - medium
+     - Lower R_L, a 2.4 mA stage-2 tail and wider followers (failure 1.14).
+     - row p1db_ss_cold (8 samples at ss_cold, at least -13.5 dBm).
+   * - W4
+     - make conversion failed on a fresh clone without the GDS, and then ran
+       18 simulations and printed crossing rows as if judged.
+     - medium
+     - make conversion builds the layout and runs the bench conversion_once,
+       which no row reads, once at the corner asked for.
+     - The README's two commands on a fresh clone, timed in the README.
+   * - W5
+     - Stage 1 of if_amplifier had real fingers at the two diffusion breaks
+       of its centre group and dummies at the outer groups' ends.
+     - low
+     - Every stage-1 group ends in a dummy at both ends.
+     - LVS and DRC of if_amplifier in signoff/if_amplifier.toml, and a
+       reading of layout/core.py.
+   * - W6
+     - The crossings and mismatch runs away from typical predated the last
+       bias generator change.
+     - low
+     - Run again on the final design with make crossings.
+     - Section 2.2 and 2.3.
+   * - G1
+     - An IIP3 target of -3 dBm at ss_cold is out of reach, because the IF
+       chain alone sits near -2.8 dBm referred to the input.
+     - high
+     - No IIP3 target. The fitted split (-2.04 dBm gm pair and -2.08 dBm IF
+       chain at ss_cold) put the P1dB levers on the IF side.
+     - row p1db_ss_cold, and the transistor IIP3 of every corner in the
+       model bench and make iip3.
+   * - G2
+     - birlo_iq with an R_T in each path puts 97 ohm across the pins and
+       raises each path's noise figure estimate to about 16.2 dB.
+     - high
+     - R_T moved from the transconductor to the macro levels, one 200 ohm
+       for birlo and one for birlo_iq.
+     - rows noise_iq_i and noise_iq_q at tt.
+   * - G3
+     - The additions for the pair and the model bring CI near 8,300 CPU-s
+       before the other leaves are drawn.
+     - medium
+     - No 16-sample row in CI. The quadrature bench steps at 10 ps, the
+       model bench takes the transistor two-tone and the gm fit from one run,
+       and the compression bench runs six levels. Long records are make
+       targets.
+     - CI run time, CPU time and bench times in the README, section 5.
+   * - G4
+     - bias_generator used res_high_po at w=2 and w=1, which the kit's
+       KLayout LVS does not extract.
+     - medium
+     - R_B at w=2.85, the nif resistor at w=1.41 and the vrf replica
+       resistors at w=2.85, with the currents kept.
+     - LVS of bias_generator once drawn. The single macro's rows of
+       signoff/birlo.toml were run again with the resized generator.
+
+
 
 2. Runs outside CI
 ==================

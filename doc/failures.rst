@@ -130,9 +130,82 @@ with eight samples at ss_cold on a scratch copy:
    met. This is the design as built.
 #. PMOS core and mirrors at l=1 alone: 22.6 dB.
 
-The remaining imbalance comes from bias devices that each macro has on its
-own, so a shared bias for the pair would be the next step. The pin list of
-the macro has no bias port, so the row stays open.
+The remaining imbalance came from bias devices that each macro had on its
+own. birlo_iq now holds two signal paths on one bias generator (birlo_signal
+and one bias_generator, with one R_T), which takes that term out. Eight
+samples then gave 32.1 dB at ss_cold (quadrature, ss_cold, signoff sim on a
+scratch copy, lo_quad and if_amplifier extracted), and the row is met at
+every corner.
+
+1.12 Pair start-up after a supply ramp
+--------------------------------------
+
+With the shared generator, the bias start-up of birlo_iq after a supply ramp
+took 231 ns at ss_cold (startup_iq, signoff sim, schematic bias generator).
+A ramp with pd low gives no wake boost, so vrf charged the 8 pF of the two
+paths' gm coupling caps from 0 V through the 100 uA of a two-unit replica.
+The vrf replica now has four units (PMOS w=160, diode w=12.8, each resistor
+two 2.85 um strips in parallel, switch w=4), and the figure is 141 ns.
+
+1.13 Wake-up stall after the larger replica
+-------------------------------------------
+
+With the four-unit replica every wake-up at ss_cold settled late: the core
+current in 145 to 155 ns and the tail current in 171 to 192 ns (startup and
+startup_iq, ss_cold). pbias now carries 320 um of l=1 PMOS gate instead of
+240 um, so the 6 ns core kick left pbias at 0.64 to 0.70 V with the core at
+under 1 uA, and the core only started when the slow start-up pull-up raised
+kick about 100 ns later. The core kick went from w=2 to w=4, and the
+wake-up intervals now settle in 48 to 53 ns. A kick of w=8 overshot the tail
+current to 3.0 mA against 1.38 mA final and settled later.
+
+1.14 P1dB at ss_cold under the -13.5 dBm project row
+----------------------------------------------------
+
+P1dB at ss_cold was -14.27 dBm (-14.42 dBm in the worst of eight samples).
+Split runs of the compression deck at ss_cold put 0.78 dB of the deviation at
+-12 dBm at the mixer nodes, 0.29 dB in stage 1 and 0.59 dB in stage 2, which
+ran out of current at about 525 mV differential at its output. Of the
+3.1 dB of gain between ss_cold and ff, 85 C, 1.62 V, 1.9 dB came from the IF
+chain. The attempts, each a split run at ss_cold with the IF amplifier as a
+schematic, are listed below.
+
+#. R_D2 raised to 656 ohm for more stage-2 swing: -14.11 dBm.
+#. Stage-1 tail current raised by a third with R_1 scaled down: -14.25 dBm.
+#. R_L lowered to 352 ohm: -13.97 dBm for 0.44 dB of gain at ff, 85 C,
+   1.62 V, the best single lever, but R_L lower still costs noise figure
+   (14.27 dB at 348 ohm with R_D2 at 656 ohm).
+#. R_L at 348 ohm, followers twice as wide and the stage-2 tail at 48 units
+   (2.4 mA): -13.17 dBm. This is the design as built, with R_D2 back at
+   553 ohm (1.15).
+
+The row is met in every sample. The largest remaining term is now the
+transconductor's own compression, about 0.6 dB at -13.5 dBm.
+
+1.15 Buffer sinks out of saturation with R_D2 at 656 ohm
+--------------------------------------------------------
+
+Raising R_D2 to 656 ohm lowered the stage-2 output and the IF pins with it,
+and the sink margin fell to 30 mV at ss_cold (headroom, ss_cold), because the
+followers' V_GS is about 0.70 V there. Doubling the followers' width gave it
+back, but the stage-2 tail at 2.4 mA then raised the R_D2 drop again and the
+sink margin fell to -5.8 mV. R_D2 went back to 553 ohm, which costs 0.01 dB
+of P1dB, and the worst margin is 60.2 mV (gm tail, ss_cold).
+
+1.16 IF stage 1 out of saturation at ff, 85 C, 1.98 V, res high
+---------------------------------------------------------------
+
+The crossing runs on the design with R_L at 348 ohm gave -9.1 mV of
+saturation margin on the stage-1 input pair at ff, 85 C, 1.98 V with res and
+cap high (headroom, make crossings, schematic leaves with lo_quad and
+if_amplifier extracted), against 66.6 mV at 1.62 V. The stage-1 V_DS is
+I_L R_L - I_1 R_1 + V_GS1. The constant-gm drop I_L R_L is least with res
+high at ff, the supply-tracking drop I_1 R_1 is largest at 1.98 V, and the
+lower R_L had taken about 0.1 V off the first term. A lower R_S1 was tried
+and read 44.6 mV, because the higher stage-1 gain swings further. R_1 went
+from 1.47 to 1.25 kohm, which puts d1 about 0.1 V over outp and gives
+65.7 mV there, for 0.35 dB of gain at ff, 85 C, 1.62 V (8.86 dB) and a
+P1dB at ss_cold 0.06 dB better.
 
 2. Benches
 ==========
@@ -188,3 +261,30 @@ into the switching quad. The bench now takes the transimpedance from the
 front-end run itself, as the IF output over the net current that the quad
 delivers into the mixer loads, and the AC run gives only the pole shape.
 The model then agrees within 0.02 dB at every corner.
+
+2.6 Model IIP3 from one-tone fits
+---------------------------------
+
+The first IF-chain cubic term was fitted from one-tone compression at two
+levels, as was the transconductor's. The model then read -0.04 dBm IIP3 at
+tt against -1.59 dBm on the transistors (model, tt). One-tone compression put
+the gm pair's intercept 1.2 dB and the IF chain's 2.0 dB higher than their
+two-tone products show. Both cubic terms are now fitted from two-tone
+products at the levels of the two-tone bench, and the model agrees within
+0.21 dB at every corner.
+
+2.7 IF-chain level step inside the first window
+-----------------------------------------------
+
+In the IF-chain fit the step to the second level started 1 ns before the
+first window ended. At ff_hot the products then rose at 1.71 dB/dB and the
+bench failed, and at tt the cubic term read 15% high, for a 0.57 dB model
+error (model). The step now starts at the end of the window.
+
+2.8 Hand runs without the start-up file
+---------------------------------------
+
+A deck run by hand outside signoff first missed the .spiceinit of the run
+folder (numdgt and ngbehavior), and the two-tone IIP3 read -1.86 instead of
+-1.50 dBm at tt. Decks run by hand point SPICE_USERINIT_DIR at a run folder's
+spice/ folder.

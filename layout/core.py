@@ -487,7 +487,7 @@ def if_amplifier():
     nets = [None, ("fbp", "outp"), ("fbn", "outn"), None]
     feedback = Bank(sheet, inner_right - Bank.span(1410, 4), floor + 700, 1410, 7500, nets, span)
     nets = [None, ("vdd", "d1p"), ("vdd", "d1n"), None]
-    first_loads = Bank(sheet, feedback.left + TAP - Bank.span(1410, 4), floor + 700, 1410, 5170, nets, span)
+    first_loads = Bank(sheet, feedback.left + TAP - Bank.span(1410, 4), floor + 700, 1410, 4200, nets, span)
 
     # tail1 to the R_S1 ends, vss over the resistors to the ring
     tail1_band = (tail1.y + 150, tail1.y + 1850)

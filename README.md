@@ -2,9 +2,11 @@
 
 Birlo is a 2.4 GHz double-balanced downconversion mixer hard macro on SKY130
 for a duty-cycled receiver. It converts 2.44 GHz RF to a 40 MHz IF with
-12.86 dB of conversion gain at tt (CI run of section 1, drawn core
+11.96 dB of conversion gain at tt (CI run of section 1, drawn core
 extracted), runs from one 1.8 V supply, and has a power-down pin with a
-bounded wake-up. Its datasheet is kept in doc/.
+bounded wake-up. birlo_iq is a second macro for image rejection: two signal
+paths on one RF input, one input termination and one bias generator, driven
+by an I and a Q LO. The datasheet is kept in doc/.
 
 A degenerated NMOS pair turns the RF voltage into current, an LO switching
 quad commutes it into the mixer loads, a Cherry-Hooper IF amplifier lifts it,
@@ -18,6 +20,10 @@ process and temperature, and a V/R current biases the IF stages.
                       tail on ngm)        |          stage 2 + R_F)     followers)       diff)
  lop/lon ----------------------||---------+ lo_input (C_c, R_b to vlo)
  pd --> bias_generator (beta multiplier, start-up, V/R branch, replicas vrf/vlo, wake boost)
+
+ birlo_signal = transconductor, lo_quad, if_amplifier, output_buffer
+ birlo        = R_T + birlo_signal + bias_generator + lo_input
+ birlo_iq     = R_T + 2 x (birlo_signal + lo_input) + one bias_generator
 ```
 
 ## 1. Results
@@ -26,53 +32,58 @@ The table below gives the figures of each locked row at the three corners,
 from `signoff run signoff/birlo.toml` in a whole .ci/run on a fresh clone.
 lo_quad and if_amplifier are simulated from their drawn layouts, extracted
 by Magic with capacitance only. The transconductor, lo_input,
-output_buffer, bias_generator and the two levels of birlo.spice are
-simulated from their schematics, with estimated wire loads. signoff's own
-table marks these rows "on the schematic", because part of each netlist is
-schematic. The noise figure is a .noise estimate with the quad held in each
-switching state, so it leaves out noise folded from the LO harmonics. The
-model rows come from the Verilog-A model, fitted at each corner from block
-runs of the same netlists.
+output_buffer, bias_generator and the levels of birlo.spice and
+birlo_iq.spice are simulated from their schematics, with estimated wire
+loads. signoff's own table marks these rows "on the schematic", because part
+of each netlist is schematic. The noise figure is a .noise estimate with the
+quad held in each switching state, so it leaves out noise folded from the LO
+harmonics. The model rows come from the Verilog-A model, fitted at each
+corner from block runs of the same netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain, woken from power-down (dB) | >= 8 | 12.88 | 12.78 | 11.54 |
-| Conversion gain (dB) | >= 8 | 12.86 | 12.76 | 11.52 |
-| IF -3 dB bandwidth (MHz) | >= 150 | 329 | 299 | 365 |
-| Input P1dB (dBm) | >= -15 | -11.38 | -14.27 | -8.74 |
-| DSB noise figure estimate (dB) | <= 15, tt | 13.77 | | |
-| Power (mW) | <= 16, tt | 13.27 | | |
-| Power-down current (uA) | <= 2, ff_hot | | | 0.198 |
-| Wake-up to within 1 dB (ns) | <= 200 | 29.0 | 74.0 | 37.0 |
-| Slowest bias start-up (ns) | <= 200 | 100.1 | 141.5 | 74.0 |
-| Cherry-Hooper phase margin (deg) | >= 45 | 101.9 | 99.4 | 106.3 |
-| Model against transistor gain (dB, model) | <= 0.5 | 0.012 | 0.018 | 0.005 |
-| IIP3 (dBm, model, stretch) | >= 0 | 3.71 | -1.00 | 4.86 |
+| Conversion gain, woken from power-down (dB) | >= 8 | 11.98 | 11.83 | 11.02 |
+| Conversion gain (dB) | >= 8 | 11.96 | 11.81 | 11.00 |
+| IF -3 dB bandwidth (MHz) | >= 150 | 427 | 373 | 482 |
+| Input P1dB (dBm) | >= -15 | -10.00 | -13.03 | -7.47 |
+| DSB noise figure estimate (dB) | <= 15, tt | 14.25 | | |
+| Power (mW) | <= 16, tt | 14.11 | | |
+| Power-down current (uA) | <= 2, ff_hot | | | 0.249 |
+| Wake-up to within 1 dB (ns) | <= 200 | 27.5 | 51.0 | 36.5 |
+| Slowest bias start-up (ns) | <= 200 | 73.3 | 99.2 | 58.3 |
+| Cherry-Hooper phase margin (deg) | >= 45 | 89.4 | 86.6 | 94.1 |
+| Model against transistor gain (dB, model) | <= 0.5 | 0.013 | 0.010 | 0.015 |
+| IIP3 (dBm, model, stretch) | >= 0 | -0.52 | -4.02 | 2.77 |
 
 The mismatch rows run 8 fixed-seed samples at tt. The conversion gain spans
-12.59 to 12.98 dB and P1dB -11.52 to -11.00 dBm. The stretch row IIP3 is
-printed and gates nothing. It is missed at ss_cold, and the transistors'
-own two-tone IIP3 (`make iip3`, outside CI) is -1.59, -4.96 and +0.94 dBm at
-tt, ss_cold and ff_hot. The datasheet, section 5, says why the model reads
-higher.
+11.58 to 12.17 dB and P1dB -10.19 to -9.33 dBm. The stretch row IIP3 is
+printed and gates nothing. It is missed at tt and ss_cold. The model now
+carries a cubic term for the IF amplifier and buffer as well as the
+transconductor's, and the model bench runs the transistor two-tone itself,
+which gives -0.39, -4.02 and +2.61 dBm at tt, ss_cold and ff_hot.
 
 The project keeps rows of its own, from the design review and the
 quadrature pair. Their figures, from the same run, are listed below.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Conversion gain at ff, 85 C, 1.62 V (dB) | >= 8 | 9.57 |
-| Conversion gain there, 8 mismatch samples (dB) | >= 8 | 9.23 to 9.82 |
-| Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | >= 50 | 61.3 |
-| Worst V_DS - V_DSsat at -13 dBm (mV) | >= 50 | 60.2 at ss_cold, 97.7 at ff_hot |
-| Image rejection of the I/Q pair, 8 mismatch samples a corner (dB) | >= 30 | 36.8 to 50.2 at tt, 28.4 to 43.1 at ss_cold, 33.2 to 47.2 at ff_hot |
-| Supply current with pd left open from vdd/2, ff_hot (uA) | <= 2 | 0.209 |
-| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | <= 1.98 | 1.11 awake, 0.40 powered down |
+| Model against transistor two-tone IIP3 (dB, model) | <= 1 | 0.12 at tt, 0.01 at ss_cold, 0.16 at ff_hot |
+| Conversion gain at ff, 85 C, 1.62 V (dB) | >= 8 | 9.21 |
+| Conversion gain there, 8 mismatch samples (dB) | >= 8 | 8.75 to 9.26 |
+| Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | >= 50 | 83.5 |
+| Worst V_DS - V_DSsat at -13 dBm (mV) | >= 50 | 59.3 at ss_cold, 100.9 at ff_hot |
+| P1dB at ss_cold, 8 mismatch samples (dBm) | >= -13.5 | -13.18 to -12.39 |
+| Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | >= 30 | 32.3 to 73.7 at tt, 31.6 to 55.1 at ss_cold, 32.7 to 70.5 at ff_hot |
+| birlo_iq wake-up, slower path (ns) | <= 200 | 33.0 at tt, 55.5 at ss_cold, 39.0 at ff_hot |
+| birlo_iq bias start-up after a supply ramp (ns) | <= 200 | 101.2 at tt, 141.1 at ss_cold, 76.6 at ff_hot |
+| birlo_iq DSB noise figure estimate, each path, tt (dB) | <= 15 | 14.37 and 14.37 |
+| Supply current with pd left open from vdd/2, ff_hot (uA) | <= 2 | 0.260 |
+| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | <= 1.98 | 1.28 awake, 0.40 powered down |
 | res_high_po and res_generic_po noise against 4kT/R | 0.98 to 1.02 | 1.00 and 1.00 |
 
-The gate of the quad reaches 2.34 V above the substrate at ff_hot while the
-LO runs, because vlo sits near vdd. That figure is printed as gate_bulk_v and
-discussed in the design review (D2).
+The gate of the quad reaches about 2.3 V above the substrate at ff_hot while
+the LO runs, because vlo sits near vdd. That figure is printed as
+gate_bulk_v and discussed in the design review (D2).
 
 The drawn cells have configurations of their own, each with one bench on
 that cell. Both show zero DRC errors in the kit's KLayout deck and in
@@ -82,20 +93,15 @@ layout and schematic faults of lo_quad are caught by LVS.
 | Cell | Size (um) | Row | Limit | Worst of tt, ss_cold, ff_hot |
 |---|---|---|---|---|
 | lo_quad | 23.7 x 7.4 | Switch on-resistance at the LO peak (ohm) | <= 50 | 40.4 |
-| if_amplifier | 50.9 x 56.3 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 58.4 |
-| if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 308 |
+| if_amplifier | 57.4 x 56.3 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 57.6 |
+| if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 389 |
 
-Over the crossings of the specification's ranges (ss at -40 C and ff at
-85 C, each with both supplies and with both passive corners), run once
-outside CI before the bias generator was enlarged for I/Q matching, the
-conversion gain spans 9.62 dB (ff, 85 C, 1.62 V, res and cap low) to
-14.81 dB (ss, -40 C, 1.98 V, res and cap high). About 2 dB of that spread
-comes from the supply, because the IF currents follow it. The design review,
-section 2, gives every crossing and the mismatch runs at ss_cold and at ff,
-85 C, 1.62 V.
-
-The specification asks for no logic, so the project has no OpenROAD flow.
-The pd path is transistors inside bias_generator.
+The crossings of the specification's ranges (ss at -40 C and ff at 85 C,
+each at both supplies and with both passive corners) and the mismatch runs
+at ss_cold and at ff, 85 C, 1.62 V are run by `make crossings` outside CI.
+The design review, section 2, gives every figure of the run on the final
+design. The specification asks for no logic, so the project has no OpenROAD
+flow. The pd path is transistors inside bias_generator.
 
 ![lo_quad](doc/figures/lo_quad.png)
 ![if_amplifier](doc/figures/if_amplifier.png)
@@ -106,20 +112,28 @@ the GDS that layout/core.py builds. The datasheet curves are made by
 
 ## 2. Use
 
-The main job runs the conversion bench (gain and power) at the typical
-corner:
+The main job builds the drawn cells and runs the conversion bench (gain and
+power) once at the typical corner, with no mismatch or crossing runs:
 
     make conversion
 
-The tests run the measurement tests and then `signoff run` on every
+On a fresh clone it took 47 s (one ngspice run, and under a second for the
+layout). `CORNER=ss_cold` or `CORNER=ff_hot` runs it at another corner. The
+tests run the measurement tests and then `signoff run` on every
 configuration in signoff/:
 
     make test
 
 Any other bench runs at one corner with `make bench BENCH=function
-CORNER=ss_cold`. `make iip3` runs the transistor two-tone bench at the three
-corners, and `make plots` remakes the datasheet curves. Neither is part of
-CI.
+CORNER=ss_cold`. The records below are make targets outside CI, each with
+its result in the design review, section 2.
+
+| Target | Runs |
+|---|---|
+| `make iip3` | transistor two-tone bench at the three corners |
+| `make image-rejection` | birlo_iq in 32 mismatch samples at tt and ss_cold |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and mismatch at ss_cold and at ff, 85 C, 1.62 V |
+| `make plots` | the datasheet curves |
 
 ## 3. Tools
 
@@ -138,12 +152,12 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 
 | Folder | Content |
 |---|---|
-| circuits/ | one SPICE subcircuit a leaf block, birlo.spice with the core and macro levels |
+| circuits/ | one SPICE subcircuit a leaf block, birlo.spice with the signal path, core and macro levels, birlo_iq.spice with the quadrature macro |
 | benches/ | ngspice testbenches, one a bench of a signoff configuration |
 | measure/ | Python measurements that the benches call, with their tests |
 | model/ | Verilog-A model and the model bench that fits and runs it |
 | layout/ | klayout.db script of the drawn cells, and their pictures |
-| signoff/ | birlo.toml, lo_quad.toml, if_amplifier.toml, the copied limits, and the pending list |
+| signoff/ | birlo.toml, lo_quad.toml, if_amplifier.toml, the copied limits, the pending list, and crossings/ with the configuration of make crossings |
 | tests/faults/ | planted faults, applied by `signoff run` to a copy |
 | doc/ | datasheet, design review record, design failures, figures and their script |
 
@@ -174,10 +188,11 @@ so each run takes about three times as long as on the schematic.
 
 ## 6. Open rows
 
-One row stands unmet and is listed in signoff/pending with its best figure.
-The image rejection of the quadrature pair misses 30 dB at ss_cold in two of
-eight mismatch samples (worst 28.4 dB). Each macro has its own bias
-generator, and their mismatch moves one macro's transconductor current and
-quad operating point against the other's. Four attempts are recorded in the
-design failures, section 1.11. The stretch row IIP3 on the model is missed at
-ss_cold (-1.00 dBm) and gates nothing.
+No row stands unmet. The stretch row IIP3 on
+the model is missed at tt (-0.52 dBm) and ss_cold (-4.02 dBm) and gates
+nothing. The model follows the transistors' own two-tone IIP3 within
+0.16 dB, so the miss is the circuit's. The transconductor, lo_input,
+output_buffer and bias_generator are not drawn yet, and birlo and birlo_iq
+have no assembled layout, so every row simulates those four leaves and the
+levels from their schematics with estimated wire loads. No cell has a LEF
+abstract yet. signoff/pending lists these parts under keys of their own.
