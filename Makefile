@@ -39,11 +39,11 @@ iip3: layout
 
 # quadrature pair in 32 mismatch samples at tt and ss_cold, into build/image_rejection
 image-rejection: layout
-	@for corner in tt ss_cold; do \
+	@status=0; for corner in tt ss_cold; do \
 		echo "== quadrature $$corner"; \
 		$(SIGNOFF) sim signoff/birlo.toml quadrature --corner $$corner --samples 32 -j $(JOBS) \
-			--out build/image_rejection/$$corner || exit 1; \
-	done
+			--out build/image_rejection/$$corner || status=1; \
+	done; exit $$status
 
 # Crossings of the specification's ranges and mismatch away from typical,
 # outside CI, into build/crossings. Each line of the list is one run: bench,

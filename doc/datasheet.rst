@@ -11,8 +11,8 @@ Birlo 2.4 GHz downconversion mixer, SKY130 datasheet
 
 Birlo is a double-balanced Gilbert-cell downconversion mixer hard macro on
 SKY130 for a duty-cycled 2.4 GHz receiver. It converts a 2.44 GHz RF input
-to a 40 MHz IF with a conversion gain of 12.0 dB at the typical corner and
-at least 8.7 dB over corners, crossings and mismatch, from one 1.62 to
+to a 40 MHz IF with a conversion gain of 11.7 dB at the typical corner and
+at least 8.4 dB over corners, crossings and mismatch, from one 1.62 to
 1.98 V supply, and it has a power-down pin with a wake-up in under 60 ns.
 birlo_iq is a quadrature macro of two such signal paths on one RF input,
 one termination and one bias generator, for image rejection (section 7).
@@ -106,32 +106,32 @@ estimated wire loads.
      - Where
    * - Conversion gain (dB)
      - at least 8
-     - 11.96
-     - 11.00
+     - 11.67
+     - 10.68
      - ff
    * - Conversion gain after wake-up (dB)
      - at least 8
-     - 11.98
-     - 11.02
+     - 11.69
+     - 10.70
      - ff
    * - IF -3 dB bandwidth (MHz)
      - at least 150
-     - 427
-     - 373
+     - 428
+     - 374
      - ss
    * - Input P1dB (dBm)
      - at least -15
-     - -10.00
-     - -13.03
+     - -9.90
+     - -12.97
      - ss
    * - DSB noise figure, .noise estimate (dB)
      - at most 15, tt
-     - 14.25
+     - 14.31
      -
      -
    * - Power (mW)
      - at most 16, tt
-     - 14.11
+     - 14.16
      -
      -
    * - Power-down current (uA)
@@ -151,8 +151,8 @@ estimated wire loads.
      - ss
    * - Cherry-Hooper loop phase margin (deg)
      - at least 45
-     - 89.4
-     - 86.6
+     - 93.7
+     - 90.4
      - ss
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
@@ -192,17 +192,17 @@ parameters are listed below.
      - -33.5
      - -6.6
    * - IF transimpedance (ohm)
-     - 934
-     - 1049
-     - 791
+     - 904
+     - 1016
+     - 762
    * - z3 (ohm/mA^2)
-     - -111
-     - -257
-     - -50
+     - -106
+     - -244
+     - -48
    * - IF poles (MHz)
-     - 519, 962
-     - 475, 820
-     - 546, 1125
+     - 534, 911
+     - 492, 774
+     - 558, 1074
    * - Input resistance (ohm) and capacitance (fF)
      - 195, 58
      - 217, 59
@@ -231,47 +231,47 @@ fit.
      - ss
      - ff
    * - Model
-     - -0.52
-     - -4.02
-     - 2.77
+     - -0.50
+     - -4.03
+     - 2.79
    * - Transistors
-     - -0.39
-     - -4.02
-     - 2.61
+     - -0.35
+     - -3.99
+     - 2.64
    * - Difference, at most 1 dB
-     - 0.12
-     - 0.01
-     - 0.16
+     - 0.15
+     - 0.04
+     - 0.15
    * - gm pair, from the fit
      - 2.45
      - -2.02
-     - 6.56
+     - 6.55
    * - IF chain, from the fit
-     - 2.51
-     - 0.22
-     - 5.17
+     - 2.59
+     - 0.31
+     - 5.23
 
 The IF chain's intercept was 2 dB below the gm pair's at tt and level with
 it at ss before the IF chain was resized for P1dB at ss (lower mixer loads,
 2.4 mA in stage 2 and wider followers). It now lies level with the gm pair's
-at tt and 2.2 dB above it at ss, where the gm pair sets the figure. The
+at tt and 2.3 dB above it at ss, where the gm pair sets the figure. The
 model adds the two third-order terms in phase, while in the transistors at
 tt the gm pair's products lie off those of the IF chain, and there the model
-reads 0.12 dB low. The stretch row of at least 0 dBm on the model is met at
+reads 0.15 dB low. The stretch row of at least 0 dBm on the model is met at
 ff only.
 
 6. Crossings and mismatch
 =========================
 
-The figures below come from runs outside CI on the same netlists (design
-review, section 2), made before the bias generator was enlarged for I/Q
-matching, and from the mismatch rows of the CI run. Over ss at -40 C and ff
-at 85 C, at both supplies and with both passive corners, the gain spans 9.6
-to 14.8 dB, P1dB -14.3 to -8.8 dBm and the IF bandwidth 255 to 437 MHz.
-About 2 dB of the gain spread comes from the supply, because the IF currents
-follow it. Eight fixed-seed mismatch samples at tt give a conversion gain of
-12.59 to 12.98 dB and a P1dB of -11.52 to -11.00 dBm, and at ff, 85 C,
-1.62 V a gain of 9.23 to 9.82 dB.
+The figures below come from runs outside CI on the same netlists
+(``make crossings``, design review section 2) and from the mismatch rows of
+the CI run. Over ss at -40 C and ff at 85 C, at both supplies and with both
+passive corners, the gain spans 8.86 to 13.36 dB, P1dB -12.97 to -7.39 dBm
+and the IF bandwidth 321 to 589 MHz. About 1.8 dB of the gain spread comes
+from the supply, because the IF currents follow it. Eight fixed-seed
+mismatch samples give a conversion gain of 11.29 to 11.88 dB and a P1dB of
+-10.10 to -9.22 dBm at tt, a gain of 11.08 to 11.84 dB and a P1dB of -13.13
+to -12.31 dBm at ss, and a gain of 8.40 to 8.91 dB at ff, 85 C, 1.62 V.
 
 7. Quadrature pair
 ==================
@@ -318,12 +318,12 @@ below gives the pair's figures from the CI run of section 4.
      - ff
    * - Image rejection, 8 samples (dB)
      - at least 30
-     - 32.3 to 73.7
-     - 31.6 to 55.1
-     - 32.7 to 70.5
+     - 32.1 to 73.8
+     - 31.4 to 55.1
+     - 32.5 to 70.5
    * - Wake-up of the slower path (ns)
      - at most 200
-     - 33.0
+     - 32.5
      - 55.5
      - 39.0
    * - Bias start-up after a supply ramp (ns)
@@ -333,13 +333,14 @@ below gives the pair's figures from the CI run of section 4.
      - 77
    * - DSB noise figure estimate of each path (dB)
      - at most 15
-     - 14.37
+     - 14.44
      -
      -
 
 Thirty-two samples at tt and at ss (``make image-rejection``, design review
-section 2.4) reach down to 31.2 and 30.9 dB. The remaining imbalance is each
-path's own gain mismatch, with phase errors under 0.3 degree. The I and Q
+section 2.4) reach down to 28.8 and 28.9 dB, one sample at each corner under
+30 dB. The remaining imbalance is each path's own gain mismatch (0.63 dB in
+that sample), with phase errors under 0.8 degree. The I and Q
 LO routes must be matched in the assembly, because any skew between them
 adds phase error.
 
@@ -393,7 +394,7 @@ schematics.
    Conversion gain over supply at the three corners (conversion bench).
 
 The drawn core is shown below, from the GDS that layout/core.py builds
-(``make figures``). lo_quad is 23.7 by 7.4 um and if_amplifier 50.9 by
+(``make figures``). lo_quad is 23.7 by 7.4 um and if_amplifier 57.4 by
 56.3 um.
 
 .. figure:: figures/lo_quad.png

@@ -258,6 +258,15 @@ the test or run that covers it. Severity is the one given in the review.
      - low
      - Run again on the final design with make crossings.
      - Section 2.2 and 2.3.
+   * - W2b
+     - In 32 fixed-seed samples the pair on one bias generator reaches
+       28.8 dB at tt and 28.9 dB at ss_cold (sample 22 at both), from a
+       0.63 dB gain imbalance of the paths' own devices.
+     - medium
+     - None yet. The CI row of 8 samples is met at every corner. Better
+       matching of the paths' stage-1 pairs and mixer loads is the next
+       step, and the item stays in signoff/pending.
+     - make image-rejection, section 2.4.
    * - G1
      - An IIP3 target of -3 dBm at ss_cold is out of reach, because the IF
        chain alone sits near -2.8 dBm referred to the input.
@@ -360,14 +369,16 @@ and 580 MHz) were compared.
 -------------
 
 Each block's shortest bench was run once at the crossings of the
-specification's ranges, with lo_quad and if_amplifier extracted and the
-other blocks as schematics. These runs and those of section 2.3 were made
-before the bias generator was enlarged for I/Q matching (design failures,
-section 1.11), which moved the CI figures by at most 0.2 dB of gain and
-9 mV of saturation margin. The scratch copy
-added two corners to the limits, ss with res and cap low and ff with res and
-cap high, and the supply was set with ``--at vdd``. No mismatch was applied.
-The table below gives the figures. Every one meets its limit.
+specification's ranges by ``make crossings`` on the final design of the
+quadrature and cold-corner work (main at 4ae6ac6, the commit of the CI run
+of the README), with lo_quad and if_amplifier extracted and the other blocks
+as schematics. The target's configuration (signoff/crossings) adds two
+corners to the locked three, ss at -40 C with res and cap low and ff at
+85 C with res and cap high, and each corner runs at 1.62 and 1.98 V. No
+mismatch is applied in these runs. The first run on that design read
+-9.1 mV of saturation margin at ff, 85 C, 1.98 V with res and cap high,
+which R_1 now mends (design failures, section 1.16). The table below gives
+the run after the mend. Every figure meets its limit.
 
 .. list-table::
    :header-rows: 1
@@ -382,79 +393,85 @@ The table below gives the figures. Every one meets its limit.
      - Start-up (ns)
    * - ss, -40 C, high
      - 1.62
-     - 12.66
-     - -14.27
-     - 64.8
-     - 298
-     - 99.4
-     - 143.7
+     - 11.53
+     - -12.97
+     - 59.3
+     - 374
+     - 90.4
+     - 99.2
    * - ss, -40 C, high
      - 1.98
-     - 14.81
-     - -12.54
-     - 80.4
-     - 363
-     - 92.0
-     - 120.9
+     - 13.36
+     - -11.69
+     - 66.8
+     - 470
+     - 83.0
+     - 80.3
    * - ss, -40 C, low
      - 1.62
-     - 11.67
-     - -12.55
-     - 76.5
-     - 358
-     - 105.6
-     - 96.4
+     - 10.56
+     - -11.09
+     - 71.9
+     - 462
+     - 96.7
+     - 128.8
    * - ss, -40 C, low
      - 1.98
-     - 13.83
-     - -10.62
-     - 95.9
-     - 437
-     - 97.0
-     - 78.0
-   * - ff, 85 C, low
-     - 1.62
-     - 9.62
-     - -10.37
-     - 69.9
-     - 306
-     - 114.6
+     - 12.47
+     - -9.12
      - 80.9
+     - 589
+     - 88.2
+     - 57.2
+   * - ff, 85 C, low
+     - 1.62
+     - 8.86
+     - -8.62
+     - 83.5
+     - 389
+     - 107.0
+     - 74.2
    * - ff, 85 C, low
      - 1.98
-     - 11.37
-     - -8.80
-     - 75.8
-     - 366
-     - 106.2
-     - 67.1
+     - 10.68
+     - -7.39
+     - 100.9
+     - 484
+     - 99.1
+     - 58.3
    * - ff, 85 C, high
      - 1.62
-     - 11.57
-     - -12.01
-     - 75.1
-     - 255
-     - 107.5
-     - 119.9
+     - 10.59
+     - -10.85
+     - 66.6
+     - 321
+     - 99.5
+     - 92.5
    * - ff, 85 C, high
      - 1.98
-     - 13.40
-     - -10.79
-     - 95.4
-     - 308
-     - 100.3
-     - 102.9
+     - 12.20
+     - -9.78
+     - 65.7
+     - 395
+     - 92.9
+     - 76.0
 
-The gain spans 9.62 to 14.81 dB over these crossings. The ff, 85 C, 1.62 V
-case is kept as rows of signoff/birlo.toml (gain_ff_1v62,
-gain_mismatch_ff_1v62 and headroom_ff_1v62).
+The gain spans 8.86 to 13.36 dB over these crossings, and about 1.8 dB of
+that comes from the supply, because the IF currents follow it. The ff,
+85 C, 1.62 V case is kept as rows of signoff/birlo.toml (gain_ff_1v62,
+gain_mismatch_ff_1v62 and headroom_ff_1v62). The wake-up of birlo_iq from
+power-down at ss, -40 C, 1.62 V (function_iq) reads 55.5 ns with res and
+cap high and 131.5 ns with res and cap low, and the single macro's start-up
+reads 128.8 ns there. The wake boost pulse is timed by a res_high_po and a
+MIM, so it is shortest with res and cap low. That case meets its limit and
+was not analysed further.
 
 2.3 Mismatch away from typical
 ------------------------------
 
-Eight fixed-seed mismatch samples were run once at ss_cold and at the
-ff, 85 C, 1.62 V crossing, on the same netlists. The figures are given below
-as the range over the samples.
+Eight fixed-seed mismatch samples were run in the same target at ss_cold
+and at the ff, 85 C, 1.62 V crossing. The figures are given below as the
+range over the samples.
 
 .. list-table::
    :header-rows: 1
@@ -463,10 +480,44 @@ as the range over the samples.
      - Gain (dB)
      - P1dB (dBm)
    * - ss_cold
-     - 11.90 to 12.75
-     - -14.40 to -13.88
+     - 11.08 to 11.84
+     - -13.13 to -12.31
    * - ff, 85 C, 1.62 V
-     - 9.29 to 9.90
-     - -10.55 to -9.91
+     - 8.40 to 8.91
+     - -8.71 to -8.26
 
-The P1dB at ss_cold keeps at least 0.6 dB of margin in every sample.
+The P1dB at ss_cold keeps at least 0.37 dB over the project's -13.5 dBm row
+and 1.87 dB over the specification's -15 dBm in every sample.
+
+2.4 Image rejection in 32 samples
+---------------------------------
+
+``make image-rejection`` ran the quadrature bench in 32 fixed-seed mismatch
+samples at tt and at ss_cold on the same design (lo_quad and if_amplifier
+extracted, the other blocks as schematics). The table below gives the
+range and the samples under 30 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Image rejection (dB)
+     - Under 30 dB
+     - Worst sample
+   * - tt
+     - 28.83 to 73.79
+     - 1 of 32
+     - 22: 0.63 dB and 0.05 degree
+   * - ss_cold
+     - 28.86 to 55.07
+     - 1 of 32
+     - 22: 0.63 dB and 0.12 degree
+
+Samples 1 to 8, which the image_rejection row of CI runs, all stay above
+31.4 dB. Sample 22 misses 30 dB at both corners by the gain imbalance of the
+two signal paths' own devices, with the phase error under 0.2 degree, so
+the shared bias generator has taken out the term it was added for. A
+32-sample yield of 30 dB would need better matching inside the paths (the
+stage-1 pair and the mixer loads carry the largest gain sensitivity), which
+this design does not yet have. The finding is kept open as W2b in the
+design review table and in signoff/pending under a key of its own.

@@ -2,7 +2,7 @@
 
 Birlo is a 2.4 GHz double-balanced downconversion mixer hard macro on SKY130
 for a duty-cycled receiver. It converts 2.44 GHz RF to a 40 MHz IF with
-11.96 dB of conversion gain at tt (CI run of section 1, drawn core
+11.67 dB of conversion gain at tt (CI run of section 1, drawn core
 extracted), runs from one 1.8 V supply, and has a power-down pin with a
 bounded wake-up. birlo_iq is a second macro for image rejection: two signal
 paths on one RF input, one input termination and one bias generator, driven
@@ -42,41 +42,41 @@ corner from block runs of the same netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain, woken from power-down (dB) | >= 8 | 11.98 | 11.83 | 11.02 |
-| Conversion gain (dB) | >= 8 | 11.96 | 11.81 | 11.00 |
-| IF -3 dB bandwidth (MHz) | >= 150 | 427 | 373 | 482 |
-| Input P1dB (dBm) | >= -15 | -10.00 | -13.03 | -7.47 |
-| DSB noise figure estimate (dB) | <= 15, tt | 14.25 | | |
-| Power (mW) | <= 16, tt | 14.11 | | |
+| Conversion gain, woken from power-down (dB) | >= 8 | 11.69 | 11.55 | 10.70 |
+| Conversion gain (dB) | >= 8 | 11.67 | 11.53 | 10.68 |
+| IF -3 dB bandwidth (MHz) | >= 150 | 428 | 374 | 484 |
+| Input P1dB (dBm) | >= -15 | -9.90 | -12.97 | -7.39 |
+| DSB noise figure estimate (dB) | <= 15, tt | 14.31 | | |
+| Power (mW) | <= 16, tt | 14.16 | | |
 | Power-down current (uA) | <= 2, ff_hot | | | 0.249 |
-| Wake-up to within 1 dB (ns) | <= 200 | 27.5 | 51.0 | 36.5 |
+| Wake-up to within 1 dB (ns) | <= 200 | 27.5 | 51.0 | 37.0 |
 | Slowest bias start-up (ns) | <= 200 | 73.3 | 99.2 | 58.3 |
-| Cherry-Hooper phase margin (deg) | >= 45 | 89.4 | 86.6 | 94.1 |
+| Cherry-Hooper phase margin (deg) | >= 45 | 93.7 | 90.4 | 99.1 |
 | Model against transistor gain (dB, model) | <= 0.5 | 0.013 | 0.010 | 0.015 |
-| IIP3 (dBm, model, stretch) | >= 0 | -0.52 | -4.02 | 2.77 |
+| IIP3 (dBm, model, stretch) | >= 0 | -0.50 | -4.03 | 2.79 |
 
 The mismatch rows run 8 fixed-seed samples at tt. The conversion gain spans
-11.58 to 12.17 dB and P1dB -10.19 to -9.33 dBm. The stretch row IIP3 is
+11.29 to 11.88 dB and P1dB -10.10 to -9.22 dBm. The stretch row IIP3 is
 printed and gates nothing. It is missed at tt and ss_cold. The model now
 carries a cubic term for the IF amplifier and buffer as well as the
 transconductor's, and the model bench runs the transistor two-tone itself,
-which gives -0.39, -4.02 and +2.61 dBm at tt, ss_cold and ff_hot.
+which gives -0.35, -3.99 and +2.64 dBm at tt, ss_cold and ff_hot.
 
 The project keeps rows of its own, from the design review and the
 quadrature pair. Their figures, from the same run, are listed below.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Model against transistor two-tone IIP3 (dB, model) | <= 1 | 0.12 at tt, 0.01 at ss_cold, 0.16 at ff_hot |
-| Conversion gain at ff, 85 C, 1.62 V (dB) | >= 8 | 9.21 |
-| Conversion gain there, 8 mismatch samples (dB) | >= 8 | 8.75 to 9.26 |
+| Model against transistor two-tone IIP3 (dB, model) | <= 1 | 0.15 at tt, 0.04 at ss_cold, 0.15 at ff_hot |
+| Conversion gain at ff, 85 C, 1.62 V (dB) | >= 8 | 8.86 |
+| Conversion gain there, 8 mismatch samples (dB) | >= 8 | 8.40 to 8.91 |
 | Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | >= 50 | 83.5 |
 | Worst V_DS - V_DSsat at -13 dBm (mV) | >= 50 | 59.3 at ss_cold, 100.9 at ff_hot |
-| P1dB at ss_cold, 8 mismatch samples (dBm) | >= -13.5 | -13.18 to -12.39 |
-| Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | >= 30 | 32.3 to 73.7 at tt, 31.6 to 55.1 at ss_cold, 32.7 to 70.5 at ff_hot |
-| birlo_iq wake-up, slower path (ns) | <= 200 | 33.0 at tt, 55.5 at ss_cold, 39.0 at ff_hot |
+| P1dB at ss_cold, 8 mismatch samples (dBm) | >= -13.5 | -13.13 to -12.31 |
+| Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | >= 30 | 32.1 to 73.8 at tt, 31.4 to 55.1 at ss_cold, 32.5 to 70.5 at ff_hot |
+| birlo_iq wake-up, slower path (ns) | <= 200 | 32.5 at tt, 55.5 at ss_cold, 39.0 at ff_hot |
 | birlo_iq bias start-up after a supply ramp (ns) | <= 200 | 101.2 at tt, 141.1 at ss_cold, 76.6 at ff_hot |
-| birlo_iq DSB noise figure estimate, each path, tt (dB) | <= 15 | 14.37 and 14.37 |
+| birlo_iq DSB noise figure estimate, each path, tt (dB) | <= 15 | 14.44 and 14.44 |
 | Supply current with pd left open from vdd/2, ff_hot (uA) | <= 2 | 0.260 |
 | Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | <= 1.98 | 1.28 awake, 0.40 powered down |
 | res_high_po and res_generic_po noise against 4kT/R | 0.98 to 1.02 | 1.00 and 1.00 |
@@ -93,8 +93,8 @@ layout and schematic faults of lo_quad are caught by LVS.
 | Cell | Size (um) | Row | Limit | Worst of tt, ss_cold, ff_hot |
 |---|---|---|---|---|
 | lo_quad | 23.7 x 7.4 | Switch on-resistance at the LO peak (ohm) | <= 50 | 40.4 |
-| if_amplifier | 57.4 x 56.3 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 57.6 |
-| if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 389 |
+| if_amplifier | 57.4 x 56.3 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 57.3 |
+| if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 391 |
 
 The crossings of the specification's ranges (ss at -40 C and ff at 85 C,
 each at both supplies and with both passive corners) and the mismatch runs
@@ -163,35 +163,45 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 
 ## 5. CI run times
 
-A whole .ci/run on a fresh clone with 8 cores took about 14 minutes: 21 s of
-measurement tests, 714 s for the spec check of signoff/birlo.toml and 49 s
-for its two planted faults, and under 20 s for each drawn cell's
-configuration (DRC, LVS, extraction, its own bench and its faults). The
-table below gives the wall time of each bench run of signoff/birlo.toml in
-that run, read from the file times of its run folder, with up to 8 runs in
-parallel. The extracted cells simulate every finger as a device of its own,
-so each run takes about three times as long as on the schematic.
+A whole .ci/run on a fresh clone of main at 4ae6ac6 took 16.6 minutes of
+wall time and 5,688 CPU-seconds (5,643 s user and 44 s system) on 8 cores.
+The CPU time must stay under 9,000 s, so that CI lands within its
+120 minutes on a machine with 2 cores. The runs of `make crossings` shared
+the machine for most of that CI run, so its wall times read long. It spent
+27 s on the measurement tests, 908 s on the spec check of
+signoff/birlo.toml, 48 s on its two planted faults, and under 20 s on each
+drawn cell's configuration (DRC, LVS, extraction, its own bench and its
+faults). The table below gives the wall time of each bench run of
+signoff/birlo.toml in that run, read from the file times of its run folder,
+with up to 8 runs in parallel.
 
 | Bench | Runs | Wall time per run (s) |
 |---|---|---|
-| conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 43 to 59 |
-| compression | 3 corners, 8 mismatch samples | 62 to 82 |
-| bandwidth | 3 corners | 100 to 110 |
-| function | 3 corners | 84 to 96 |
-| noise | tt | 46 |
-| powerdown | ff_hot | 98 |
-| startup | 3 corners | 37 to 40 |
-| stability | 3 corners | 1 to 2 |
-| headroom | ss_cold, ff_hot, ff 1.62 V | 43 to 48 |
-| quadrature | 3 corners, 8 mismatch samples each | 97 to 112 |
-| model | 3 corners | 128 to 134 |
+| conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 61 to 102 |
+| compression | 3 corners, 8 mismatch samples at tt and at ss_cold | 71 to 108 |
+| bandwidth | 3 corners | 162 to 180 |
+| function | 3 corners | 151 to 172 |
+| function_iq | 3 corners | 75 to 78 |
+| noise | tt | 78 |
+| noise_iq | tt | 43 |
+| powerdown | ff_hot | 146 |
+| startup | 3 corners | 65 to 71 |
+| startup_iq | 3 corners | 46 to 51 |
+| stability | 3 corners | 2 to 3 |
+| headroom | ss_cold, ff_hot, ff 1.62 V | 70 to 83 |
+| quadrature | 3 corners, 8 mismatch samples each | 40 to 55 |
+| model | 3 corners | 214 to 220 |
 
 ## 6. Open rows
 
-No row stands unmet. The stretch row IIP3 on
-the model is missed at tt (-0.52 dBm) and ss_cold (-4.02 dBm) and gates
+No row of the sign-off stands unmet. The 32-sample record of the image
+rejection outside CI (`make image-rejection`) has one sample of 32 under
+30 dB at tt (28.83 dB) and at ss_cold (28.86 dB), from the gain mismatch of
+the two paths' own devices, and it is listed in signoff/pending. The
+stretch row IIP3 on
+the model is missed at tt (-0.50 dBm) and ss_cold (-4.03 dBm) and gates
 nothing. The model follows the transistors' own two-tone IIP3 within
-0.16 dB, so the miss is the circuit's. The transconductor, lo_input,
+0.15 dB, so the miss is the circuit's. The transconductor, lo_input,
 output_buffer and bias_generator are not drawn yet, and birlo and birlo_iq
 have no assembled layout, so every row simulates those four leaves and the
 levels from their schematics with estimated wire loads. No cell has a LEF
