@@ -23,7 +23,7 @@ bench: layout
 
 # drawn core, into build/gds
 layout:
-	$(PYTHON) layout/core.py build/gds
+	$(PYTHON) layout/build.py build/gds
 
 # layout pictures for the documents, from the built GDS
 figures: layout

@@ -346,7 +346,7 @@ schematics.
 
    Conversion gain over supply at the three corners (conversion bench).
 
-The drawn core is shown below, from the GDS that layout/core.py builds
+The drawn core is shown below, from the GDS that layout/build.py builds
 (``make figures``). lo_quad is 23.7 by 7.4 um and if_amplifier 50.9 by
 56.3 um.
 

@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------------
+# build.py   GDS of every drawn Birlo cell
+# ----------------------------------------------------------------------------
+
+import importlib
+import sys
+from pathlib import Path
+
+CELLS = ["lo_quad", "if_amplifier"]
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else "build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in CELLS:
+        sheet = importlib.import_module(name).draw()
+        if sheet.cell.name != name:
+            print(f"build: layout/{name}.py draws {sheet.cell.name}", file=sys.stderr)
+            return 1
+        sheet.write(folder / f"{name}.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# if_amplifier.py   Drawn Cherry-Hooper IF amplifier
+# ----------------------------------------------------------------------------
+
+from primitives import (GROUP_GAP, HEAD, ROW_RISE, TAP, WIRE, WIRE_GAP, Bank, Row, Sheet, gates_between,
+                        mim_pair, tap_ring, tap_strip)
+
+
+def draw():
+    """Stage 2 between its tail halves at the bottom, then R_S1, tail 1, R_1
+    and R_F, then stage 1, the routing channel, and the mixer loads on top."""
+    sheet = Sheet("if_amplifier")
+
+    def join(x, band, low="m2", high="m3"):
+        sheet.stack(x - WIRE // 2, band[0], x + WIRE // 2, band[1], low, high)
+
+    def climb(head, x, band):
+        """From a resistor end in m3 to a horizontal m2 band."""
+        sheet.stack(*head, "m1", "m3")
+        sheet.riser(x, min(head[1], band[0]), max(head[3], band[1]))
+        join(x, band)
+
+    # ------------------------------------------------------------------
+    # Stage 2 with tail 2 halves either side
+    # ------------------------------------------------------------------
+    drains = ["outp"] * 2 + ["outn"] * 4 + ["outp"] * 2
+    strips = ["tail2"] * 2 + [net for drain in drains for net in (drain, "tail2")] + ["tail2"]
+    gates = gates_between(strips, {"outp": "d1p", "outn": "d1n"})
+    base = ROW_RISE
+    width = Row.span(len(gates), 250)
+    stage2 = Row(sheet, -width // 2, base, 8000, 250, [(strips, gates)], {"d1p": "top", "d1n": "bottom"}, lvt=True)
+
+    strips = ["vss"] * 2 + ["tail2", "vss"] * 12 + ["vss"]
+    gates = gates_between(strips, {"tail2": "nif"})
+    width = Row.span(len(gates), 500)
+    tails = [Row(sheet, stage2.left - 1000 - width, base + 2000, 4000, 500, [(strips, gates)], {"nif": "top"}),
+             Row(sheet, stage2.right + 1000, base + 2000, 4000, 500, [(strips, gates)], {"nif": "top"})]
+    inner_left, inner_right = tails[0].left - 600, tails[1].right + 600
+
+    # tail2 band through all three rows, vss bands out to the ring
+    tail2_band = (base + 3150, base + 4850)
+    vss_bands = [("vss", base + 5150, base + 5850), ("vss", base + 2150, base + 2850)]
+    stage2.tracks([("outp", base + 5150, base + 7850), ("tail2", *tail2_band), ("outn", base + 150, base + 2850)])
+    tails[0].tracks([band + (inner_left - TAP, tails[0].right) for band in vss_bands]
+                    + [("tail2", *tail2_band, tails[0].left, stage2.left)])
+    tails[1].tracks([band + (tails[1].left, inner_right + TAP) for band in vss_bands]
+                    + [("tail2", *tail2_band, stage2.right, tails[1].right)])
+    for left in [inner_left - TAP, inner_right]:
+        for _, low, high in vss_bands:
+            sheet.cuts("via1", left + 85, low + 85, left + TAP - 85, high - 85, 150, 170)
+
+    # nif line over stage 2, fed from each tail's strap
+    nif = (stage2.top() + 400, stage2.top() + 400 + WIRE)
+    centres = [(tail.left + tail.right) // 2 for tail in tails]
+    sheet.box("m2", centres[0] - WIRE // 2, nif[0], centres[1] + WIRE // 2, nif[1])
+    for tail, centre in zip(tails, centres):
+        sheet.box("m1", centre - WIRE // 2, tail.strap("nif")[3], centre + WIRE // 2, nif[1])
+        join(centre, nif, "m1", "m2")
+    sheet.pin("m2", centres[0] - WIRE // 2, nif[0], centres[0] + 1500, nif[1], "nif")
+    floor = nif[1] + 400 + TAP
+    tap_strip(sheet, inner_left, floor - TAP, inner_right, floor)
+
+    # ------------------------------------------------------------------
+    # R_S1, tail 1, R_1 and R_F
+    # ------------------------------------------------------------------
+    # R_F, the tallest bank, sets the height
+    ceiling = floor + 700 + 7500 + 2 * HEAD + 700
+    span = (floor, ceiling)
+    # R_S1's lower ends sit level with the tail1 track
+    nets = [None, ("tail1", "s1p"), ("tail1", "s1n"), None]
+    degeneration = Bank(sheet, inner_left, floor + ROW_RISE - 100, 2850, 1100, nets, span)
+    strips = ["vss"] * 2 + ["tail1", "vss"] * 9 + ["vss"]
+    gates = gates_between(strips, {"tail1": "nif"})
+    tail1 = Row(sheet, degeneration.right + 400, floor + ROW_RISE, 4000, 500, [(strips, gates)], {"nif": "bottom"})
+    nets = [None, ("fbp", "outp"), ("fbn", "outn"), None]
+    feedback = Bank(sheet, inner_right - Bank.span(1410, 4), floor + 700, 1410, 7500, nets, span)
+    nets = [None, ("vdd", "d1p"), ("vdd", "d1n"), None]
+    first_loads = Bank(sheet, feedback.left + TAP - Bank.span(1410, 4), floor + 700, 1410, 5170, nets, span)
+
+    # tail1 to the R_S1 ends, vss over the resistors to the ring
+    tail1_band = (tail1.y + 150, tail1.y + 1850)
+    vss_band = (tail1.y + 2150, tail1.y + 3850)
+    tail1.tracks([("tail1", *tail1_band, degeneration.left + TAP, tail1.right),
+                  ("vss", *vss_band, tail1.left, inner_right + TAP)])
+    for index in [1, 2]:
+        x0, _, x1, _ = degeneration.heads(index)[0]
+        sheet.cuts("via1", x0 + 85, tail1_band[0] + 85, x1 - 85, tail1_band[1] - 85, 150, 170)
+    for left in [first_loads.left, feedback.left, feedback.right - TAP, inner_right]:
+        sheet.cuts("via1", left + 85, vss_band[0] + 85, left + TAP - 85, vss_band[1] - 85, 150, 170)
+
+    # feedback returns leave from the R_F ends
+    for index, net in [(1, "fbp"), (2, "fbn")]:
+        head = feedback.heads(index)[0]
+        sheet.stack(*head, "m1", "m2")
+        sheet.pin("m2", *head, net)
+
+    # nif from the tail 1 strap down to the line over stage 2
+    strap = tail1.strap("nif")
+    join(-6500, strap[1::2], "m1", "m3")
+    sheet.riser(-6500, nif[0], strap[3])
+    join(-6500, nif)
+    tap_strip(sheet, inner_left, ceiling, inner_right, ceiling + TAP)
+    floor = ceiling + TAP
+
+    # ------------------------------------------------------------------
+    # Stage 1, ABBA with a diffusion break between groups
+    # ------------------------------------------------------------------
+    # Every group ends in a dummy on both sides, so that the inp and inn
+    # fingers all see the same diffusion edge stress.
+    gate_of = {"d1p": "inp", "d1n": "inn"}
+    outer = ["s1p"] + ["s1p", "d1p"] * 6 + ["s1p", "s1p"]
+    centre = ["s1n"] + ["s1n", "d1n"] * 12 + ["s1n", "s1n"]
+    groups = [(outer, gates_between(outer, gate_of)),
+              (centre, gates_between(centre, gate_of)),
+              (outer[::-1], gates_between(outer[::-1], gate_of))]
+    width = sum(Row.span(len(gates), 500) for _, gates in groups) + GROUP_GAP * (len(groups) - 1)
+    stage1 = Row(sheet, -width // 2, floor + ROW_RISE, 4000, 500, groups, {"inp": "top", "inn": "bottom"}, lvt=True)
+    stage1.tracks(stage1.even_bands(["d1p", "s1p", "s1n", "d1n"]))
+
+    # R_S1 and R_1 up to the stage 1 tracks
+    for bank, nets in [(degeneration, ["s1p", "s1n"]), (first_loads, ["d1p", "d1n"])]:
+        for index, net in zip([1, 2], nets):
+            climb(bank.heads(index)[1], bank.centre(index), stage1.track[net][0])
+    channel_floor = stage1.top() + 600 + TAP
+    tap_strip(sheet, inner_left, channel_floor - TAP, inner_right, channel_floor)
+
+    # ------------------------------------------------------------------
+    # Channel, mixer loads, caps and the vdd bus
+    # ------------------------------------------------------------------
+    # Lines that sit side by side couple only where the coupling is negative
+    # feedback (outp beside d1p, d1p beside inp) or differential.
+    lines = {}
+    top = channel_floor + 600 + 6 * WIRE + 5 * WIRE_GAP
+    for net in ["outn", "outp", "d1p", "inp", "inn", "d1n"]:
+        lines[net] = (top - WIRE, top)
+        sheet.box("m2", inner_left + 300, top - WIRE, inner_right - 300, top)
+        sheet.pin("m2", inner_left + 300, top - WIRE, inner_left + 1300, top, net)
+        top -= WIRE + WIRE_GAP
+
+    # MIM plates keep 1.34 um from unrelated m3, the channel's included
+    capacitor_bottom = lines["outn"][1] + 1600
+    summit = capacitor_bottom + 10500
+    ceiling = summit + 700
+    span = (lines["outn"][1] + 600, ceiling)
+    nets = [None, ("inp", "vdd"), ("inn", "vdd"), None]
+    mixer_loads = Bank(sheet, inner_left, summit - 1800 - 2 * HEAD, 2850, 1800, nets, span)
+    plates = mim_pair(sheet, -(2 * 8000 + 1200) // 2, capacitor_bottom, 8000)
+    nets = [None, ("outp", "vdd"), ("outn", "vdd"), None]
+    second_loads = Bank(sheet, inner_right - Bank.span(2850, 4), summit - 3600 - 2 * HEAD, 2850, 3600, nets, span)
+
+    bus = (summit - 2100, summit - 30)
+    sheet.stack(mixer_loads.left + TAP, bus[0], second_loads.right - TAP, bus[1], "m2", "m3")
+    sheet.box("m3", plates[0][0] - 395, capacitor_bottom, plates[1][2] + 395, bus[1])
+    for bank in [mixer_loads, second_loads]:
+        for index in [1, 2]:
+            x0, y0, x1, y1 = bank.heads(index)[1]
+            sheet.cuts("via1", x0 + 85, y0 + 85, x1 - 85, y1 - 85, 150, 170)
+    sheet.pin("m2", mixer_loads.left + TAP, bus[0], mixer_loads.left + TAP + 2000, bus[1], "vdd")
+
+    # resistor ends into the channel
+    ends = [(mixer_loads, ["inp", "inn"], 0), (second_loads, ["outp", "outn"], 0), (feedback, ["outp", "outn"], 1)]
+    for bank, nets, end in ends:
+        for index, net in zip([1, 2], nets):
+            climb(bank.heads(index)[end], bank.centre(index), lines[net])
+
+    # vdd from the cap plate down to the R_1 ends
+    x = plates[1][2] + 395 - WIRE // 2
+    x0, y0, _, y1 = first_loads.heads(1)[0]
+    x1 = first_loads.heads(2)[0][2]
+    sheet.box("m2", x - WIRE // 2, y0, x1, y1)
+    join(x, (y0, y1))
+    for index in [1, 2]:
+        x0, y0, x1, y1 = first_loads.heads(index)[0]
+        sheet.cuts("via1", x0 + 85, y0 + 85, x1 - 85, y1 - 85, 150, 170)
+    sheet.riser(x, y0, capacitor_bottom)
+
+    # top plates in m4 over the channel, then on down to the stage 1 gates
+    for plate, net in zip(plates, ["inp", "inn"]):
+        x = (plate[0] + plate[2]) // 2
+        sheet.box("m4", x - WIRE // 2, lines[net][0], x + WIRE // 2, plate[3])
+        join(x, lines[net], "m2", "m4")
+        strap = stage1.strap(net)
+        sheet.riser(x, strap[1], lines[net][1])
+        join(x, strap[1::2], "m1", "m3")
+
+    # down to stage 2, d1 touching the stage 1 drains on the way
+    for net, x in [("d1p", -800), ("d1n", 800)]:
+        strap = stage2.strap(net)
+        sheet.riser(x, strap[1], lines[net][1])
+        join(x, strap[1::2], "m1", "m3")
+        join(x, stage1.track[net][0])
+        join(x, lines[net])
+    for net, x in [("outp", -2400), ("outn", 2400)]:
+        band = stage2.track[net][0]
+        sheet.riser(x, band[0], lines[net][1])
+        join(x, band)
+        join(x, lines[net])
+
+    # ------------------------------------------------------------------
+    # Substrate ring and the vss bus
+    # ------------------------------------------------------------------
+    x0, y0, x1, _ = tap_ring(sheet, inner_left, 0, inner_right, ceiling)
+    sheet.stack(x0, y0, x1, 250, "m2", "m3")
+    sheet.cuts("via1", x0 + 85, y0 + 85, x1 - 85, -85, 150, 170)
+    sheet.box("m2", x0, y0, inner_left + 300, base + 5850)
+    sheet.box("m2", inner_right - 300, y0, x1, vss_band[1])
+    sheet.pin("m2", -1000, y0, 1000, 250, "vss")
+    return sheet

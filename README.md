@@ -101,7 +101,7 @@ The pd path is transistors inside bias_generator.
 ![if_amplifier](doc/figures/if_amplifier.png)
 
 The two layout pictures are made by `make figures` (layout/figures.py) from
-the GDS that layout/core.py builds. The datasheet curves are made by
+the GDS that layout/build.py builds. The datasheet curves are made by
 `make plots` (doc/plots.py) from runs that it names.
 
 ## 2. Use
