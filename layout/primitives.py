@@ -2,6 +2,8 @@
 # primitives.py   Drawing primitives of the Birlo cells
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import klayout.db as db
 
 # ----------------------------------------------------------------------------
@@ -35,6 +37,8 @@ PIN_PURPOSE   = 16
 LABEL_PURPOSE = 5
 
 METALS = ["li", "m1", "m2", "m3", "m4"]
+LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"}
+SUPPLIES   = {"vdd": "POWER", "vss": "GROUND"}
 CUTS   = {                      # cut, size, space, inset from the metals around it
     "li": ("mcon", 170, 190, 60),
     "m1": ("via1", 150, 170, 85),
@@ -110,6 +114,47 @@ class Sheet:
         bbox = self.cell.bbox()
         self.box("outline", bbox.left, bbox.bottom, bbox.right, bbox.top)
         self.layout.write(str(path))
+
+    def write_lef(self, path):
+        """Abstract of the cell: every labelled pin on its own metal, the rest of each metal as obstruction.
+
+        Coordinates stay those of the GDS, and ORIGIN moves the lower left
+        corner to 0,0, as Magic writes it.
+        """
+        bbox, name = self.cell.bbox(), self.cell.name
+        um = self.layout.dbu
+        pins = {}
+        for metal in METALS:
+            labels = self.cell.shapes(self.layer(metal, LABEL_PURPOSE))
+            for shape in self.cell.shapes(self.layer(metal, PIN_PURPOSE)).each():
+                texts = [text.text.string for text in labels.each() if shape.box.contains(text.text.trans.disp)]
+                if len(texts) != 1:
+                    raise ValueError(f"{name}: a {metal} pin box holds {len(texts)} labels, one expected")
+                pins.setdefault(texts[0], []).append((metal, shape.box))
+
+        def rect(box):
+            return f"RECT {box.left * um:.3f} {box.bottom * um:.3f} {box.right * um:.3f} {box.top * um:.3f} ;"
+
+        lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+                 f"MACRO {name}", "  CLASS BLOCK ;", f"  FOREIGN {name} ;",
+                 f"  ORIGIN {-bbox.left * um:.3f} {-bbox.bottom * um:.3f} ;",
+                 f"  SIZE {bbox.width() * um:.3f} BY {bbox.height() * um:.3f} ;"]
+        for net, boxes in pins.items():
+            lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;", "    PORT"]
+            for metal, box in boxes:
+                lines += [f"      LAYER {LEF_LAYERS[metal]} ;", f"        {rect(box)}"]
+            lines += ["    END", f"  END {net}"]
+        lines.append("  OBS")
+        for metal in METALS:
+            rest = db.Region(self.cell.shapes(self.layer(metal)))
+            rest -= db.Region([box for boxes in pins.values() for layer, box in boxes if layer == metal])
+            if rest.is_empty():
+                continue
+            lines.append(f"    LAYER {LEF_LAYERS[metal]} ;")
+            for polygon in rest.merged().decompose_trapezoids():
+                lines.append(f"      {rect(polygon.bbox())}")
+        lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
+        Path(path).write_text("\n".join(lines))
 
 
 def tap_strip(sheet, x0, y0, x1, y1):
