@@ -420,3 +420,107 @@ def mim_pair(sheet, x, y, size):
         plates.append((left + 195, y + 195, left + size - 195, y + size - 195))
         sheet.box("m4", *plates[-1])
     return plates
+
+
+# ----------------------------------------------------------------------------
+# PMOS finger row, n-tap, single MIM and riser routing
+# ----------------------------------------------------------------------------
+
+LAYERS["nwell"] = (64, 20)
+
+RISER      = 400                # m3 riser and its stack pad
+M3_GAP     = 300
+MIM_CLEAR  = 1340               # MIM plate to unrelated m3
+
+
+class _PlusP:
+    """Hands shapes on to a sheet, with p+ implant in place of n+."""
+
+    def __init__(self, sheet):
+        self.sheet = sheet
+
+    def box(self, name, *corners):
+        self.sheet.box("psdm" if name == "nsdm" else name, *corners)
+
+    def cuts(self, *arguments):
+        self.sheet.cuts(*arguments)
+
+
+class PRow(Row):
+    """pfet fingers in one row, drawn as Row draws them under p+ implant. The caller draws the n-well."""
+
+    def __init__(self, sheet, x, y, width, length, groups, bars):
+        super().__init__(_PlusP(sheet), x, y, width, length, groups, bars)
+
+
+def ntap_strip(sheet, x0, y0, x1, y1):
+    """ntap with li and m1 over the box, for an n-well tie."""
+    for name in ["tap", "li", "m1"]:
+        sheet.box(name, x0, y0, x1, y1)
+    sheet.box("nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    across, along = (120, 200) if x1 - x0 > y1 - y0 else (200, 120)
+    for cut in ["licon", "mcon"]:
+        sheet.cuts(cut, x0 + across, y0 + along, x1 - across, y1 - along, 170, 330)
+
+
+def widen_gate(row, net, width=1400):
+    """Widen a short gate bar and its strap, so that one finger's bar holds a licon and a via stack."""
+    low, high = row.straps[net]
+    if high - low >= width:
+        return
+    centre = (low + high) // 2
+    x0, x1 = snap(centre - width // 2), snap(centre + width // 2)
+    bottom, top = row.band(row.bars[net])
+    row.sheet.box("poly", x0, bottom, x1, top)
+    row.sheet.box("li", x0, bottom, x1, top)
+    _, y0, _, y1 = row.strap(net)
+    row.sheet.box("m1", x0, y0, x1, y1)
+    row.straps[net] = (x0, x1)
+
+
+def mim(sheet, x, y, size):
+    """One cap_mim_m3_1; returns the bottom plate's m3 box and the top plate's m4 box."""
+    plate = (x - 200, y - 200, x + size + 200, y + size + 200)
+    sheet.box("m3", *plate)
+    sheet.box("capm", x, y, x + size, y + size)
+    sheet.cuts("via3", x + 300, y + 300, x + size - 300, y + size - 300, 200, 200)
+    top = (x + 195, y + 195, x + size - 195, y + size - 195)
+    sheet.box("m4", *top)
+    return plate, top
+
+
+class Risers:
+    """Vertical risers on one metal, each placed clear of every other net's shapes on it."""
+
+    def __init__(self, sheet, metal="m3"):
+        self.sheet, self.metal, self.taken = sheet, metal, []
+
+    def block(self, net, box, shared=True):
+        """Metal already drawn. A shared box, such as a plate, may be met by a riser of its own net."""
+        self.taken.append((net, box, shared))
+
+    def free(self, net, box):
+        x0, y0, x1, y1 = box
+        for other, (a0, b0, a1, b1), shared in self.taken:
+            near = a0 < x1 + M3_GAP and x0 < a1 + M3_GAP and b0 < y1 + M3_GAP and y0 < b1 + M3_GAP
+            if near and (other != net or not shared):
+                return False
+        return True
+
+    def place(self, net, low, high, y0, y1, prefer=None, below=None, stubs=()):
+        """Centre of a riser of net between low and high, nearest prefer (their middle), over y0 to y1.
+
+        stubs are spans where the riser also needs the metal below, as held by below.
+        """
+        prefer = (low + high) // 2 if prefer is None else prefer
+        for x in sorted(range(snap(low), high + 1, 50), key=lambda x: abs(x - prefer)):
+            box = (x - RISER // 2, min(y0, y1), x + RISER // 2, max(y0, y1))
+            pads = [(x - RISER // 2, bottom, x + RISER // 2, top) for bottom, top in stubs]
+            if self.free(net, box) and all(below.free(net, pad) for pad in pads):
+                self.block(net, box, False)
+                for pad in pads:
+                    below.block(net, pad, False)
+                if self.sheet:
+                    self.sheet.box(self.metal, *box)
+                return x
+        raise ValueError(f"no room for a {net} riser on {self.metal} between {low} and {high}")
