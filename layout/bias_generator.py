@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from primitives import (HEAD, RISER, TAP, Bank, MIM_CLEAR, PRow, Risers, Row, Sheet, gates_between, mim,
-                        ntap_strip, snap, tap_strip, widen_gate)
+                        ntap_strip, tap_strip, widen_gate)
 
 DEVICE_GAP = 2200               # room for a drain jog and a source jog
 LINE_GAP   = 1000
@@ -120,6 +120,7 @@ def draw():
                     banded(net, row.left, row.right, row.track[net][0])
 
     def line(devices, x, y, side, kind, supply, tap_edge):
+        """One device a row, left to right, each gate strapped on the channel side."""
         rows = []
         for width, length, (strips, gates) in devices:
             bars = {net: side for net in gates}

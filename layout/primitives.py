@@ -428,12 +428,12 @@ def mim_pair(sheet, x, y, size):
 
 LAYERS["nwell"] = (64, 20)
 
-RISER      = 400                # m3 riser and its stack pad
-M3_GAP     = 300
+RISER      = 400                # m3 or m4 riser and its stack pad
+RISER_GAP  = 300
 MIM_CLEAR  = 1340               # MIM plate to unrelated m3
 
 
-class _PlusP:
+class _PImplant:
     """Hands shapes on to a sheet, with p+ implant in place of n+."""
 
     def __init__(self, sheet):
@@ -450,7 +450,7 @@ class PRow(Row):
     """pfet fingers in one row, drawn as Row draws them under p+ implant. The caller draws the n-well."""
 
     def __init__(self, sheet, x, y, width, length, groups, bars):
-        super().__init__(_PlusP(sheet), x, y, width, length, groups, bars)
+        super().__init__(_PImplant(sheet), x, y, width, length, groups, bars)
 
 
 def ntap_strip(sheet, x0, y0, x1, y1):
@@ -502,7 +502,7 @@ class Risers:
     def free(self, net, box):
         x0, y0, x1, y1 = box
         for other, (a0, b0, a1, b1), shared in self.taken:
-            near = a0 < x1 + M3_GAP and x0 < a1 + M3_GAP and b0 < y1 + M3_GAP and y0 < b1 + M3_GAP
+            near = a0 < x1 + RISER_GAP and x0 < a1 + RISER_GAP and b0 < y1 + RISER_GAP and y0 < b1 + RISER_GAP
             if near and (other != net or not shared):
                 return False
         return True
