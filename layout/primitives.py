@@ -420,3 +420,18 @@ def mim_pair(sheet, x, y, size):
         plates.append((left + 195, y + 195, left + size - 195, y + size - 195))
         sheet.box("m4", *plates[-1])
     return plates
+
+
+# ----------------------------------------------------------------------------
+# Single MIM capacitor
+# ----------------------------------------------------------------------------
+
+def mim(sheet, x, y, width, height):
+    """One cap_mim_m3_1 on a bottom plate of its own; returns the top plate's m4 box and the m3 plate."""
+    plate = (x - 200, y - 200, x + width + 200, y + height + 200)
+    sheet.box("m3", *plate)
+    sheet.box("capm", x, y, x + width, y + height)
+    sheet.cuts("via3", x + 300, y + 300, x + width - 300, y + height - 300, 200, 200)
+    top = (x + 195, y + 195, x + width - 195, y + height - 195)
+    sheet.box("m4", *top)
+    return top, plate
