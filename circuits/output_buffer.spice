@@ -16,8 +16,4 @@ xmfn   vdd  inn  ifn  ifn  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=32 ad=18.
 xmsp   ifp  nif  vss  vss  sky130_fd_pr__nfet_01v8  w=64  l=0.5  nf=16 ad=9.28 as=10.4 pd=68.64 ps=77.22  $ 16 units, 0.8 mA
 xmsn   ifn  nif  vss  vss  sky130_fd_pr__nfet_01v8  w=64  l=0.5  nf=16 ad=9.28 as=10.4 pd=68.64 ps=77.22
 
-* Wire load estimates
-cw_ifp   ifp  vss  15f
-cw_ifn   ifn  vss  15f
-
 .ends output_buffer

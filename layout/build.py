@@ -6,7 +6,7 @@ import importlib
 import sys
 from pathlib import Path
 
-CELLS = ["lo_quad", "if_amplifier", "lo_input"]
+CELLS = ["lo_quad", "if_amplifier", "lo_input", "output_buffer"]
 
 
 def main(argv):

@@ -435,3 +435,48 @@ def mim(sheet, x, y, width, height):
     top = (x + 195, y + 195, x + width - 195, y + height - 195)
     sheet.box("m4", *top)
     return top, plate
+
+
+# ----------------------------------------------------------------------------
+# Isolated p-well in deep n-well
+# ----------------------------------------------------------------------------
+
+HOLE_GAP   = 700                # body ring to the n-well ring's inner edge
+WELL_RING  = 2000               # n-well ring width
+DEEP_INSET = 1400               # n-well ring overlap inside the deep n-well
+NTAP_INSET = 795                # n-well ring's inner edge to its ntap
+
+LAYERS.update({"nwell": (64, 20), "dnwell": (64, 18)})
+
+
+def ntap_strip(sheet, x0, y0, x1, y1):
+    """ntap with li and m1 over the box, its cuts clear of the short ends."""
+    for name in ["tap", "li", "m1"]:
+        sheet.box(name, x0, y0, x1, y1)
+    sheet.box("nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    across, along = (120, 200) if x1 - x0 > y1 - y0 else (200, 120)
+    for cut in ["licon", "mcon"]:
+        sheet.cuts(cut, x0 + across, y0 + along, x1 - across, y1 - along, 170, 330)
+
+
+def tub(sheet, x0, y0, x1, y1):
+    """A p-well of its own around the inner box: a body ring of ptap, then an
+    n-well ring with its ntap over the edge of a deep n-well.
+
+    Returns the body ring's outer box and the ntap ring's outer box.
+    """
+    body = tap_ring(sheet, x0, y0, x1, y1)
+    hole = (body[0] - HOLE_GAP, body[1] - HOLE_GAP, body[2] + HOLE_GAP, body[3] + HOLE_GAP)
+    outer = (hole[0] - WELL_RING, hole[1] - WELL_RING, hole[2] + WELL_RING, hole[3] + WELL_RING)
+    sheet.box("nwell", outer[0], outer[1], hole[0], outer[3])
+    sheet.box("nwell", hole[2], outer[1], outer[2], outer[3])
+    sheet.box("nwell", hole[0], outer[1], hole[2], hole[1])
+    sheet.box("nwell", hole[0], hole[3], hole[2], outer[3])
+    sheet.box("dnwell", hole[0] - DEEP_INSET, hole[1] - DEEP_INSET, hole[2] + DEEP_INSET, hole[3] + DEEP_INSET)
+
+    a0, b0, a1, b1 = hole[0] - NTAP_INSET, hole[1] - NTAP_INSET, hole[2] + NTAP_INSET, hole[3] + NTAP_INSET
+    ntap_strip(sheet, a0 - TAP, b0 - TAP, a1 + TAP, b0)
+    ntap_strip(sheet, a0 - TAP, b1, a1 + TAP, b1 + TAP)
+    ntap_strip(sheet, a0 - TAP, b0, a0, b1)
+    ntap_strip(sheet, a1, b0, a1 + TAP, b1)
+    return body, (a0 - TAP, b0 - TAP, a1 + TAP, b1 + TAP)
