@@ -172,7 +172,7 @@ def draw():
     x += 3000 + MIM_CLEAR
     for size, top_net, bottom_net in [(10000, "late", "vss"), (5000, "vdd", "kick")]:
         y = res_top - size - 200
-        plate, top = mim(sheet, x, y, size)
+        plate, top = mim(sheet, x, y, size, size)
         blocks.append(("m4", top_net, top))
         wants.append((top_net, top[0] + RISER // 2, top[2] - RISER // 2, top[3] - RISER, top[3], None,
                       lambda x: None, "m4"))

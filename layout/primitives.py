@@ -478,13 +478,13 @@ def widen_gate(row, net, width=1400):
     row.straps[net] = (x0, x1)
 
 
-def mim(sheet, x, y, size):
-    """One cap_mim_m3_1; returns the bottom plate's m3 box and the top plate's m4 box."""
-    plate = (x - 200, y - 200, x + size + 200, y + size + 200)
+def mim(sheet, x, y, width, height):
+    """One cap_mim_m3_1 on a bottom plate of its own; returns the m3 plate and the m4 top plate."""
+    plate = (x - 200, y - 200, x + width + 200, y + height + 200)
     sheet.box("m3", *plate)
-    sheet.box("capm", x, y, x + size, y + size)
-    sheet.cuts("via3", x + 300, y + 300, x + size - 300, y + size - 300, 200, 200)
-    top = (x + 195, y + 195, x + size - 195, y + size - 195)
+    sheet.box("capm", x, y, x + width, y + height)
+    sheet.cuts("via3", x + 300, y + 300, x + width - 300, y + height - 300, 200, 200)
+    top = (x + 195, y + 195, x + width - 195, y + height - 195)
     sheet.box("m4", *top)
     return plate, top
 
@@ -524,3 +524,38 @@ class Risers:
                     self.sheet.box(self.metal, *box)
                 return x
         raise ValueError(f"no room for a {net} riser on {self.metal} between {low} and {high}")
+
+
+# ----------------------------------------------------------------------------
+# Isolated p-well in deep n-well
+# ----------------------------------------------------------------------------
+
+HOLE_GAP   = 700                # body ring to the n-well ring's inner edge
+WELL_RING  = 2000               # n-well ring width
+DEEP_INSET = 1400               # n-well ring overlap inside the deep n-well
+NTAP_INSET = 795                # n-well ring's inner edge to its ntap
+
+LAYERS["dnwell"] = (64, 18)
+
+
+def tub(sheet, x0, y0, x1, y1):
+    """A p-well of its own around the inner box: a body ring of ptap, then an
+    n-well ring with its ntap over the edge of a deep n-well.
+
+    Returns the body ring's outer box and the ntap ring's outer box.
+    """
+    body = tap_ring(sheet, x0, y0, x1, y1)
+    hole = (body[0] - HOLE_GAP, body[1] - HOLE_GAP, body[2] + HOLE_GAP, body[3] + HOLE_GAP)
+    outer = (hole[0] - WELL_RING, hole[1] - WELL_RING, hole[2] + WELL_RING, hole[3] + WELL_RING)
+    sheet.box("nwell", outer[0], outer[1], hole[0], outer[3])
+    sheet.box("nwell", hole[2], outer[1], outer[2], outer[3])
+    sheet.box("nwell", hole[0], outer[1], hole[2], hole[1])
+    sheet.box("nwell", hole[0], hole[3], hole[2], outer[3])
+    sheet.box("dnwell", hole[0] - DEEP_INSET, hole[1] - DEEP_INSET, hole[2] + DEEP_INSET, hole[3] + DEEP_INSET)
+
+    a0, b0, a1, b1 = hole[0] - NTAP_INSET, hole[1] - NTAP_INSET, hole[2] + NTAP_INSET, hole[3] + NTAP_INSET
+    ntap_strip(sheet, a0 - TAP, b0 - TAP, a1 + TAP, b0)
+    ntap_strip(sheet, a0 - TAP, b1, a1 + TAP, b1 + TAP)
+    ntap_strip(sheet, a0 - TAP, b0, a0, b1)
+    ntap_strip(sheet, a1, b0, a1 + TAP, b1)
+    return body, (a0 - TAP, b0 - TAP, a1 + TAP, b1 + TAP)
