@@ -420,3 +420,73 @@ def mim_pair(sheet, x, y, size):
         plates.append((left + 195, y + 195, left + size - 195, y + size - 195))
         sheet.box("m4", *plates[-1])
     return plates
+
+
+# ----------------------------------------------------------------------------
+# Generic poly resistors and lone MIM capacitors
+# ----------------------------------------------------------------------------
+
+GENERIC_HEAD = 700              # res_generic_po end, one licon row clear of the marker
+
+
+class GenericBank:
+    """Vertical res_generic_po stripes side by side, poly with the 66/13 marker only.
+
+    nets holds (bottom, top) for each stripe, or None for a dummy. A dummy is
+    covered in m1 from end to end and down to tie, the top of a tap strip
+    below the bank.
+    """
+
+    def __init__(self, sheet, x, y, width, length, nets, tie):
+        self.y, self.width, self.length = y, width, length
+        self.height = length + 2 * GENERIC_HEAD
+        self.left = x
+        self.right = x + len(nets) * width + (len(nets) - 1) * RES_GAP
+        self.stripes = []
+        for index, ends in enumerate(nets):
+            left = x + index * (width + RES_GAP)
+            self.stripes.append((left, ends))
+            self._stripe(sheet, left)
+
+        # nitride cut over the licon rows only
+        top = y + self.height
+        sheet.box("npc", self.left - 100, y - 100, self.right + 100, y + GENERIC_HEAD - 150)
+        sheet.box("npc", self.left - 100, top - GENERIC_HEAD + 150, self.right + 100, top + 100)
+
+        for index, (left, ends) in enumerate(self.stripes):
+            if ends is None:
+                sheet.box("m1", left + 30, tie - 10, left + width - 30, top - 30)
+
+    def _stripe(self, sheet, x):
+        width, y, top = self.width, self.y, self.y + self.height
+        sheet.box("poly", x, y, x + width, top)
+        sheet.box("polyres", x, y + GENERIC_HEAD, x + width, top - GENERIC_HEAD)
+        for y0, y1 in [(y, y + GENERIC_HEAD - 170), (top - GENERIC_HEAD + 170, top)]:
+            sheet.cuts("licon", x + 100, y0 + 100, x + width - 100, y1 - 100, 170, 170)
+            sheet.box("li", x + 20, y0 + 20, x + width - 20, y1 - 20)
+        for x0, y0, x1, y1 in self._head_boxes(x):
+            sheet.box("m1", x0, y0, x1, y1)
+            sheet.cuts("mcon", x0 + 60, y0 + 60, x1 - 60, y1 - 60, 170, 190)
+
+    def _head_boxes(self, x):
+        top = self.y + self.height
+        return [(x + 30, self.y + 30, x + self.width - 30, self.y + GENERIC_HEAD - 180),
+                (x + 30, top - GENERIC_HEAD + 180, x + self.width - 30, top - 30)]
+
+    def heads(self, index):
+        """m1 boxes of a stripe's bottom and top ends."""
+        return self._head_boxes(self.stripes[index][0])
+
+    def centre(self, index):
+        return self.stripes[index][0] + self.width // 2
+
+
+def mim(sheet, x, y, width, length):
+    """One cap_mim_m3_1, width along x; returns the m3 bottom plate and the m4 top plate."""
+    sheet.box("capm", x, y, x + width, y + length)
+    sheet.cuts("via3", x + 300, y + 300, x + width - 300, y + length - 300, 200, 200)
+    bottom = (x - 200, y - 200, x + width + 200, y + length + 200)
+    top = (x + 195, y + 195, x + width - 195, y + length - 195)
+    sheet.box("m3", *bottom)
+    sheet.box("m4", *top)
+    return bottom, top
