@@ -6,7 +6,7 @@ import importlib
 import sys
 from pathlib import Path
 
-CELLS = ["lo_quad", "if_amplifier"]
+CELLS = ["lo_quad", "if_amplifier", "transconductor"]
 
 
 def main(argv):
