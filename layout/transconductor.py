@@ -59,20 +59,24 @@ def draw():
     join(0, tail_band)
 
     # ------------------------------------------------------------------
-    # gm pair, ABA with a dummy at both ends of every group
+    # gm pair, ABBA with a dummy at both ends of every group
     # ------------------------------------------------------------------
-    # The xm1 groups end on an outp strip beside the centre group, so their
-    # inner dummies sit on outp and the outer ones on sp.
+    # Five fingers a group leave a source and a drain end, so one dummy of
+    # each group sits on its drain. Every group has the same strips, which
+    # keeps the drain diffusion of outp and outn equal.
     def group(source, drain, gate, count):
         body = [source if index % 2 == 0 else drain for index in range(count + 1)]
         strips = [source] + body + body[-1:]
         return strips, [a if a == b else gate for a, b in zip(strips, strips[1:])]
 
+    def mirrored(group):
+        return group[0][::-1], group[1][::-1]
+
     outer = group("sp", "outp", "gp", 5)
-    centre = group("sn", "outn", "gn", 10)
-    groups = [outer, centre, (outer[0][::-1], outer[1][::-1])]
+    inner = group("sn", "outn", "gn", 5)
+    groups = [outer, inner, mirrored(inner), mirrored(outer)]
     pair_y = degeneration.y + degeneration.height + 600 + 740
-    width = sum(Row.span(len(gates), 250) for _, gates in groups) + 2 * 600
+    width = sum(Row.span(len(gates), 250) for _, gates in groups) + 3 * 600
     pair = Row(sheet, -width // 2, pair_y, 8000, 250, groups, {"gp": "top", "gn": "bottom"})
     tracks = pair.tracks(pair.even_bands(["outp", "sp", "sn", "outn"]))
     for net in ["outp", "outn"]:
@@ -81,7 +85,7 @@ def draw():
 
     # R_S upper ends to the source tracks
     for index, net in [(1, "sp"), (2, "sn")]:
-        x0, y0, x1, y1 = degeneration.heads(index)[1]
+        _, y0, _, y1 = degeneration.heads(index)[1]
         x = degeneration.centre(index)
         join(x, (y0, y1), "m1", "m3")
         riser(x, y0, tracks[net][0][1])
