@@ -5,14 +5,15 @@ Birlo LO gate swing through lo_input
 
 .include ../circuits/lo_input.spice
 .include ../circuits/lo_quad.spice
+.include ../circuits/transconductor.spice
 .include ../circuits/bias_generator.spice
 
 * ----------------------------------------------------------------------------
 * Circuit
 * ----------------------------------------------------------------------------
 * The bias generator sets vlo. The 2.40 GHz LO has 0.4 V peak EMF a side
-* behind 50 ohm. The quad is the gate load, with its sources drawing the
-* transconductor's 1 mA a side and its drains on the mixer loads R_L.
+* behind 50 ohm. The quad is the gate load, with the transconductor under it
+* (RF pins on 50 ohm) and its drains on the mixer loads R_L.
 
 vsup   vdd    0      {vdd}
 vpd    pd     0      0
@@ -26,8 +27,9 @@ rlon   emfn   lon    50
 xdut   lop lon gatep gaten vlo 0 lo_input
 
 xquad  gatep gaten srcp srcn outp outn 0 lo_quad
-isp    srcp   0      1m
-isn    srcn   0      1m
+xgm    rfp rfn srcp srcn vrf ngm 0 transconductor
+rrfp   rfp    0      50
+rrfn   rfn    0      50
 xrlp   vdd    outp   0  sky130_fd_pr__res_high_po w=2.85 l=1.8
 xrln   vdd    outn   0  sky130_fd_pr__res_high_po w=2.85 l=1.8
 

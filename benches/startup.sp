@@ -35,10 +35,25 @@ xdut     rfp rfn lop lon ifp ifn pd vdd 0 birlo
 cload    ifp        ifn    2p
 
 * ----------------------------------------------------------------------------
+* Lone resistors
+* ----------------------------------------------------------------------------
+* Copies of R_S (gm pair), R_S1 (IF stage 1) and R_B (beta multiplier) give
+* their resistance at this corner, so that the bias currents can be read from
+* the drops across the drawn resistors. Devices of drawn cells are renumbered
+* by extraction, but their nets keep their names.
+
+irs      0          nrs    1m
+xrs      nrs        0      sky130_fd_pr__res_generic_po w=2 l=1.6
+irs1     0          nrs1   1m
+xrs1     nrs1       0      0 sky130_fd_pr__res_high_po w=2.85 l=1.1
+irb      0          nrb    10u
+xrb      nrb        0      0 sky130_fd_pr__res_high_po w=2.85 l=15.55
+
+* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The bias currents are read in blocks that stay schematics: the transconductor
-* tail (ngm), the two buffer sinks (nif) and the beta multiplier's PMOS diode.
+* The bias currents are the transconductor tail (ngm), the IF stage-1 tail
+* (nif) and the beta multiplier's R_B branch.
 
 * Gear integration, because trapezoidal steps ring in the supply current.
 .option method=gear
@@ -47,14 +62,19 @@ cload    ifp        ifn    2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pd) @m.xdut.xcore.xsig.xgm.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xsig.xbuf.xmsp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xsig.xbuf.xmsn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xcore_p2.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(pd) v(nrs) v(nrs1) v(nrb) v(xdut.xcore.xsig.xgm.sp) v(xdut.xcore.xsig.xgm.sn) v(xdut.xcore.xsig.xgm.tail) v(xdut.xcore.xsig.xif.s1p) v(xdut.xcore.xsig.xif.s1n) v(xdut.xcore.xsig.xif.tail1) v(xdut.xcore.xbias.nsource)
 tran 0.2n 7u 0 0.2n
+let r_s    = mean(v(nrs)) / 1m
+let r_s1   = mean(v(nrs1)) / 1m
+let r_b    = mean(v(nrb)) / 10u
 let supply = v(vdd)
 let pd     = v(pd)
-let i_ngm  = @m.xdut.xcore.xsig.xgm.xmt.msky130_fd_pr__nfet_01v8[id]
-let i_nif  = @m.xdut.xcore.xsig.xbuf.xmsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xsig.xbuf.xmsn.msky130_fd_pr__nfet_01v8[id]
-let i_core = abs(@m.xdut.xcore.xbias.xcore_p2.msky130_fd_pr__pfet_01v8[id])
+let i_ngm  = (v(xdut.xcore.xsig.xgm.sp) + v(xdut.xcore.xsig.xgm.sn) - 2 * v(xdut.xcore.xsig.xgm.tail)) / r_s
+let i_nif  = (v(xdut.xcore.xsig.xif.s1p) + v(xdut.xcore.xsig.xif.s1n) - 2 * v(xdut.xcore.xsig.xif.tail1)) / r_s1
+let i_core = v(xdut.xcore.xbias.nsource) / r_b
 wrdata startup.txt supply pd i_ngm i_nif i_core
+.endc
+
 .endc
 
 .end
