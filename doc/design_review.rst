@@ -251,7 +251,7 @@ the test or run that covers it. Severity is the one given in the review.
      - low
      - Every stage-1 group ends in a dummy at both ends.
      - LVS and DRC of if_amplifier in signoff/if_amplifier.toml, and a
-       reading of layout/core.py.
+       reading of layout/if_amplifier.py.
    * - W6
      - The crossings and mismatch runs away from typical predated the last
        bias generator change.
