@@ -288,3 +288,77 @@ A deck run by hand outside signoff first missed the .spiceinit of the run
 folder (numdgt and ngbehavior), and the two-tone IIP3 read -1.86 instead of
 -1.50 dBm at tt. Decks run by hand point SPICE_USERINIT_DIR at a run folder's
 spice/ folder.
+
+3. Layout
+=========
+
+Each note below names the check of the cell's own configuration that
+showed it (``signoff run signoff/CELL.toml``) or the drawing step where it
+was found.
+
+3.1 Unequal drain diffusion on the gm pair
+------------------------------------------
+
+The first transconductor drawing passed sign-off with the gm pair as ABA:
+xm1 split five and five at the ends and xm2 ten in the centre. Odd groups
+leave a dummy on a drain, so outp had eight drain strips against five on
+outn and the outputs carried unequal junction capacitance. The pair is now
+ABBA in four groups of five fingers with a dummy at both ends of every
+group, which gives each output eight strips, for 0.12 dB of conversion gain
+at tt (conversion_once, tt, transconductor extracted).
+
+3.2 A finger between two drain strips read as a real device
+-----------------------------------------------------------
+
+gates_between gives a finger between two drain strips the drain's gate, so
+the end finger between two outp strips of the gm pair would have become a
+real device. The pair's gate list is written out in layout/transconductor.py.
+This was found while drawing, before any run.
+
+3.3 G_m limit that let a lost finger group pass
+-----------------------------------------------
+
+The first G_m limit of 5.5 mS (15% under the schematic) passed an xm1 with
+half its fingers, which read 5.8 mS at ss_cold in a scratch run of the
+schematic, because the degeneration holds G_m. The limit is 6.0 mS, which
+still keeps 6% under the extracted 6.39 mS at ss_cold.
+
+3.4 Gate contact on a single short finger
+-----------------------------------------
+
+The nfet Row draws a gate bar only as wide as its fingers, so a single
+0.15 um finger of the bias generator could not enclose its 0.17 um licon.
+widen_gate widens the poly, li and m1 of a short bar to 1.4 um.
+
+3.5 Risers in the bias generator's channel
+------------------------------------------
+
+In the bias generator the resistor and MIM risers crossed the NMOS line at
+fixed places and left no room for the gate stacks of single-finger devices,
+and a PMOS gate riser coming down met an NMOS gate riser going up at the
+same x (sleep against pd_b, then pd against sleep). Resistor and MIM
+connections moved to m4, the channel lines are ordered by the side that
+reaches them most, and a riser that finds no room is placed first on the
+next pass. The vrf replica row had no room for separate gate, drain and
+source risers, so each diode-connected device joins its gate bar to its
+drain track with one riser.
+
+3.6 First DRC of the bias generator
+-----------------------------------
+
+The first KLayout DRC run of bias_generator reported three kinds of fault:
+p+ implant of the resistor banks 0.265 um from the tap strip above and
+0.35 um between banks (0.38 um required), overlapping risers of one net
+whose via2 cuts merged into oversize cuts (via2.1a, via2.2, m3.2), and m3
+pads under the minimum width and area (m3.4, m3.6). The tap strip was
+raised, the banks spread 1 um apart, risers of one net are kept apart like
+any others, and the pads were enlarged.
+
+3.7 Ideal current sinks in the lo_input bench
+---------------------------------------------
+
+The first LO swing bench fed the quad sources from ideal 1 mA sinks in
+place of the transconductor. The bench now places the real transconductor
+under the quad, biased from the bias generator with its RF pins on 50 ohm,
+and the swing at ff_hot reads 0.359 V against 0.362 V with the sinks
+(lo_swing, lo_input extracted).
