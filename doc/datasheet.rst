@@ -393,9 +393,44 @@ schematics.
 
    Conversion gain over supply at the three corners (conversion bench).
 
-The drawn core is shown below, from the GDS that layout/core.py builds
-(``make figures``). lo_quad is 23.7 by 7.4 um and if_amplifier 57.4 by
-56.3 um.
+Every leaf is drawn by a short klayout.db script of its own under layout/,
+on the shared primitives of layout/primitives.py, and ``make layout`` builds
+each GDS and a LEF abstract beside it (build/gds, build/lef). The pictures
+below are made from those GDS by ``make figures``. The sizes of the cells
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Drawing
+   * - lo_quad
+     - 23.7 x 7.4
+     - switches interdigitated between dummies
+   * - if_amplifier
+     - 57.4 x 56.3
+     - pairs common-centroid, dummies at both ends of every group
+   * - transconductor
+     - 76.9 x 59.3
+     - gm pair ABBA with dummies, R_S beside it, tail around its centre,
+       caps and bias resistors mirrored about the pair's axis
+   * - lo_input
+     - 61.0 x 48.9
+     - bias resistors with dummies between the two caps
+   * - output_buffer
+     - 68.0 x 22.7
+     - each follower in its own deep n-well with its p-well tied to its
+       source, sinks interdigitated
+   * - bias_generator
+     - 89.8 x 65.6
+     - beta-multiplier NMOS common-centroid, PMOS mirror bank
+       interdigitated with dummies, R_B with dummies
+
+lo_quad and if_amplifier are simulated extracted in every row of section 4.
+The other four cells pass DRC, LVS and a row of their own on their
+extracted netlists, but the rows of section 4 still simulate their
+schematics with estimated wire loads (README, section 6).
 
 .. figure:: figures/lo_quad.png
 
@@ -404,3 +439,19 @@ The drawn core is shown below, from the GDS that layout/core.py builds
 .. figure:: figures/if_amplifier.png
 
    if_amplifier, each pair common-centroid with its tail beside it.
+
+.. figure:: figures/transconductor.png
+
+   transconductor.
+
+.. figure:: figures/lo_input.png
+
+   lo_input.
+
+.. figure:: figures/output_buffer.png
+
+   output_buffer.
+
+.. figure:: figures/bias_generator.png
+
+   bias_generator.

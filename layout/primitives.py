@@ -1,8 +1,7 @@
 # ----------------------------------------------------------------------------
-# core.py   Drawn LO quad and IF amplifier cells
+# primitives.py   Drawing primitives of the Birlo cells
 # ----------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -38,6 +37,8 @@ PIN_PURPOSE   = 16
 LABEL_PURPOSE = 5
 
 METALS = ["li", "m1", "m2", "m3", "m4"]
+LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"}
+SUPPLIES   = {"vdd": "POWER", "vss": "GROUND"}
 CUTS   = {                      # cut, size, space, inset from the metals around it
     "li": ("mcon", 170, 190, 60),
     "m1": ("via1", 150, 170, 85),
@@ -113,6 +114,47 @@ class Sheet:
         bbox = self.cell.bbox()
         self.box("outline", bbox.left, bbox.bottom, bbox.right, bbox.top)
         self.layout.write(str(path))
+
+    def write_lef(self, path):
+        """Abstract of the cell: every labelled pin on its own metal, the rest of each metal as obstruction.
+
+        Coordinates stay those of the GDS, and ORIGIN moves the lower left
+        corner to 0,0, as Magic writes it.
+        """
+        bbox, name = self.cell.bbox(), self.cell.name
+        um = self.layout.dbu
+        pins = {}
+        for metal in METALS:
+            labels = self.cell.shapes(self.layer(metal, LABEL_PURPOSE))
+            for shape in self.cell.shapes(self.layer(metal, PIN_PURPOSE)).each():
+                texts = [text.text.string for text in labels.each() if shape.box.contains(text.text.trans.disp)]
+                if len(texts) != 1:
+                    raise ValueError(f"{name}: a {metal} pin box holds {len(texts)} labels, one expected")
+                pins.setdefault(texts[0], []).append((metal, shape.box))
+
+        def rect(box):
+            return f"RECT {box.left * um:.3f} {box.bottom * um:.3f} {box.right * um:.3f} {box.top * um:.3f} ;"
+
+        lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+                 f"MACRO {name}", "  CLASS BLOCK ;", f"  FOREIGN {name} ;",
+                 f"  ORIGIN {-bbox.left * um:.3f} {-bbox.bottom * um:.3f} ;",
+                 f"  SIZE {bbox.width() * um:.3f} BY {bbox.height() * um:.3f} ;"]
+        for net, boxes in pins.items():
+            lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;", "    PORT"]
+            for metal, box in boxes:
+                lines += [f"      LAYER {LEF_LAYERS[metal]} ;", f"        {rect(box)}"]
+            lines += ["    END", f"  END {net}"]
+        lines.append("  OBS")
+        for metal in METALS:
+            rest = db.Region(self.cell.shapes(self.layer(metal)))
+            rest -= db.Region([box for boxes in pins.values() for layer, box in boxes if layer == metal])
+            if rest.is_empty():
+                continue
+            lines.append(f"    LAYER {LEF_LAYERS[metal]} ;")
+            for polygon in rest.merged().decompose_trapezoids():
+                lines.append(f"      {rect(polygon.bbox())}")
+        lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
+        Path(path).write_text("\n".join(lines))
 
 
 def tap_strip(sheet, x0, y0, x1, y1):
@@ -381,257 +423,198 @@ def mim_pair(sheet, x, y, size):
 
 
 # ----------------------------------------------------------------------------
-# lo_quad
+# PMOS finger row, n-tap, single MIM and riser routing
 # ----------------------------------------------------------------------------
 
-def lo_quad():
-    """Two segments of 20 fingers, srcp and srcn strips between outp and outn strips."""
-    sheet = Sheet("lo_quad")
+LAYERS["nwell"] = (64, 20)
 
-    # Each segment holds five fingers of every switch. The second swaps srcp
-    # and srcn, so each source carries two dummies and one extra end strip.
-    switches = {("outp", "srcp"): "gatep", ("outn", "srcp"): "gaten",
-                ("outp", "srcn"): "gaten", ("outn", "srcn"): "gatep"}
-    groups = []
-    for pattern in [["srcp", "outn", "srcn", "outp"], ["srcn", "outp", "srcp", "outn"]]:
-        strips = pattern[:1] + [pattern[index % 4] for index in range(21)] + pattern[:1]
-        gates = [switches.get(tuple(sorted(pair)), pair[0]) for pair in zip(strips, strips[1:])]
-        groups.append((strips, gates))
-
-    quad = Row(sheet, 0, 0, 4000, 150, groups, {"gatep": "top", "gaten": "bottom"}, lvt=True)
-    tracks = quad.tracks(quad.even_bands(["srcp", "outp", "outn", "srcn"]))
-    for net, [(bottom, top)] in tracks.items():
-        sheet.stack(quad.left, bottom, quad.right, top, "m2", "m3")
-    x0, y0, x1, y1 = tap_ring(sheet, quad.left - 600, quad.bottom() - 400, quad.right + 600, quad.top() + 400)
-
-    # ports
-    for net, [(bottom, top)] in tracks.items():
-        sheet.pin("m2", quad.left, bottom, quad.left + 1000, top, net)
-    for net in quad.straps:
-        left, bottom, _, top = quad.strap(net)
-        sheet.pin("m1", left, bottom, left + 1000, top, net)
-    sheet.pin("m1", x0, y0, x0 + 2000, y0 + TAP, "vss")
-    return sheet
+RISER      = 400                # m3 or m4 riser and its stack pad
+RISER_GAP  = 300
+MIM_CLEAR  = 1340               # MIM plate to unrelated m3
 
 
-# ----------------------------------------------------------------------------
-# if_amplifier
-# ----------------------------------------------------------------------------
+class _PImplant:
+    """Hands shapes on to a sheet, with p+ implant in place of n+."""
 
-def if_amplifier():
-    """Stage 2 between its tail halves at the bottom, then R_S1, tail 1, R_1
-    and R_F, then stage 1, the routing channel, and the mixer loads on top."""
-    sheet = Sheet("if_amplifier")
+    def __init__(self, sheet):
+        self.sheet = sheet
 
-    def join(x, band, low="m2", high="m3"):
-        sheet.stack(x - WIRE // 2, band[0], x + WIRE // 2, band[1], low, high)
+    def box(self, name, *corners):
+        self.sheet.box("psdm" if name == "nsdm" else name, *corners)
 
-    def climb(head, x, band):
-        """From a resistor end in m3 to a horizontal m2 band."""
-        sheet.stack(*head, "m1", "m3")
-        sheet.riser(x, min(head[1], band[0]), max(head[3], band[1]))
-        join(x, band)
+    def cuts(self, *arguments):
+        self.sheet.cuts(*arguments)
 
-    # ------------------------------------------------------------------
-    # Stage 2 with tail 2 halves either side
-    # ------------------------------------------------------------------
-    drains = ["outp"] * 2 + ["outn"] * 4 + ["outp"] * 2
-    strips = ["tail2"] * 2 + [net for drain in drains for net in (drain, "tail2")] + ["tail2"]
-    gates = gates_between(strips, {"outp": "d1p", "outn": "d1n"})
-    base = ROW_RISE
-    width = Row.span(len(gates), 250)
-    stage2 = Row(sheet, -width // 2, base, 8000, 250, [(strips, gates)], {"d1p": "top", "d1n": "bottom"}, lvt=True)
 
-    strips = ["vss"] * 2 + ["tail2", "vss"] * 12 + ["vss"]
-    gates = gates_between(strips, {"tail2": "nif"})
-    width = Row.span(len(gates), 500)
-    tails = [Row(sheet, stage2.left - 1000 - width, base + 2000, 4000, 500, [(strips, gates)], {"nif": "top"}),
-             Row(sheet, stage2.right + 1000, base + 2000, 4000, 500, [(strips, gates)], {"nif": "top"})]
-    inner_left, inner_right = tails[0].left - 600, tails[1].right + 600
+class PRow(Row):
+    """pfet fingers in one row, drawn as Row draws them under p+ implant. The caller draws the n-well."""
 
-    # tail2 band through all three rows, vss bands out to the ring
-    tail2_band = (base + 3150, base + 4850)
-    vss_bands = [("vss", base + 5150, base + 5850), ("vss", base + 2150, base + 2850)]
-    stage2.tracks([("outp", base + 5150, base + 7850), ("tail2", *tail2_band), ("outn", base + 150, base + 2850)])
-    tails[0].tracks([band + (inner_left - TAP, tails[0].right) for band in vss_bands]
-                    + [("tail2", *tail2_band, tails[0].left, stage2.left)])
-    tails[1].tracks([band + (tails[1].left, inner_right + TAP) for band in vss_bands]
-                    + [("tail2", *tail2_band, stage2.right, tails[1].right)])
-    for left in [inner_left - TAP, inner_right]:
-        for _, low, high in vss_bands:
-            sheet.cuts("via1", left + 85, low + 85, left + TAP - 85, high - 85, 150, 170)
+    def __init__(self, sheet, x, y, width, length, groups, bars):
+        super().__init__(_PImplant(sheet), x, y, width, length, groups, bars)
 
-    # nif line over stage 2, fed from each tail's strap
-    nif = (stage2.top() + 400, stage2.top() + 400 + WIRE)
-    centres = [(tail.left + tail.right) // 2 for tail in tails]
-    sheet.box("m2", centres[0] - WIRE // 2, nif[0], centres[1] + WIRE // 2, nif[1])
-    for tail, centre in zip(tails, centres):
-        sheet.box("m1", centre - WIRE // 2, tail.strap("nif")[3], centre + WIRE // 2, nif[1])
-        join(centre, nif, "m1", "m2")
-    sheet.pin("m2", centres[0] - WIRE // 2, nif[0], centres[0] + 1500, nif[1], "nif")
-    floor = nif[1] + 400 + TAP
-    tap_strip(sheet, inner_left, floor - TAP, inner_right, floor)
 
-    # ------------------------------------------------------------------
-    # R_S1, tail 1, R_1 and R_F
-    # ------------------------------------------------------------------
-    # R_F, the tallest bank, sets the height
-    ceiling = floor + 700 + 7500 + 2 * HEAD + 700
-    span = (floor, ceiling)
-    # R_S1's lower ends sit level with the tail1 track
-    nets = [None, ("tail1", "s1p"), ("tail1", "s1n"), None]
-    degeneration = Bank(sheet, inner_left, floor + ROW_RISE - 100, 2850, 1100, nets, span)
-    strips = ["vss"] * 2 + ["tail1", "vss"] * 9 + ["vss"]
-    gates = gates_between(strips, {"tail1": "nif"})
-    tail1 = Row(sheet, degeneration.right + 400, floor + ROW_RISE, 4000, 500, [(strips, gates)], {"nif": "bottom"})
-    nets = [None, ("fbp", "outp"), ("fbn", "outn"), None]
-    feedback = Bank(sheet, inner_right - Bank.span(1410, 4), floor + 700, 1410, 7500, nets, span)
-    nets = [None, ("vdd", "d1p"), ("vdd", "d1n"), None]
-    first_loads = Bank(sheet, feedback.left + TAP - Bank.span(1410, 4), floor + 700, 1410, 4200, nets, span)
+def ntap_strip(sheet, x0, y0, x1, y1):
+    """ntap with li and m1 over the box, for an n-well tie."""
+    for name in ["tap", "li", "m1"]:
+        sheet.box(name, x0, y0, x1, y1)
+    sheet.box("nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    across, along = (120, 200) if x1 - x0 > y1 - y0 else (200, 120)
+    for cut in ["licon", "mcon"]:
+        sheet.cuts(cut, x0 + across, y0 + along, x1 - across, y1 - along, 170, 330)
 
-    # tail1 to the R_S1 ends, vss over the resistors to the ring
-    tail1_band = (tail1.y + 150, tail1.y + 1850)
-    vss_band = (tail1.y + 2150, tail1.y + 3850)
-    tail1.tracks([("tail1", *tail1_band, degeneration.left + TAP, tail1.right),
-                  ("vss", *vss_band, tail1.left, inner_right + TAP)])
-    for index in [1, 2]:
-        x0, _, x1, _ = degeneration.heads(index)[0]
-        sheet.cuts("via1", x0 + 85, tail1_band[0] + 85, x1 - 85, tail1_band[1] - 85, 150, 170)
-    for left in [first_loads.left, feedback.left, feedback.right - TAP, inner_right]:
-        sheet.cuts("via1", left + 85, vss_band[0] + 85, left + TAP - 85, vss_band[1] - 85, 150, 170)
 
-    # feedback returns leave from the R_F ends
-    for index, net in [(1, "fbp"), (2, "fbn")]:
-        head = feedback.heads(index)[0]
-        sheet.stack(*head, "m1", "m2")
-        sheet.pin("m2", *head, net)
+def widen_gate(row, net, width=1400):
+    """Widen a short gate bar and its strap, so that one finger's bar holds a licon and a via stack."""
+    low, high = row.straps[net]
+    if high - low >= width:
+        return
+    centre = (low + high) // 2
+    x0, x1 = snap(centre - width // 2), snap(centre + width // 2)
+    bottom, top = row.band(row.bars[net])
+    row.sheet.box("poly", x0, bottom, x1, top)
+    row.sheet.box("li", x0, bottom, x1, top)
+    _, y0, _, y1 = row.strap(net)
+    row.sheet.box("m1", x0, y0, x1, y1)
+    row.straps[net] = (x0, x1)
 
-    # nif from the tail 1 strap down to the line over stage 2
-    strap = tail1.strap("nif")
-    join(-6500, strap[1::2], "m1", "m3")
-    sheet.riser(-6500, nif[0], strap[3])
-    join(-6500, nif)
-    tap_strip(sheet, inner_left, ceiling, inner_right, ceiling + TAP)
-    floor = ceiling + TAP
 
-    # ------------------------------------------------------------------
-    # Stage 1, ABBA with a diffusion break between groups
-    # ------------------------------------------------------------------
-    # Every group ends in a dummy on both sides, so that the inp and inn
-    # fingers all see the same diffusion edge stress.
-    gate_of = {"d1p": "inp", "d1n": "inn"}
-    outer = ["s1p"] + ["s1p", "d1p"] * 6 + ["s1p", "s1p"]
-    centre = ["s1n"] + ["s1n", "d1n"] * 12 + ["s1n", "s1n"]
-    groups = [(outer, gates_between(outer, gate_of)),
-              (centre, gates_between(centre, gate_of)),
-              (outer[::-1], gates_between(outer[::-1], gate_of))]
-    width = sum(Row.span(len(gates), 500) for _, gates in groups) + GROUP_GAP * (len(groups) - 1)
-    stage1 = Row(sheet, -width // 2, floor + ROW_RISE, 4000, 500, groups, {"inp": "top", "inn": "bottom"}, lvt=True)
-    stage1.tracks(stage1.even_bands(["d1p", "s1p", "s1n", "d1n"]))
+def mim(sheet, x, y, width, height):
+    """One cap_mim_m3_1 on a bottom plate of its own; returns the m3 plate and the m4 top plate."""
+    plate = (x - 200, y - 200, x + width + 200, y + height + 200)
+    sheet.box("m3", *plate)
+    sheet.box("capm", x, y, x + width, y + height)
+    sheet.cuts("via3", x + 300, y + 300, x + width - 300, y + height - 300, 200, 200)
+    top = (x + 195, y + 195, x + width - 195, y + height - 195)
+    sheet.box("m4", *top)
+    return plate, top
 
-    # R_S1 and R_1 up to the stage 1 tracks
-    for bank, nets in [(degeneration, ["s1p", "s1n"]), (first_loads, ["d1p", "d1n"])]:
-        for index, net in zip([1, 2], nets):
-            climb(bank.heads(index)[1], bank.centre(index), stage1.track[net][0])
-    channel_floor = stage1.top() + 600 + TAP
-    tap_strip(sheet, inner_left, channel_floor - TAP, inner_right, channel_floor)
 
-    # ------------------------------------------------------------------
-    # Channel, mixer loads, caps and the vdd bus
-    # ------------------------------------------------------------------
-    # Lines that sit side by side couple only where the coupling is negative
-    # feedback (outp beside d1p, d1p beside inp) or differential.
-    lines = {}
-    top = channel_floor + 600 + 6 * WIRE + 5 * WIRE_GAP
-    for net in ["outn", "outp", "d1p", "inp", "inn", "d1n"]:
-        lines[net] = (top - WIRE, top)
-        sheet.box("m2", inner_left + 300, top - WIRE, inner_right - 300, top)
-        sheet.pin("m2", inner_left + 300, top - WIRE, inner_left + 1300, top, net)
-        top -= WIRE + WIRE_GAP
+class Risers:
+    """Vertical risers on one metal, each placed clear of every other net's shapes on it."""
 
-    # MIM plates keep 1.34 um from unrelated m3, the channel's included
-    capacitor_bottom = lines["outn"][1] + 1600
-    summit = capacitor_bottom + 10500
-    ceiling = summit + 700
-    span = (lines["outn"][1] + 600, ceiling)
-    nets = [None, ("inp", "vdd"), ("inn", "vdd"), None]
-    mixer_loads = Bank(sheet, inner_left, summit - 1800 - 2 * HEAD, 2850, 1800, nets, span)
-    plates = mim_pair(sheet, -(2 * 8000 + 1200) // 2, capacitor_bottom, 8000)
-    nets = [None, ("outp", "vdd"), ("outn", "vdd"), None]
-    second_loads = Bank(sheet, inner_right - Bank.span(2850, 4), summit - 3600 - 2 * HEAD, 2850, 3600, nets, span)
+    def __init__(self, sheet, metal="m3"):
+        self.sheet, self.metal, self.taken = sheet, metal, []
 
-    bus = (summit - 2100, summit - 30)
-    sheet.stack(mixer_loads.left + TAP, bus[0], second_loads.right - TAP, bus[1], "m2", "m3")
-    sheet.box("m3", plates[0][0] - 395, capacitor_bottom, plates[1][2] + 395, bus[1])
-    for bank in [mixer_loads, second_loads]:
-        for index in [1, 2]:
-            x0, y0, x1, y1 = bank.heads(index)[1]
-            sheet.cuts("via1", x0 + 85, y0 + 85, x1 - 85, y1 - 85, 150, 170)
-    sheet.pin("m2", mixer_loads.left + TAP, bus[0], mixer_loads.left + TAP + 2000, bus[1], "vdd")
+    def block(self, net, box, shared=True):
+        """Metal already drawn. A shared box, such as a plate, may be met by a riser of its own net."""
+        self.taken.append((net, box, shared))
 
-    # resistor ends into the channel
-    ends = [(mixer_loads, ["inp", "inn"], 0), (second_loads, ["outp", "outn"], 0), (feedback, ["outp", "outn"], 1)]
-    for bank, nets, end in ends:
-        for index, net in zip([1, 2], nets):
-            climb(bank.heads(index)[end], bank.centre(index), lines[net])
+    def free(self, net, box):
+        x0, y0, x1, y1 = box
+        for other, (a0, b0, a1, b1), shared in self.taken:
+            near = a0 < x1 + RISER_GAP and x0 < a1 + RISER_GAP and b0 < y1 + RISER_GAP and y0 < b1 + RISER_GAP
+            if near and (other != net or not shared):
+                return False
+        return True
 
-    # vdd from the cap plate down to the R_1 ends
-    x = plates[1][2] + 395 - WIRE // 2
-    x0, y0, _, y1 = first_loads.heads(1)[0]
-    x1 = first_loads.heads(2)[0][2]
-    sheet.box("m2", x - WIRE // 2, y0, x1, y1)
-    join(x, (y0, y1))
-    for index in [1, 2]:
-        x0, y0, x1, y1 = first_loads.heads(index)[0]
-        sheet.cuts("via1", x0 + 85, y0 + 85, x1 - 85, y1 - 85, 150, 170)
-    sheet.riser(x, y0, capacitor_bottom)
+    def place(self, net, low, high, y0, y1, prefer=None, below=None, stubs=()):
+        """Centre of a riser of net between low and high, nearest prefer (their middle), over y0 to y1.
 
-    # top plates in m4 over the channel, then on down to the stage 1 gates
-    for plate, net in zip(plates, ["inp", "inn"]):
-        x = (plate[0] + plate[2]) // 2
-        sheet.box("m4", x - WIRE // 2, lines[net][0], x + WIRE // 2, plate[3])
-        join(x, lines[net], "m2", "m4")
-        strap = stage1.strap(net)
-        sheet.riser(x, strap[1], lines[net][1])
-        join(x, strap[1::2], "m1", "m3")
-
-    # down to stage 2, d1 touching the stage 1 drains on the way
-    for net, x in [("d1p", -800), ("d1n", 800)]:
-        strap = stage2.strap(net)
-        sheet.riser(x, strap[1], lines[net][1])
-        join(x, strap[1::2], "m1", "m3")
-        join(x, stage1.track[net][0])
-        join(x, lines[net])
-    for net, x in [("outp", -2400), ("outn", 2400)]:
-        band = stage2.track[net][0]
-        sheet.riser(x, band[0], lines[net][1])
-        join(x, band)
-        join(x, lines[net])
-
-    # ------------------------------------------------------------------
-    # Substrate ring and the vss bus
-    # ------------------------------------------------------------------
-    x0, y0, x1, _ = tap_ring(sheet, inner_left, 0, inner_right, ceiling)
-    sheet.stack(x0, y0, x1, 250, "m2", "m3")
-    sheet.cuts("via1", x0 + 85, y0 + 85, x1 - 85, -85, 150, 170)
-    sheet.box("m2", x0, y0, inner_left + 300, base + 5850)
-    sheet.box("m2", inner_right - 300, y0, x1, vss_band[1])
-    sheet.pin("m2", -1000, y0, 1000, 250, "vss")
-    return sheet
+        stubs are spans where the riser also needs the metal below, as held by below.
+        """
+        prefer = (low + high) // 2 if prefer is None else prefer
+        for x in sorted(range(snap(low), high + 1, 50), key=lambda x: abs(x - prefer)):
+            box = (x - RISER // 2, min(y0, y1), x + RISER // 2, max(y0, y1))
+            pads = [(x - RISER // 2, bottom, x + RISER // 2, top) for bottom, top in stubs]
+            if self.free(net, box) and all(below.free(net, pad) for pad in pads):
+                self.block(net, box, False)
+                for pad in pads:
+                    below.block(net, pad, False)
+                if self.sheet:
+                    self.sheet.box(self.metal, *box)
+                return x
+        raise ValueError(f"no room for a {net} riser on {self.metal} between {low} and {high}")
 
 
 # ----------------------------------------------------------------------------
-# Main
+# Isolated p-well in deep n-well
 # ----------------------------------------------------------------------------
 
-def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else "build/gds")
-    folder.mkdir(parents=True, exist_ok=True)
-    for build in [lo_quad, if_amplifier]:
-        sheet = build()
-        sheet.write(folder / f"{sheet.cell.name}.gds")
-    return 0
+HOLE_GAP   = 700                # body ring to the n-well ring's inner edge
+WELL_RING  = 2000               # n-well ring width
+DEEP_INSET = 1400               # n-well ring overlap inside the deep n-well
+NTAP_INSET = 795                # n-well ring's inner edge to its ntap
+
+LAYERS["dnwell"] = (64, 18)
 
 
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+def tub(sheet, x0, y0, x1, y1):
+    """A p-well of its own around the inner box: a body ring of ptap, then an
+    n-well ring with its ntap over the edge of a deep n-well.
+
+    Returns the body ring's outer box and the ntap ring's outer box.
+    """
+    body = tap_ring(sheet, x0, y0, x1, y1)
+    hole = (body[0] - HOLE_GAP, body[1] - HOLE_GAP, body[2] + HOLE_GAP, body[3] + HOLE_GAP)
+    outer = (hole[0] - WELL_RING, hole[1] - WELL_RING, hole[2] + WELL_RING, hole[3] + WELL_RING)
+    sheet.box("nwell", outer[0], outer[1], hole[0], outer[3])
+    sheet.box("nwell", hole[2], outer[1], outer[2], outer[3])
+    sheet.box("nwell", hole[0], outer[1], hole[2], hole[1])
+    sheet.box("nwell", hole[0], hole[3], hole[2], outer[3])
+    sheet.box("dnwell", hole[0] - DEEP_INSET, hole[1] - DEEP_INSET, hole[2] + DEEP_INSET, hole[3] + DEEP_INSET)
+
+    a0, b0, a1, b1 = hole[0] - NTAP_INSET, hole[1] - NTAP_INSET, hole[2] + NTAP_INSET, hole[3] + NTAP_INSET
+    ntap_strip(sheet, a0 - TAP, b0 - TAP, a1 + TAP, b0)
+    ntap_strip(sheet, a0 - TAP, b1, a1 + TAP, b1 + TAP)
+    ntap_strip(sheet, a0 - TAP, b0, a0, b1)
+    ntap_strip(sheet, a1, b0, a1 + TAP, b1)
+    return body, (a0 - TAP, b0 - TAP, a1 + TAP, b1 + TAP)
+
+
+# ----------------------------------------------------------------------------
+# Generic poly resistors
+# ----------------------------------------------------------------------------
+
+GENERIC_HEAD = 700              # res_generic_po end, one licon row clear of the marker
+
+
+class GenericBank:
+    """Vertical res_generic_po stripes side by side, poly with the 66/13 marker only.
+
+    nets holds (bottom, top) for each stripe, or None for a dummy. A dummy is
+    covered in m1 from end to end and down to tie, the top of a tap strip
+    below the bank.
+    """
+
+    def __init__(self, sheet, x, y, width, length, nets, tie):
+        self.y, self.width, self.length = y, width, length
+        self.height = length + 2 * GENERIC_HEAD
+        self.left = x
+        self.right = x + len(nets) * width + (len(nets) - 1) * RES_GAP
+        self.stripes = []
+        for index, ends in enumerate(nets):
+            left = x + index * (width + RES_GAP)
+            self.stripes.append((left, ends))
+            self._stripe(sheet, left)
+
+        # nitride cut over the licon rows only
+        top = y + self.height
+        sheet.box("npc", self.left - 100, y - 100, self.right + 100, y + GENERIC_HEAD - 150)
+        sheet.box("npc", self.left - 100, top - GENERIC_HEAD + 150, self.right + 100, top + 100)
+
+        for index, (left, ends) in enumerate(self.stripes):
+            if ends is None:
+                sheet.box("m1", left + 30, tie - 10, left + width - 30, top - 30)
+
+    def _stripe(self, sheet, x):
+        width, y, top = self.width, self.y, self.y + self.height
+        sheet.box("poly", x, y, x + width, top)
+        sheet.box("polyres", x, y + GENERIC_HEAD, x + width, top - GENERIC_HEAD)
+        for y0, y1 in [(y, y + GENERIC_HEAD - 170), (top - GENERIC_HEAD + 170, top)]:
+            sheet.cuts("licon", x + 100, y0 + 100, x + width - 100, y1 - 100, 170, 170)
+            sheet.box("li", x + 20, y0 + 20, x + width - 20, y1 - 20)
+        for x0, y0, x1, y1 in self._head_boxes(x):
+            sheet.box("m1", x0, y0, x1, y1)
+            sheet.cuts("mcon", x0 + 60, y0 + 60, x1 - 60, y1 - 60, 170, 190)
+
+    def _head_boxes(self, x):
+        top = self.y + self.height
+        return [(x + 30, self.y + 30, x + self.width - 30, self.y + GENERIC_HEAD - 180),
+                (x + 30, top - GENERIC_HEAD + 180, x + self.width - 30, top - 30)]
+
+    def heads(self, index):
+        """m1 boxes of a stripe's bottom and top ends."""
+        return self._head_boxes(self.stripes[index][0])
+
+    def centre(self, index):
+        return self.stripes[index][0] + self.width // 2
