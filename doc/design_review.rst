@@ -521,3 +521,11 @@ the shared bias generator has taken out the term it was added for. A
 stage-1 pair and the mixer loads carry the largest gain sensitivity), which
 this design does not yet have. The finding is kept open as W2b in the
 design review table and in signoff/pending under a key of its own.
+
+2.5 Transistor IIP3
+-------------------
+
+``make iip3`` ran the two-tone bench (2.440 and 2.445 GHz, -30 and
+-25 dBm a tone, the lower of the two figures) on the same design. It gives
+-0.36 dBm at tt, -3.99 dBm at ss_cold and +2.64 dBm at ff_hot, within
+0.01 dB of the transistor two-tone that the model bench runs in CI.

@@ -362,3 +362,20 @@ place of the transconductor. The bench now places the real transconductor
 under the quad, biased from the bias generator with its RF pins on 50 ohm,
 and the swing at ff_hot reads 0.359 V against 0.362 V with the sinks
 (lo_swing, lo_input extracted).
+
+3.8 Six extracted leaves in the macro's rows
+--------------------------------------------
+
+With the layout keys of all six leaves in signoff/birlo.toml, one
+``signoff run`` on a scratch copy took 17,250 CPU-seconds, three times the
+run with two extracted leaves and almost twice the 9,000 that CI allows.
+image_rejection fell to 27.4 dB at ss_cold in sample 3, because every
+extracted finger draws its own mismatch, and the conversion gain fell
+0.5 dB at tt (11.15 dB), nearly all of it from the extracted transconductor,
+whose G_m row moves by only 1.2%. Both planted circuit faults went
+unflagged in that run as well. R_F at 2.1 kohm gave the gain back
+(gain_mismatch_ff_1v62 8.54 dB, P1dB at ss_cold -12.92 dBm in the worst
+sample, conversion and compression at ff_hot and ss_cold), but was not
+kept, because the run time and the image rejection stay open. The four
+leaves stay schematics in signoff/birlo.toml, and signoff/pending lists
+them.

@@ -85,16 +85,26 @@ The gate of the quad reaches about 2.3 V above the substrate at ff_hot while
 the LO runs, because vlo sits near vdd. That figure is printed as
 gate_bulk_v and discussed in the design review (D2).
 
-The drawn cells have configurations of their own, each with one bench on
-that cell. Both show zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, and an LVS match, in the same CI run, and the planted
-layout and schematic faults of lo_quad are caught by LVS.
+Every leaf is drawn, and each has a configuration of its own with one bench
+on that cell, simulated from its extracted netlist. All six show zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match
+and a passing LEF abstract in the same CI run. The planted layout and
+schematic faults of lo_quad, the open follower body of output_buffer and
+the mirror slip of bias_generator are caught by LVS. Only lo_quad and
+if_amplifier are extracted in the rows of signoff/birlo.toml so far
+(section 6).
 
 | Cell | Size (um) | Row | Limit | Worst of tt, ss_cold, ff_hot |
 |---|---|---|---|---|
 | lo_quad | 23.7 x 7.4 | Switch on-resistance at the LO peak (ohm) | <= 50 | 40.4 |
 | if_amplifier | 57.4 x 56.3 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 57.3 |
 | if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 391 |
+| transconductor | 76.9 x 59.3 | Differential G_m at 2.44 GHz (mS) | >= 6 | 6.39 |
+| lo_input | 61.0 x 48.9 | LO peak at the quad gates, one side (V) | >= 0.35 | 0.359 |
+| output_buffer | 68.0 x 22.7 | Gain into 2 pF at 40 MHz (dB) | >= -0.5 | -0.20 |
+| output_buffer | | -3 dB bandwidth of that gain (MHz) | >= 450 | 505 |
+| bias_generator | 89.8 x 65.6 | gm tail current from ngm after a supply ramp (mA) | 1.3 to 4.4 | 1.62 to 3.83 |
+| bias_generator | | Buffer sink current from nif after a supply ramp (mA) | 0.95 to 2.5 | 1.19 to 2.14 |
 
 The crossings of the specification's ranges (ss at -40 C and ff at 85 C,
 each at both supplies and with both passive corners) and the mismatch runs
@@ -105,8 +115,12 @@ flow. The pd path is transistors inside bias_generator.
 
 ![lo_quad](doc/figures/lo_quad.png)
 ![if_amplifier](doc/figures/if_amplifier.png)
+![transconductor](doc/figures/transconductor.png)
+![lo_input](doc/figures/lo_input.png)
+![output_buffer](doc/figures/output_buffer.png)
+![bias_generator](doc/figures/bias_generator.png)
 
-The two layout pictures are made by `make figures` (layout/figures.py) from
+The layout pictures are made by `make figures` (layout/figures.py) from
 the GDS that layout/build.py builds. The datasheet curves are made by
 `make plots` (doc/plots.py) from runs that it names.
 
@@ -156,8 +170,8 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 | benches/ | ngspice testbenches, one a bench of a signoff configuration |
 | measure/ | Python measurements that the benches call, with their tests |
 | model/ | Verilog-A model and the model bench that fits and runs it |
-| layout/ | klayout.db script of the drawn cells, and their pictures |
-| signoff/ | birlo.toml, lo_quad.toml, if_amplifier.toml, the copied limits, the pending list, and crossings/ with the configuration of make crossings |
+| layout/ | one klayout.db script a drawn cell on shared primitives, build.py for the GDS and LEF of all, and figures.py for their pictures |
+| signoff/ | birlo.toml, one configuration a drawn cell, the copied limits, the pending list, and crossings/ with the configuration of make crossings |
 | tests/faults/ | planted faults, applied by `signoff run` to a copy |
 | doc/ | datasheet, design review record, design failures, figures and their script |
 
@@ -197,12 +211,18 @@ with up to 8 runs in parallel.
 No row of the sign-off stands unmet. The 32-sample record of the image
 rejection outside CI (`make image-rejection`) has one sample of 32 under
 30 dB at tt (28.83 dB) and at ss_cold (28.86 dB), from the gain mismatch of
-the two paths' own devices, and it is listed in signoff/pending. The
-stretch row IIP3 on
-the model is missed at tt (-0.50 dBm) and ss_cold (-4.03 dBm) and gates
-nothing. The model follows the transistors' own two-tone IIP3 within
-0.15 dB, so the miss is the circuit's. The transconductor, lo_input,
-output_buffer and bias_generator are not drawn yet, and birlo and birlo_iq
-have no assembled layout, so every row simulates those four leaves and the
-levels from their schematics with estimated wire loads. No cell has a LEF
-abstract yet. signoff/pending lists these parts under keys of their own.
+the two paths' own devices. The stretch row IIP3 on the model is missed at
+tt (-0.50 dBm) and ss_cold (-4.03 dBm) and gates nothing. The model follows
+the transistors' own two-tone IIP3 within 0.15 dB, so the miss is the
+circuit's.
+
+The transconductor, lo_input, output_buffer and bias_generator are drawn
+and signed off in their own configurations, but signoff/birlo.toml still
+simulates them from their schematics with estimated wire loads. One
+`signoff run signoff/birlo.toml` with all six leaves extracted, on a scratch
+copy, took 17,250 CPU-seconds against the 9,000 that CI allows, its
+image_rejection row fell to 27.4 dB at ss_cold in sample 3, and the
+extracted transconductor took 0.5 dB of conversion gain. Those rows stay
+open until the benches are leaner and the gain is recovered. birlo and
+birlo_iq have no assembled layout, so the wires between blocks are
+estimated. signoff/pending lists each of these under a key of its own.
