@@ -372,8 +372,10 @@ run with two extracted leaves and almost twice the 9,000 that CI allows.
 image_rejection fell to 27.4 dB at ss_cold in sample 3, because every
 extracted finger draws its own mismatch, and the conversion gain fell
 0.5 dB at tt (11.15 dB), nearly all of it from the extracted transconductor,
-whose G_m row moves by only 1.2%. Both planted circuit faults went
-unflagged in that run as well. R_F at 2.1 kohm gave the gain back
+whose G_m row moves by only 1.2%. Both planted circuit faults patch the
+transconductor's schematic, which an extracted transconductor no longer
+simulates, so neither moved the gain row in that run, and they must move to
+a block that stays a schematic or become layout patches. R_F at 2.1 kohm gave the gain back
 (gain_mismatch_ff_1v62 8.54 dB, P1dB at ss_cold -12.92 dBm in the worst
 sample, conversion and compression at ff_hot and ss_cold), but was not
 kept, because the run time and the image rejection stay open. The four
