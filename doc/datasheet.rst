@@ -146,8 +146,8 @@ estimated wire loads.
      - ss
    * - Slowest bias start-up (ns)
      - at most 200
-     - 73.3
-     - 99.2
+     - 73.2
+     - 99.0
      - ss
    * - Cherry-Hooper loop phase margin (deg)
      - at least 45
@@ -330,7 +330,7 @@ below gives the pair's figures from the CI run of section 4.
      - at most 200
      - 101
      - 141
-     - 77
+     - 76
    * - DSB noise figure estimate of each path (dB)
      - at most 15
      - 14.44

@@ -370,8 +370,8 @@ and 580 MHz) were compared.
 
 Each block's shortest bench was run once at the crossings of the
 specification's ranges by ``make crossings`` on the final design of the
-quadrature and cold-corner work (main at 4ae6ac6, the commit of the CI run
-of the README), with lo_quad and if_amplifier extracted and the other blocks
+quadrature and cold-corner work (main at 4ae6ac6, whose circuits are those
+of the CI run of the README), with lo_quad and if_amplifier extracted and the other blocks
 as schematics. The target's configuration (signoff/crossings) adds two
 corners to the locked three, ss at -40 C with res and cap low and ff at
 85 C with res and cap high, and each corner runs at 1.62 and 1.98 V. No

@@ -157,11 +157,11 @@ class Sheet:
         Path(path).write_text("\n".join(lines))
 
 
-def tap_strip(sheet, x0, y0, x1, y1):
-    """ptap with li and m1 over the box, its cuts clear of the short ends."""
+def tap_strip(sheet, x0, y0, x1, y1, implant="psdm"):
+    """ptap (or with nsdm, ntap) with li and m1 over the box, its cuts clear of the short ends."""
     for name in ["tap", "li", "m1"]:
         sheet.box(name, x0, y0, x1, y1)
-    sheet.box("psdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    sheet.box(implant, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
     across, along = (120, 200) if x1 - x0 > y1 - y0 else (200, 120)
     for cut in ["licon", "mcon"]:
         sheet.cuts(cut, x0 + across, y0 + along, x1 - across, y1 - along, 170, 330)
@@ -455,12 +455,7 @@ class PRow(Row):
 
 def ntap_strip(sheet, x0, y0, x1, y1):
     """ntap with li and m1 over the box, for an n-well tie."""
-    for name in ["tap", "li", "m1"]:
-        sheet.box(name, x0, y0, x1, y1)
-    sheet.box("nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
-    across, along = (120, 200) if x1 - x0 > y1 - y0 else (200, 120)
-    for cut in ["licon", "mcon"]:
-        sheet.cuts(cut, x0 + across, y0 + along, x1 - across, y1 - along, 170, 330)
+    tap_strip(sheet, x0, y0, x1, y1, "nsdm")
 
 
 def widen_gate(row, net, width=1400):

@@ -29,7 +29,8 @@ process and temperature, and a V/R current biases the IF stages.
 ## 1. Results
 
 The table below gives the figures of each locked row at the three corners,
-from `signoff run signoff/birlo.toml` in a whole .ci/run on a fresh clone.
+from `signoff run signoff/birlo.toml` in the whole .ci/run on a fresh clone
+of section 5.
 lo_quad and if_amplifier are simulated from their drawn layouts, extracted
 by Magic with capacitance only. The transconductor, lo_input,
 output_buffer, bias_generator and the levels of birlo.spice and
@@ -50,7 +51,7 @@ corner from block runs of the same netlists.
 | Power (mW) | <= 16, tt | 14.16 | | |
 | Power-down current (uA) | <= 2, ff_hot | | | 0.249 |
 | Wake-up to within 1 dB (ns) | <= 200 | 27.5 | 51.0 | 37.0 |
-| Slowest bias start-up (ns) | <= 200 | 73.3 | 99.2 | 58.3 |
+| Slowest bias start-up (ns) | <= 200 | 73.2 | 99.0 | 58.2 |
 | Cherry-Hooper phase margin (deg) | >= 45 | 93.7 | 90.4 | 99.1 |
 | Model against transistor gain (dB, model) | <= 0.5 | 0.013 | 0.010 | 0.015 |
 | IIP3 (dBm, model, stretch) | >= 0 | -0.50 | -4.03 | 2.79 |
@@ -75,7 +76,7 @@ quadrature pair. Their figures, from the same run, are listed below.
 | P1dB at ss_cold, 8 mismatch samples (dBm) | >= -13.5 | -13.13 to -12.31 |
 | Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | >= 30 | 32.1 to 73.8 at tt, 31.4 to 55.1 at ss_cold, 32.5 to 70.5 at ff_hot |
 | birlo_iq wake-up, slower path (ns) | <= 200 | 32.5 at tt, 55.5 at ss_cold, 39.0 at ff_hot |
-| birlo_iq bias start-up after a supply ramp (ns) | <= 200 | 101.2 at tt, 141.1 at ss_cold, 76.6 at ff_hot |
+| birlo_iq bias start-up after a supply ramp (ns) | <= 200 | 101.1 at tt, 141.0 at ss_cold, 76.5 at ff_hot |
 | birlo_iq DSB noise figure estimate, each path, tt (dB) | <= 15 | 14.44 and 14.44 |
 | Supply current with pd left open from vdd/2, ff_hot (uA) | <= 2 | 0.260 |
 | Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | <= 1.98 | 1.28 awake, 0.40 powered down |
@@ -177,34 +178,33 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 
 ## 5. CI run times
 
-A whole .ci/run on a fresh clone of main at 4ae6ac6 took 16.6 minutes of
-wall time and 5,688 CPU-seconds (5,643 s user and 44 s system) on 8 cores.
-The CPU time must stay under 9,000 s, so that CI lands within its
-120 minutes on a machine with 2 cores. The runs of `make crossings` shared
-the machine for most of that CI run, so its wall times read long. It spent
-27 s on the measurement tests, 908 s on the spec check of
-signoff/birlo.toml, 48 s on its two planted faults, and under 20 s on each
-drawn cell's configuration (DRC, LVS, extraction, its own bench and its
-faults). The table below gives the wall time of each bench run of
-signoff/birlo.toml in that run, read from the file times of its run folder,
-with up to 8 runs in parallel.
+A whole .ci/run on a fresh clone of main at deb04ab, alone on the machine
+with 8 cores, took 11.5 minutes of wall time and 4,933 CPU-seconds (4,891 s
+user and 43 s system). The CPU time must stay under 9,000 s, so that CI
+lands within its 120 minutes on a machine with 2 cores. It spent 22 s on
+the measurement tests, 583 s on the spec check of signoff/birlo.toml, 51 s
+on its two planted faults, and under 20 s on each drawn cell's
+configuration (DRC, LVS, extraction, LEF, its own bench and its faults).
+The table below gives the wall time of each bench run of signoff/birlo.toml
+in that run, read from the file times of its run folder, with up to 8 runs
+in parallel.
 
 | Bench | Runs | Wall time per run (s) |
 |---|---|---|
-| conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 61 to 102 |
-| compression | 3 corners, 8 mismatch samples at tt and at ss_cold | 71 to 108 |
-| bandwidth | 3 corners | 162 to 180 |
-| function | 3 corners | 151 to 172 |
-| function_iq | 3 corners | 75 to 78 |
-| noise | tt | 78 |
+| conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 41 to 50 |
+| compression | 3 corners, 8 mismatch samples at tt and at ss_cold | 51 to 59 |
+| bandwidth | 3 corners | 87 to 90 |
+| function | 3 corners | 75 to 77 |
+| function_iq | 3 corners | 78 to 81 |
+| noise | tt | 48 |
 | noise_iq | tt | 43 |
-| powerdown | ff_hot | 146 |
-| startup | 3 corners | 65 to 71 |
-| startup_iq | 3 corners | 46 to 51 |
-| stability | 3 corners | 2 to 3 |
-| headroom | ss_cold, ff_hot, ff 1.62 V | 70 to 83 |
-| quadrature | 3 corners, 8 mismatch samples each | 40 to 55 |
-| model | 3 corners | 214 to 220 |
+| powerdown | ff_hot | 68 |
+| startup | 3 corners | 36 to 39 |
+| startup_iq | 3 corners | 47 to 52 |
+| stability | 3 corners | 1 to 2 |
+| headroom | ss_cold, ff_hot, ff 1.62 V | 42 to 46 |
+| quadrature | 3 corners, 8 mismatch samples each | 36 to 49 |
+| model | 3 corners | 116 to 119 |
 
 ## 6. Open rows
 
