@@ -156,6 +156,20 @@ set wr_vecnames
 """
 
 
+def held_quad(core):
+    """Quad gates held from vlo plus and minus 0.4 V through 50 ohm, with lo_input as their load."""
+    return f"""vgp    gemfp  vlo    0.4
+vgn    gemfn  vlo    -0.4
+rgp    gemfp  gatep  50
+rgn    gemfn  gaten  50
+rlop   lop    0      50
+rlon   lon    0      50
+xlo    lop lon gatep gaten vlo 0 lo_input
+xdut   rfp rfn gatep gaten vlo ifp ifn pd vdd 0 {core}
+cload  ifp    ifn    2p
+"""
+
+
 def if_chain_deck(prefix):
     return f"""Birlo model fit: IF transimpedance and input admittance
 {prefix}vdd    vdd    0      {{vdd}}
@@ -164,16 +178,7 @@ vrfp   emfp   0      dc 0 ac 0
 vrfn   emfn   0      dc 0 ac 0
 rsrcp  emfp   rfp    50
 rsrcn  emfn   rfn    50
-vgp    gemfp  vlo    0.4
-vgn    gemfn  vlo    -0.4
-rgp    gemfp  gatep  50
-rgn    gemfn  gaten  50
-rlop   lop    0      50
-rlon   lon    0      50
-xlo    lop lon gatep gaten vlo 0 lo_input
-xdut   rfp rfn gatep gaten vlo ifp ifn pd vdd 0 birlo_core
-cload  ifp    ifn    2p
-iinp   0      xdut.xsig.mixp  dc 0 ac 0.5
+{held_quad("birlo_core")}iinp   0      xdut.xsig.mixp  dc 0 ac 0.5
 iinn   0      xdut.xsig.mixn  dc 0 ac -0.5
 
 .control
@@ -218,16 +223,7 @@ def if_compression_deck(prefix, drive):
 vpd    pd     0      0
 rsrcp  rfp    0      50
 rsrcn  rfn    0      50
-vgp    gemfp  vlo    0.4
-vgn    gemfn  vlo    -0.4
-rgp    gemfp  gatep  50
-rgn    gemfn  gaten  50
-rlop   lop    0      50
-rlon   lon    0      50
-xlo    lop lon gatep gaten vlo 0 lo_input
-xdut   rfp rfn gatep gaten vlo ifp ifn pd vdd 0 birlo_core_sensed
-cload  ifp    ifn    2p
-vamp   amp    0      pwl(0 {low:.6g} {level * 1e9:.6g}n {low:.6g} {level * 1e9 + 1:.6g}n {high:.6g})
+{held_quad("birlo_core_sensed")}vamp   amp    0      pwl(0 {low:.6g} {level * 1e9:.6g}n {low:.6g} {level * 1e9 + 1:.6g}n {high:.6g})
 binp   0      xdut.xsig.mixqp  i = 0.5 * v(amp) * ({tones})
 binn   0      xdut.xsig.mixqn  i = -0.5 * v(amp) * ({tones})
 
