@@ -8,8 +8,9 @@ Birlo input 1 dB compression point
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* The RF available power steps every 50 ns after 50 ns of settling. The
-* levels must match the --levels-dbm list of the post script, and bracket the
+* The RF available power steps every 35 ns after 20 ns of settling, and each
+* level is read over its last 25 ns. A step settles within 5 ns. The levels
+* must match the --levels-dbm list of the post script, and bracket the
 * compression point at every corner.
 *   segment   0    1    2    3    4    5
 *   dBm     -30  -18  -15  -12   -9   -6
@@ -20,9 +21,9 @@ Birlo input 1 dB compression point
 
 vsup  vdd   0     {vdd}
 
-vamp  amp   0     pwl(0 {side(-30)} 99.5n {side(-30)} 100.5n {side(-18)}
-+                     149.5n {side(-18)} 150.5n {side(-15)} 199.5n {side(-15)} 200.5n {side(-12)}
-+                     249.5n {side(-12)} 250.5n {side(-9)}  299.5n {side(-9)}  300.5n {side(-6)})
+vamp  amp   0     pwl(0 {side(-30)} 55n  {side(-30)} 56n  {side(-18)}
++                     90n  {side(-18)} 91n  {side(-15)} 125n {side(-15)} 126n {side(-12)}
++                     160n {side(-12)} 161n {side(-9)}  195n {side(-9)}  196n {side(-6)})
 brfp  emfp  0     v = v(amp) * sin(2 * pi * frf * time)
 brfn  emfn  0     v = -v(amp) * sin(2 * pi * frf * time)
 rsrcp emfp  rfp   50
@@ -51,7 +52,7 @@ cload ifp   ifn   2p
 set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn) v(ifp) v(ifn)
-tran 10p 350n 0 10p
+tran 10p 230n 0 10p
 let rf  = v(rfp) - v(rfn)
 let if  = v(ifp) - v(ifn)
 wrdata compression.txt rf if

@@ -40,12 +40,14 @@ cload ifp   ifn   2p
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* 100 ns of settling, then two 25 ns common periods of RF, LO and IF.
+* 30 ns of settling, then one 25 ns common period of RF, LO and IF. The gain
+* reads the same from 25 ns on as from 100 ns on.
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 150n 95n 5p
+save v(rfp) v(rfn) v(ifp) v(ifn) vsup#branch
+tran 5p 55n 25n 5p
 let rf  = v(rfp) - v(rfn)
 let if  = v(ifp) - v(ifn)
 let idd = -i(vsup)

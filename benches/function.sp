@@ -8,8 +8,9 @@ Birlo wake-up from power-down and conversion gain
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* pd is high from the start and falls at 100 ns with a 1 ns edge behind
-* 200 ohm. LO and RF run throughout.
+* pd is high from the start and falls at 30 ns with a 1 ns edge behind
+* 200 ohm. LO and RF run throughout. The record runs 250 ns past the edge,
+* so that a wake-up of 200 ns still leaves the 50 ns final window.
 
 .param prf_dbm  = -30
 .param vrf_side = {sqrt(200 * 1e-3 * pwr(10, prf_dbm / 10))}
@@ -28,7 +29,7 @@ vlon  lemfn 0     sin(0 0.4 {flo} 0 0 180)
 rlop  lemfp lop   50
 rlon  lemfn lon   50
 
-vpd   pdin  0     pwl(0 {vdd} 99.5n {vdd} 100.5n 0)
+vpd   pdin  0     pwl(0 {vdd} 29.5n {vdd} 30.5n 0)
 rpd   pdin  pd    200
 
 * ----------------------------------------------------------------------------
@@ -47,7 +48,8 @@ cload ifp   ifn   2p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 500n 0 10p
+save v(pd) v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xcore.xsig.mixp) v(xdut.xcore.xsig.mixn) v(xdut.gatep) v(xdut.gaten) v(xdut.xcore.xsig.srcp) v(xdut.xcore.xsig.srcn) v(xdut.xcore.xsig.xgm.gp) v(xdut.xcore.xsig.xgm.gn) v(xdut.xcore.xsig.xgm.sp) v(xdut.xcore.xsig.xgm.sn)
+tran 10p 280n 0 10p
 let rf  = v(rfp) - v(rfn)
 let if  = v(ifp) - v(ifn)
 wrdata function.txt v(pd) rf if

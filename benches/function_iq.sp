@@ -9,7 +9,9 @@ Birlo quadrature pair wake-up from power-down and conversion gain
 * Stimulus
 * ----------------------------------------------------------------------------
 * pd is high from the start and falls at 30 ns with a 1 ns edge behind
-* 200 ohm. RF and both LOs run throughout, Q at 90 degrees to I.
+* 200 ohm. RF and both LOs run throughout, Q at 90 degrees to I. The record
+* runs 250 ns past the edge, so that a wake-up of 200 ns still leaves the
+* 50 ns final window.
 
 .param prf_dbm  = -30
 .param vrf_side = {sqrt(200 * 1e-3 * pwr(10, prf_dbm / 10))}
@@ -28,8 +30,10 @@ vloin  liemfn 0      sin(0 0.4 {flo} 0 0 180)
 rloip  liemfp loip   50
 rloin  liemfn loin   50
 
-vloqp  lqemfp 0      sin(0 0.4 {flo} 0 0 90)
-vloqn  lqemfn 0      sin(0 0.4 {flo} 0 0 270)
+* Q leads I by 90 degrees through a delayed start, 3/4 and 1/4 of an LO
+* period, so that the operating point holds no LO offset on the Q side.
+vloqp  lqemfp 0      sin(0 0.4 {flo} {0.75 / flo} 0 0)
+vloqn  lqemfn 0      sin(0 0.4 {flo} {0.25 / flo} 0 0)
 rloqp  lqemfp loqp   50
 rloqn  lqemfn loqn   50
 
@@ -56,7 +60,7 @@ save v(pd) v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn)
 
 * A 20 ps step reads the same wake-up time as 10 ps at ss_cold, at less than
 * two thirds of the CPU time.
-tran 20p 430n 0 20p
+tran 20p 280n 0 20p
 let rf  = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

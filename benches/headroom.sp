@@ -91,7 +91,7 @@ xc_quad4      p_mixn p_gatep p_srcn 0     sky130_fd_pr__nfet_01v8_lvt w=4   l=0.
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* Margins are kept from 100 ns on, one whole IF period of 25 ns. The quad
+* Margins are kept from 30 ns on, one whole IF period of 25 ns. The quad
 * columns come last, because the post script judges them only at the LO
 * crossings, where the quad must stay saturated.
 
@@ -100,7 +100,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.gatep) v(xdut.gaten) @m.xc_gm1.msky130_fd_pr__nfet_01v8[vds] @m.xc_gm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_gm2.msky130_fd_pr__nfet_01v8[vds] @m.xc_gm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_gm_tail.msky130_fd_pr__nfet_01v8[vds] @m.xc_gm_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_if1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if1n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if1n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if1_tail.msky130_fd_pr__nfet_01v8[vds] @m.xc_if1_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_if2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if2n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if2n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if2_tail.msky130_fd_pr__nfet_01v8[vds] @m.xc_if2_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_follower_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_follower_p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_follower_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_follower_n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_sink_p.msky130_fd_pr__nfet_01v8[vds] @m.xc_sink_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_sink_n.msky130_fd_pr__nfet_01v8[vds] @m.xc_sink_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_quad1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_quad2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_quad3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_quad4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-tran 5p 125n 100n 5p
+tran 5p 55n 30n 5p
 let lo = v(xdut.gatep) - v(xdut.gaten)
 let gm1 = @m.xc_gm1.msky130_fd_pr__nfet_01v8[vds] - @m.xc_gm1.msky130_fd_pr__nfet_01v8[vdsat]
 let gm2 = @m.xc_gm2.msky130_fd_pr__nfet_01v8[vds] - @m.xc_gm2.msky130_fd_pr__nfet_01v8[vdsat]

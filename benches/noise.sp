@@ -69,7 +69,9 @@ set wr_singlescale
 set wr_vecnames
 
 * conversion gain with the real LO
-tran 5p 150n 95n 5p
+save v(emfp) v(emfn) v(rfp) v(rfn) v(ifp) v(ifn)
+tran 5p 55n 25n 5p
+save all
 let emf = v(emfp) - v(emfn)
 let rf  = v(rfp) - v(rfn)
 let if  = v(ifp) - v(ifn)

@@ -32,8 +32,10 @@ rloip  liemfp loip   50
 rloin  liemfn loin   50
 xloi   loip loin gateip gatein vlo 0 lo_input
 
-vloqp  lqemfp 0      sin(0 0.4 {flo} 0 0 90)
-vloqn  lqemfn 0      sin(0 0.4 {flo} 0 0 270)
+* Q leads I by 90 degrees through a delayed start, 3/4 and 1/4 of an LO
+* period, so that the operating point holds no LO offset on the Q side.
+vloqp  lqemfp 0      sin(0 0.4 {flo} {0.75 / flo} 0 0)
+vloqn  lqemfn 0      sin(0 0.4 {flo} {0.25 / flo} 0 0)
 rloqp  lqemfp loqp   50
 rloqn  lqemfn loqn   50
 xloq   loqp loqn gateqp gateqn vlo 0 lo_input
@@ -69,7 +71,7 @@ set wr_vecnames
 
 * conversion gain with the real LOs, timed as in quadrature.sp
 save v(emfp) v(emfn) v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 10p 125n 95n 10p
+tran 10p 55n 25n 10p
 let emf = v(emfp) - v(emfn)
 let rf  = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)

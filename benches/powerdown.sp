@@ -57,6 +57,7 @@ cloado ifpo  ifno  2p
 .control
 set wr_singlescale
 set wr_vecnames
+save vsup#branch vsupo#branch v(xdut.xcore.xsig.mixp) v(xdut.xcore.xsig.mixn) v(xdut.gatep) v(xdut.gaten) v(xdut.xcore.xsig.srcp) v(xdut.xcore.xsig.srcn) v(xdut.xcore.xsig.xgm.gp) v(xdut.xcore.xsig.xgm.gn) v(xdut.xcore.xsig.xgm.sp) v(xdut.xcore.xsig.xgm.sn)
 tran 10p 200n 0 10p
 let idd      = -i(vsup)
 let idd_open = -i(vsupo)

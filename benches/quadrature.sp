@@ -28,8 +28,10 @@ vloin  liemfn 0      sin(0 0.4 {flo} 0 0 180)
 rloip  liemfp loip   50
 rloin  liemfn loin   50
 
-vloqp  lqemfp 0      sin(0 0.4 {flo} 0 0 90)
-vloqn  lqemfn 0      sin(0 0.4 {flo} 0 0 270)
+* Q leads I by 90 degrees through a delayed start, 3/4 and 1/4 of an LO
+* period, so that the operating point holds no LO offset on the Q side.
+vloqp  lqemfp 0      sin(0 0.4 {flo} {0.75 / flo} 0 0)
+vloqn  lqemfn 0      sin(0 0.4 {flo} {0.25 / flo} 0 0)
 rloqp  lqemfp loqp   50
 rloqn  lqemfn loqn   50
 
@@ -56,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 10p 125n 95n 10p
+tran 10p 55n 25n 10p
 let rf  = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

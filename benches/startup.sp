@@ -14,10 +14,12 @@ Birlo bias start-up bench
 vsupply  supply_emf 0      pwl(0 0 100n {vdd})
 rsupply  supply_emf vdd    0.2
 
-* pd pulses of 20, 100 and 1000 ns with 1 ns edges
-vpd      pd_emf     0      pwl(0 0  3u 0  3.001u {vdd}  3.021u {vdd}  3.022u 0
-+                                   4u 0  4.001u {vdd}  4.101u {vdd}  4.102u 0
-+                                   5u 0  5.001u {vdd}  6.001u {vdd}  6.002u 0)
+* pd pulses of 20, 100 and 1000 ns with 1 ns edges. Each wake-up runs for
+* about 600 ns, which holds a 200 ns start-up and the 100 ns final window
+* with room to spare.
+vpd      pd_emf     0      pwl(0 0  1.5u 0  1.501u {vdd}  1.521u {vdd}  1.522u 0
++                                   2.1u 0  2.101u {vdd}  2.201u {vdd}  2.202u 0
++                                   2.8u 0  2.801u {vdd}  3.801u {vdd}  3.802u 0)
 rpd      pd_emf     pd     200
 
 * ----------------------------------------------------------------------------
@@ -63,7 +65,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pd) v(nrs) v(nrs1) v(nrb) v(xdut.xcore.xsig.xgm.sp) v(xdut.xcore.xsig.xgm.sn) v(xdut.xcore.xsig.xgm.tail) v(xdut.xcore.xsig.xif.s1p) v(xdut.xcore.xsig.xif.s1n) v(xdut.xcore.xsig.xif.tail1) v(xdut.xcore.xbias.nsource)
-tran 0.2n 7u 0 0.2n
+tran 0.2n 4.4u 0 0.2n
 let r_s    = mean(v(nrs)) / 1m
 let r_s1   = mean(v(nrs1)) / 1m
 let r_b    = mean(v(nrb)) / 10u

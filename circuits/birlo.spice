@@ -31,8 +31,6 @@ rwfn   fbn  d1n  sky130_fd_pr__res_generic_m1 w=0.5 l=2
 * wire loads
 * Estimates for routes of 50 to 300 um on metal 2 and 3 at about 0.1 fF/um.
 * The bias lines are counted once a path, from the generator to its blocks.
-* The IF pins carry the 15 fF a side that output_buffer held before it was
-* drawn, while its schematic is still simulated here.
 cw_srcp   srcp  vss  8f
 cw_srcn   srcn  vss  8f
 cw_gatep  gatep vss  10f
@@ -45,8 +43,8 @@ cw_fbp    fbp   vss  5f
 cw_fbn    fbn   vss  5f
 cw_ampp   ampp  vss  10f
 cw_ampn   ampn  vss  10f
-cw_ifp    ifp   vss  35f
-cw_ifn    ifn   vss  35f
+cw_ifp    ifp   vss  20f
+cw_ifn    ifn   vss  20f
 cw_ngm    ngm   vss  30f
 cw_nif    nif   vss  60f
 cw_vrf    vrf   vss  20f

@@ -19,9 +19,11 @@ xm2  outn gn sn vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=10 ad=11.6 as=13.92 p
 
 * degeneration
 * 40 ohm, gm*R_S near 0.5. Set by P1dB at ss_cold, where the constant-gm
-* tail is 0.6 times typical. More would cost noise figure.
-xrsp sp tail sky130_fd_pr__res_generic_po w=2 l=1.6
-xrsn sn tail sky130_fd_pr__res_generic_po w=2 l=1.6
+* tail is 0.6 times typical. More would cost noise figure. The large area
+* holds the kit's res_generic_po mismatch (12 %um) to 1 %, because R_S sets
+* each path's gain and so the image rejection of the quadrature pair.
+xrsp sp tail sky130_fd_pr__res_generic_po w=13 l=10.65
+xrsn sn tail sky130_fd_pr__res_generic_po w=13 l=10.65
 
 * tail
 * 50 bias units of 50 uA, w=6 a unit for a low V_DSsat at ff_hot

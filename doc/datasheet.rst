@@ -409,10 +409,10 @@ are listed below.
      - 23.7 x 7.4
      - switches interdigitated between dummies
    * - if_amplifier
-     - 57.4 x 56.3
+     - 68.3 x 65.2
      - pairs common-centroid, dummies at both ends of every group
    * - transconductor
-     - 76.9 x 59.3
+     - 76.9 x 68.4
      - gm pair ABBA with dummies, R_S beside it, tail around its centre,
        caps and bias resistors mirrored about the pair's axis
    * - lo_input
@@ -427,10 +427,9 @@ are listed below.
      - beta-multiplier NMOS common-centroid, PMOS mirror bank
        interdigitated with dummies, R_B with dummies
 
-lo_quad and if_amplifier are simulated extracted in every row of section 4.
-The other four cells pass DRC, LVS and a row of their own on their
-extracted netlists, but the rows of section 4 still simulate their
-schematics with estimated wire loads (README, section 6).
+All six cells are simulated from their extracted netlists in every row of
+section 4. Only the wires between the blocks and R_T stay estimated, until
+the macro is assembled.
 
 .. figure:: figures/lo_quad.png
 

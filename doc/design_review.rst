@@ -259,14 +259,16 @@ the test or run that covers it. Severity is the one given in the review.
      - Run again on the final design with make crossings.
      - Section 2.2 and 2.3.
    * - W2b
-     - In 32 fixed-seed samples the pair on one bias generator reaches
+     - In 32 fixed-seed samples the pair on one bias generator reached
        28.8 dB at tt and 28.9 dB at ss_cold (sample 22 at both), from a
        0.63 dB gain imbalance of the paths' own devices.
      - medium
-     - None yet. The CI row of 8 samples is met at every corner. Better
-       matching of the paths' stage-1 pairs and mixer loads is the next
-       step, and the item stays in signoff/pending.
-     - make image-rejection, section 2.4.
+     - R_S, R_S1, R_L and R_F widened at their values, because the kit's
+       resistor mismatch, not the MOS threshold, set the imbalance
+       (failures, section 3.9). The worst of 32 samples is now 41.4 dB at
+       tt and 41.3 dB at ss_cold.
+     - row image_rejection (8 samples a corner) and make image-rejection,
+       section 2.4.
    * - G1
      - An IIP3 target of -3 dBm at ss_cold is out of reach, because the IF
        chain alone sits near -2.8 dBm referred to the input.
@@ -367,6 +369,10 @@ and 580 MHz) were compared.
 
 2.2 Crossings
 -------------
+
+The crossings below were run before the six leaves were extracted in the
+rows and before R_S, R_S1, R_L and R_F were widened. They have not been
+rerun on the current design, and signoff/pending keeps the item open.
 
 Each block's shortest bench was run once at the crossings of the
 specification's ranges by ``make crossings`` on the final design of the
@@ -469,6 +475,10 @@ was not analysed further.
 2.3 Mismatch away from typical
 ------------------------------
 
+These runs are from the same earlier design as section 2.2. On the current
+design the CI rows give 8.31 to 8.37 dB of gain at ff, 85 C, 1.62 V and
+-12.58 to -12.37 dBm of P1dB at ss_cold in 8 samples.
+
 Eight fixed-seed mismatch samples were run in the same target at ss_cold
 and at the ff, 85 C, 1.62 V crossing. The figures are given below as the
 range over the samples.
@@ -493,9 +503,8 @@ and 1.87 dB over the specification's -15 dBm in every sample.
 ---------------------------------
 
 ``make image-rejection`` ran the quadrature bench in 32 fixed-seed mismatch
-samples at tt and at ss_cold on the same design (lo_quad and if_amplifier
-extracted, the other blocks as schematics). The table below gives the
-range and the samples under 30 dB.
+samples at tt and at ss_cold, on the six extracted leaves with R_S, R_S1,
+R_L and R_F widened. The table below gives the range and the worst sample.
 
 .. list-table::
    :header-rows: 1
@@ -503,29 +512,31 @@ range and the samples under 30 dB.
    * - Corner
      - Image rejection (dB)
      - Under 30 dB
-     - Worst sample
+     - Gain imbalance, largest (dB)
+     - Phase error, largest (degree)
    * - tt
-     - 28.83 to 73.79
-     - 1 of 32
-     - 22: 0.63 dB and 0.05 degree
+     - 41.38 to 69.12
+     - 0 of 32
+     - 0.148
+     - 0.31
    * - ss_cold
-     - 28.86 to 55.07
-     - 1 of 32
-     - 22: 0.63 dB and 0.12 degree
+     - 41.27 to 63.23
+     - 0 of 32
+     - 0.143
+     - 0.56
 
-Samples 1 to 8, which the image_rejection row of CI runs, all stay above
-31.4 dB. Sample 22 misses 30 dB at both corners by the gain imbalance of the
-two signal paths' own devices, with the phase error under 0.2 degree, so
-the shared bias generator has taken out the term it was added for. A
-32-sample yield of 30 dB would need better matching inside the paths (the
-stage-1 pair and the mixer loads carry the largest gain sensitivity), which
-this design does not yet have. The finding is kept open as W2b in the
-design review table and in signoff/pending under a key of its own.
+The run before the widening, with lo_quad and if_amplifier extracted and
+the other leaves as schematics, gave 28.83 dB at tt and 28.86 dB at ss_cold
+in sample 22, from 0.63 dB of gain imbalance.
 
 2.5 Transistor IIP3
 -------------------
 
 ``make iip3`` ran the two-tone bench (2.440 and 2.445 GHz, -30 and
--25 dBm a tone, the lower of the two figures) on the same design. It gives
+-25 dBm a tone, the lower of the two figures) on the earlier design. It gives
 -0.36 dBm at tt, -3.99 dBm at ss_cold and +2.64 dBm at ff_hot, within
 0.01 dB of the transistor two-tone that the model bench runs in CI.
+That run was on the design before the six leaves were extracted in the
+rows and before the resistors were widened, and it has not been rerun. On
+the current design the model bench's own transistor two-tone in CI gives
+-0.74 dBm at tt, -3.28 dBm at ss_cold and +2.69 dBm at ff_hot.

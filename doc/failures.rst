@@ -369,15 +369,43 @@ and the swing at ff_hot reads 0.359 V against 0.362 V with the sinks
 With the layout keys of all six leaves in signoff/birlo.toml, one
 ``signoff run`` on a scratch copy took 17,250 CPU-seconds, three times the
 run with two extracted leaves and almost twice the 9,000 that CI allows.
-image_rejection fell to 27.4 dB at ss_cold in sample 3, because every
-extracted finger draws its own mismatch, and the conversion gain fell
-0.5 dB at tt (11.15 dB), nearly all of it from the extracted transconductor,
-whose G_m row moves by only 1.2%. Both planted circuit faults patch the
-transconductor's schematic, which an extracted transconductor no longer
-simulates, so neither moved the gain row in that run, and they must move to
-a block that stays a schematic or become layout patches. R_F at 2.1 kohm gave the gain back
-(gain_mismatch_ff_1v62 8.54 dB, P1dB at ss_cold -12.92 dBm in the worst
-sample, conversion and compression at ff_hot and ss_cold), but was not
-kept, because the run time and the image rejection stay open. The four
-leaves stay schematics in signoff/birlo.toml, and signoff/pending lists
-them.
+The extracted netlists hold 494 MOS fingers a path against about 40
+devices in the schematics, and every bench kept the settling windows of
+the schematic design (100 ns before each measurement window). Runs from
+t = 0 showed the conversion gain settled to 0.001 dB by 25 ns and each
+compression step settled within 5 ns, so the benches now settle for 30 ns
+(20 ns and 10 ns a step in compression), read one 25 ns common period,
+save only the nodes that they read, and the start-up bench runs the 4.4 us
+schedule of the quadrature pair's. The time steps are unchanged.
+
+The conversion gain fell 0.5 dB at tt (11.15 dB), nearly all of it from the
+extracted transconductor. Every gain row keeps its margin, the least being
+gain_mismatch_ff_1v62. Both planted circuit faults patched the
+transconductor's schematic, which the rows no longer simulate, so they were
+replaced by two slips in the signal path level of circuits/birlo.spice,
+which stays a schematic (a quad gate net and the transconductor's bias pin
+order).
+
+3.9 I/Q gain mismatch from small resistors
+------------------------------------------
+
+In the same run image_rejection fell to 27.4 dB in sample 3 at every
+corner, from 0.74 dB of gain mismatch between the paths. Sample 3 was rerun
+with the kit's mismatch constants set to zero one family at a time. The
+MOS threshold mismatch moved the imbalance by under 0.01 dB, the
+res_generic_po mismatch took it from 0.67 to 0.40 dB and the res_high_po
+mismatch to 0.28 dB. R_S (res_generic_po, 2 x 1.6 um) has 6.7% of
+mismatch sigma, and R_S1, R_L and R_F were drawn at narrow widths where the
+head resistance, matched to 6.3%/sqrt(w), is a large part of the value. R_S
+is now 13 x 10.65 um, R_S1 and R_L 5.73 um wide and R_F 2.85 um wide, each
+at its old value. In the next sign-off run sample 3 had 0.11 dB of
+imbalance (43.8 dB at tt), and the worst of 24 samples was 41.6 dB. The
+if_amplifier grew 11 um in width and 9 um in height for it.
+
+3.10 Q path settling in the quadrature benches
+----------------------------------------------
+
+The Q LO started at its 90 degree phase, so the operating point held
+0.4 V of LO offset across the Q coupling caps, and the Q gain took 50 ns
+to settle where the I gain took 25 ns. The Q sources now start late by
+3/4 and 1/4 of an LO period at zero, so that both paths settle alike.

@@ -35,7 +35,12 @@ def draw():
     width = Row.span(len(gates), 500)
     tails = [Row(sheet, stage2.left - 1000 - width, base + 2000, 4000, 500, [(strips, gates)], {"nif": "top"}),
              Row(sheet, stage2.right + 1000, base + 2000, 4000, 500, [(strips, gates)], {"nif": "top"})]
-    inner_left, inner_right = tails[0].left - 600, tails[1].right + 600
+    inner_right = tails[1].right + 600
+
+    # the middle banks set the width, the wide R_S1 and R_F above all
+    middle = (Bank.span(5730, 4) + 400 + Row.span(20, 500) + 800 + Bank.span(1410, 4) - TAP
+              + Bank.span(2850, 4))
+    inner_left = min(tails[0].left - 600, inner_right - middle)
 
     # tail2 band through all three rows, vss bands out to the ring
     tail2_band = (base + 3150, base + 4850)
@@ -64,16 +69,16 @@ def draw():
     # R_S1, tail 1, R_1 and R_F
     # ------------------------------------------------------------------
     # R_F, the tallest bank, sets the height
-    ceiling = floor + 700 + 7500 + 2 * HEAD + 700
+    ceiling = floor + 700 + 16350 + 2 * HEAD + 700
     span = (floor, ceiling)
     # R_S1's lower ends sit level with the tail1 track
     nets = [None, ("tail1", "s1p"), ("tail1", "s1n"), None]
-    degeneration = Bank(sheet, inner_left, floor + ROW_RISE - 100, 2850, 1100, nets, span)
+    degeneration = Bank(sheet, inner_left, floor + ROW_RISE - 100, 5730, 3455, nets, span)
     strips = ["vss"] * 2 + ["tail1", "vss"] * 9 + ["vss"]
     gates = gates_between(strips, {"tail1": "nif"})
     tail1 = Row(sheet, degeneration.right + 400, floor + ROW_RISE, 4000, 500, [(strips, gates)], {"nif": "bottom"})
     nets = [None, ("fbp", "outp"), ("fbn", "outn"), None]
-    feedback = Bank(sheet, inner_right - Bank.span(1410, 4), floor + 700, 1410, 7500, nets, span)
+    feedback = Bank(sheet, inner_right - Bank.span(2850, 4), floor + 700, 2850, 16350, nets, span)
     nets = [None, ("vdd", "d1p"), ("vdd", "d1n"), None]
     first_loads = Bank(sheet, feedback.left + TAP - Bank.span(1410, 4), floor + 700, 1410, 4200, nets, span)
 
@@ -117,10 +122,14 @@ def draw():
     stage1 = Row(sheet, -width // 2, floor + ROW_RISE, 4000, 500, groups, {"inp": "top", "inn": "bottom"}, lvt=True)
     stage1.tracks(stage1.even_bands(["d1p", "s1p", "s1n", "d1n"]))
 
-    # R_S1 and R_1 up to the stage 1 tracks
+    # R_S1 and R_1 up to the stage 1 tracks, which reach out to the wide R_S1
     for bank, nets in [(degeneration, ["s1p", "s1n"]), (first_loads, ["d1p", "d1n"])]:
         for index, net in zip([1, 2], nets):
-            climb(bank.heads(index)[1], bank.centre(index), stage1.track[net][0])
+            band = stage1.track[net][0]
+            x = bank.centre(index)
+            if x < stage1.left:
+                sheet.box("m2", x - WIRE // 2, band[0], stage1.left + WIRE, band[1])
+            climb(bank.heads(index)[1], x, band)
     channel_floor = stage1.top() + 600 + TAP
     tap_strip(sheet, inner_left, channel_floor - TAP, inner_right, channel_floor)
 
@@ -143,7 +152,7 @@ def draw():
     ceiling = summit + 700
     span = (lines["outn"][1] + 600, ceiling)
     nets = [None, ("inp", "vdd"), ("inn", "vdd"), None]
-    mixer_loads = Bank(sheet, inner_left, summit - 1800 - 2 * HEAD, 2850, 1800, nets, span)
+    mixer_loads = Bank(sheet, inner_left, summit - 4865 - 2 * HEAD, 5730, 4865, nets, span)
     plates = mim_pair(sheet, -(2 * 8000 + 1200) // 2, capacitor_bottom, 8000)
     nets = [None, ("outp", "vdd"), ("outn", "vdd"), None]
     second_loads = Bank(sheet, inner_right - Bank.span(2850, 4), summit - 3600 - 2 * HEAD, 2850, 3600, nets, span)
@@ -163,8 +172,8 @@ def draw():
         for index, net in zip([1, 2], nets):
             climb(bank.heads(index)[end], bank.centre(index), lines[net])
 
-    # vdd from the cap plate down to the R_1 ends
-    x = plates[1][2] + 395 - WIRE // 2
+    # vdd from the cap plate down to the R_1 ends, over the left dummy
+    x = first_loads.centre(0)
     x0, y0, _, y1 = first_loads.heads(1)[0]
     x1 = first_loads.heads(2)[0][2]
     sheet.box("m2", x - WIRE // 2, y0, x1, y1)

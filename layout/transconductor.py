@@ -47,7 +47,7 @@ def draw():
     # R_S, matched between dummies
     # ------------------------------------------------------------------
     nets = [None, ("tail", "sp"), ("tail", "sn"), None]
-    degeneration = GenericBank(sheet, -(4 * 2000 + 3 * 500) // 2, lower_tie + TAP + 500, 2000, 1600, nets,
+    degeneration = GenericBank(sheet, -(4 * 13000 + 3 * 500) // 2, lower_tie + TAP + 500, 13000, 10650, nets,
                                lower_tie + TAP)
 
     # both lower ends on one m1 bar, down to the tail track at the axis

@@ -2,8 +2,8 @@
 
 Birlo is a 2.4 GHz double-balanced downconversion mixer hard macro on SKY130
 for a duty-cycled receiver. It converts 2.44 GHz RF to a 40 MHz IF with
-11.67 dB of conversion gain at tt (CI run of section 1, drawn core
-extracted), runs from one 1.8 V supply, and has a power-down pin with a
+11.15 dB of conversion gain at tt (CI run of section 1, all six leaf
+cells extracted), runs from one 1.8 V supply, and has a power-down pin with a
 bounded wake-up. birlo_iq is a second macro for image rejection: two signal
 paths on one RF input, one input termination and one bias generator, driven
 by an I and a Q LO. The datasheet is kept in doc/.
@@ -31,55 +31,53 @@ process and temperature, and a V/R current biases the IF stages.
 The table below gives the figures of each locked row at the three corners,
 from `signoff run signoff/birlo.toml` in the whole .ci/run on a fresh clone
 of section 5.
-lo_quad and if_amplifier are simulated from their drawn layouts, extracted
-by Magic with capacitance only. The transconductor, lo_input,
-output_buffer, bias_generator and the levels of birlo.spice and
-birlo_iq.spice are simulated from their schematics, with estimated wire
-loads. signoff's own table marks these rows "on the schematic", because part
-of each netlist is schematic. The noise figure is a .noise estimate with the
+All six leaf cells are simulated from their drawn layouts, extracted by
+Magic with capacitance only. The levels of birlo.spice and birlo_iq.spice
+(R_T and the wires between the blocks) are schematics with estimated wire
+loads until the macro is assembled. The noise figure is a .noise estimate with the
 quad held in each switching state, so it leaves out noise folded from the LO
 harmonics. The model rows come from the Verilog-A model, fitted at each
 corner from block runs of the same netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain, woken from power-down (dB) | >= 8 | 11.69 | 11.55 | 10.70 |
-| Conversion gain (dB) | >= 8 | 11.67 | 11.53 | 10.68 |
-| IF -3 dB bandwidth (MHz) | >= 150 | 428 | 374 | 484 |
-| Input P1dB (dBm) | >= -15 | -9.90 | -12.97 | -7.39 |
-| DSB noise figure estimate (dB) | <= 15, tt | 14.31 | | |
+| Conversion gain, woken from power-down (dB) | >= 8 | 11.17 | 11.08 | 10.25 |
+| Conversion gain (dB) | >= 8 | 11.15 | 11.07 | 10.23 |
+| IF -3 dB bandwidth (MHz) | >= 150 | 416 | 352 | 474 |
+| Input P1dB (dBm) | >= -15 | -9.84 | -12.55 | -7.15 |
+| DSB noise figure estimate (dB) | <= 15, tt | 14.65 | | |
 | Power (mW) | <= 16, tt | 14.16 | | |
-| Power-down current (uA) | <= 2, ff_hot | | | 0.249 |
-| Wake-up to within 1 dB (ns) | <= 200 | 27.5 | 51.0 | 37.0 |
-| Slowest bias start-up (ns) | <= 200 | 73.2 | 99.0 | 58.2 |
-| Cherry-Hooper phase margin (deg) | >= 45 | 93.7 | 90.4 | 99.1 |
-| Model against transistor gain (dB, model) | <= 0.5 | 0.013 | 0.010 | 0.015 |
-| IIP3 (dBm, model, stretch) | >= 0 | -0.50 | -4.03 | 2.79 |
+| Power-down current (uA) | <= 2, ff_hot | | | 0.258 |
+| Wake-up to within 1 dB (ns) | <= 200 | 32.5 | 38.0 | 43.5 |
+| Slowest bias start-up (ns) | <= 200 | 90.6 | 118.4 | 75.8 |
+| Cherry-Hooper phase margin (deg) | >= 45 | 93.5 | 90.1 | 98.8 |
+| Model against transistor gain (dB, model) | <= 0.5 | 0.016 | 0.004 | 0.017 |
+| IIP3 (dBm, model, stretch) | >= 0 | -0.93 | -3.20 | 2.80 |
 
 The mismatch rows run 8 fixed-seed samples at tt. The conversion gain spans
-11.29 to 11.88 dB and P1dB -10.10 to -9.22 dBm. The stretch row IIP3 is
+10.91 to 11.28 dB and P1dB -9.88 to -9.67 dBm. The stretch row IIP3 is
 printed and gates nothing. It is missed at tt and ss_cold. The model now
 carries a cubic term for the IF amplifier and buffer as well as the
 transconductor's, and the model bench runs the transistor two-tone itself,
-which gives -0.35, -3.99 and +2.64 dBm at tt, ss_cold and ff_hot.
+which gives -0.74, -3.28 and +2.69 dBm at tt, ss_cold and ff_hot.
 
 The project keeps rows of its own, from the design review and the
 quadrature pair. Their figures, from the same run, are listed below.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Model against transistor two-tone IIP3 (dB, model) | <= 1 | 0.15 at tt, 0.04 at ss_cold, 0.15 at ff_hot |
-| Conversion gain at ff, 85 C, 1.62 V (dB) | >= 8 | 8.86 |
-| Conversion gain there, 8 mismatch samples (dB) | >= 8 | 8.40 to 8.91 |
-| Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | >= 50 | 83.5 |
-| Worst V_DS - V_DSsat at -13 dBm (mV) | >= 50 | 59.3 at ss_cold, 100.9 at ff_hot |
-| P1dB at ss_cold, 8 mismatch samples (dBm) | >= -13.5 | -13.13 to -12.31 |
-| Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | >= 30 | 32.1 to 73.8 at tt, 31.4 to 55.1 at ss_cold, 32.5 to 70.5 at ff_hot |
-| birlo_iq wake-up, slower path (ns) | <= 200 | 32.5 at tt, 55.5 at ss_cold, 39.0 at ff_hot |
-| birlo_iq bias start-up after a supply ramp (ns) | <= 200 | 101.1 at tt, 141.0 at ss_cold, 76.5 at ff_hot |
-| birlo_iq DSB noise figure estimate, each path, tt (dB) | <= 15 | 14.44 and 14.44 |
-| Supply current with pd left open from vdd/2, ff_hot (uA) | <= 2 | 0.260 |
-| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | <= 1.98 | 1.28 awake, 0.40 powered down |
+| Model against transistor two-tone IIP3 (dB, model) | <= 1 | 0.20 at tt, 0.08 at ss_cold, 0.11 at ff_hot |
+| Conversion gain at ff, 85 C, 1.62 V (dB) | >= 8 | 8.36 |
+| Conversion gain there, 8 mismatch samples (dB) | >= 8 | 8.31 to 8.37 |
+| Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | >= 50 | 81.1 |
+| Worst V_DS - V_DSsat at -13 dBm (mV) | >= 50 | 58.0 at ss_cold, 98.1 at ff_hot |
+| P1dB at ss_cold, 8 mismatch samples (dBm) | >= -13.5 | -12.58 to -12.37 |
+| Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | >= 30 | 42.4 to 52.7 at tt, 41.6 to 52.5 at ss_cold, 43.1 to 66.9 at ff_hot |
+| birlo_iq wake-up, slower path (ns) | <= 200 | 35.0 at tt, 48.5 at ss_cold, 46.0 at ff_hot |
+| birlo_iq bias start-up after a supply ramp (ns) | <= 200 | 120.5 at tt, 162.4 at ss_cold, 96.2 at ff_hot |
+| birlo_iq DSB noise figure estimate, each path, tt (dB) | <= 15 | 14.80 and 14.80 |
+| Supply current with pd left open from vdd/2, ff_hot (uA) | <= 2 | 0.321 |
+| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | <= 1.98 | 1.46 awake, 0.41 powered down |
 | res_high_po and res_generic_po noise against 4kT/R | 0.98 to 1.02 | 1.00 and 1.00 |
 
 The gate of the quad reaches about 2.3 V above the substrate at ff_hot while
@@ -91,16 +89,15 @@ on that cell, simulated from its extracted netlist. All six show zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match
 and a passing LEF abstract in the same CI run. The planted layout and
 schematic faults of lo_quad, the open follower body of output_buffer and
-the mirror slip of bias_generator are caught by LVS. Only lo_quad and
-if_amplifier are extracted in the rows of signoff/birlo.toml so far
-(section 6).
+the mirror slip of bias_generator are caught by LVS. All six are extracted
+in every row of signoff/birlo.toml.
 
 | Cell | Size (um) | Row | Limit | Worst of tt, ss_cold, ff_hot |
 |---|---|---|---|---|
 | lo_quad | 23.7 x 7.4 | Switch on-resistance at the LO peak (ohm) | <= 50 | 40.4 |
-| if_amplifier | 57.4 x 56.3 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 57.3 |
+| if_amplifier | 68.3 x 65.2 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 57.3 |
 | if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 391 |
-| transconductor | 76.9 x 59.3 | Differential G_m at 2.44 GHz (mS) | >= 6 | 6.39 |
+| transconductor | 76.9 x 68.4 | Differential G_m at 2.44 GHz (mS) | >= 6 | 6.39 |
 | lo_input | 61.0 x 48.9 | LO peak at the quad gates, one side (V) | >= 0.35 | 0.359 |
 | output_buffer | 68.0 x 22.7 | Gain into 2 pF at 40 MHz (dB) | >= -0.5 | -0.20 |
 | output_buffer | | -3 dB bandwidth of that gain (MHz) | >= 450 | 505 |
@@ -110,8 +107,9 @@ if_amplifier are extracted in the rows of signoff/birlo.toml so far
 The crossings of the specification's ranges (ss at -40 C and ff at 85 C,
 each at both supplies and with both passive corners) and the mismatch runs
 at ss_cold and at ff, 85 C, 1.62 V are run by `make crossings` outside CI.
-The design review, section 2, gives every figure of the run on the final
-design. The specification asks for no logic, so the project has no OpenROAD
+The design review, section 2, gives their figures. They come from the
+design before all six leaves were extracted in the rows and are not yet
+rerun. The specification asks for no logic, so the project has no OpenROAD
 flow. The pd path is transistors inside bias_generator.
 
 ![lo_quad](doc/figures/lo_quad.png)
@@ -208,21 +206,14 @@ in parallel.
 
 ## 6. Open rows
 
-No row of the sign-off stands unmet. The 32-sample record of the image
-rejection outside CI (`make image-rejection`) has one sample of 32 under
-30 dB at tt (28.83 dB) and at ss_cold (28.86 dB), from the gain mismatch of
-the two paths' own devices. The stretch row IIP3 on the model is missed at
-tt (-0.50 dBm) and ss_cold (-4.03 dBm) and gates nothing. The model follows
-the transistors' own two-tone IIP3 within 0.15 dB, so the miss is the
-circuit's.
+No row of the sign-off stands unmet. The stretch row IIP3 on the model is
+missed at tt (-0.93 dBm) and ss_cold (-3.20 dBm) and gates nothing. The
+model follows the transistors' own two-tone IIP3 within 0.20 dB, so the
+miss is the circuit's.
 
-The transconductor, lo_input, output_buffer and bias_generator are drawn
-and signed off in their own configurations, but signoff/birlo.toml still
-simulates them from their schematics with estimated wire loads. One
-`signoff run signoff/birlo.toml` with all six leaves extracted, on a scratch
-copy, took 17,250 CPU-seconds against the 9,000 that CI allows, its
-image_rejection row fell to 27.4 dB at ss_cold in sample 3, and the
-extracted transconductor took 0.5 dB of conversion gain. Those rows stay
-open until the benches are leaner and the gain is recovered. birlo and
-birlo_iq have no assembled layout, so the wires between blocks are
-estimated. signoff/pending lists each of these under a key of its own.
+birlo and birlo_iq have no assembled layout, so R_T and the wires between
+blocks are estimated. The crossings are not yet rerun on the six extracted
+leaves. signoff/pending lists each of these under a key of its own. The
+32-sample record of the image rejection on the current design has no sample
+under 30 dB (41.4 dB worst at tt, 41.3 dB at ss_cold, design review
+section 2.4).
