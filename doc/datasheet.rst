@@ -92,9 +92,8 @@ and its worst value over the slow corner (ss, 1.62 V, -40 C, res and cap
 high) and the fast corner (ff, 1.98 V, 85 C, res and cap low). The figures
 come from ``signoff run signoff/birlo.toml`` in a whole CI run on a fresh
 clone,
-with lo_quad and if_amplifier simulated from their drawn layouts, extracted
-with capacitance only, and the other blocks from their schematics with
-estimated wire loads.
+with all six leaf cells simulated from their drawn layouts, extracted with
+capacitance only, and estimated loads for R_T and the wires between them.
 
 .. list-table::
    :header-rows: 1
@@ -106,27 +105,27 @@ estimated wire loads.
      - Where
    * - Conversion gain (dB)
      - at least 8
-     - 11.67
-     - 10.68
+     - 11.15
+     - 10.23
      - ff
    * - Conversion gain after wake-up (dB)
      - at least 8
-     - 11.69
-     - 10.70
+     - 11.17
+     - 10.25
      - ff
    * - IF -3 dB bandwidth (MHz)
      - at least 150
-     - 428
-     - 374
+     - 416
+     - 352
      - ss
    * - Input P1dB (dBm)
      - at least -15
-     - -9.90
-     - -12.97
+     - -9.84
+     - -12.55
      - ss
    * - DSB noise figure, .noise estimate (dB)
      - at most 15, tt
-     - 14.31
+     - 14.65
      -
      -
    * - Power (mW)
@@ -137,22 +136,22 @@ estimated wire loads.
    * - Power-down current (uA)
      - at most 2, ff
      -
-     - 0.249
+     - 0.258
      - ff
    * - Wake-up to within 1 dB of final gain (ns)
      - at most 200
-     - 27.5
-     - 51.0
-     - ss
+     - 32.5
+     - 43.5
+     - ff
    * - Slowest bias start-up (ns)
      - at most 200
-     - 73.2
-     - 99.0
+     - 90.6
+     - 118.4
      - ss
    * - Cherry-Hooper loop phase margin (deg)
      - at least 45
-     - 93.7
-     - 90.4
+     - 93.5
+     - 90.1
      - ss
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
@@ -231,47 +230,49 @@ fit.
      - ss
      - ff
    * - Model
-     - -0.50
-     - -4.03
-     - 2.79
+     - -0.93
+     - -3.20
+     - 2.80
    * - Transistors
-     - -0.35
-     - -3.99
-     - 2.64
+     - -0.74
+     - -3.28
+     - 2.69
    * - Difference, at most 1 dB
-     - 0.15
-     - 0.04
-     - 0.15
+     - 0.20
+     - 0.08
+     - 0.11
    * - gm pair, from the fit
-     - 2.45
-     - -2.02
-     - 6.55
+     - 1.28
+     - -1.06
+     - 6.04
    * - IF chain, from the fit
-     - 2.59
-     - 0.31
-     - 5.23
+     - 3.09
+     - 0.87
+     - 5.63
 
 The IF chain's intercept was 2 dB below the gm pair's at tt and level with
 it at ss before the IF chain was resized for P1dB at ss (lower mixer loads,
-2.4 mA in stage 2 and wider followers). It now lies level with the gm pair's
-at tt and 2.3 dB above it at ss, where the gm pair sets the figure. The
-model adds the two third-order terms in phase, while in the transistors at
-tt the gm pair's products lie off those of the IF chain, and there the model
-reads 0.15 dB low. The stretch row of at least 0 dBm on the model is met at
+2.4 mA in stage 2 and wider followers). It now lies 1.8 dB above the gm
+pair's at tt and 1.9 dB above it at ss, where the gm pair sets the figure.
+The model adds the two third-order terms in phase, while in the transistors
+at tt the gm pair's products lie off those of the IF chain, and there the
+model reads 0.20 dB low. The stretch row of at least 0 dBm on the model is met at
 ff only.
 
 6. Crossings and mismatch
 =========================
 
-The figures below come from runs outside CI on the same netlists
-(``make crossings``, design review section 2) and from the mismatch rows of
-the CI run. Over ss at -40 C and ff at 85 C, at both supplies and with both
-passive corners, the gain spans 8.86 to 13.36 dB, P1dB -12.97 to -7.39 dBm
-and the IF bandwidth 321 to 589 MHz. About 1.8 dB of the gain spread comes
-from the supply, because the IF currents follow it. Eight fixed-seed
-mismatch samples give a conversion gain of 11.29 to 11.88 dB and a P1dB of
--10.10 to -9.22 dBm at tt, a gain of 11.08 to 11.84 dB and a P1dB of -13.13
-to -12.31 dBm at ss, and a gain of 8.40 to 8.91 dB at ff, 85 C, 1.62 V.
+The crossings come from a run outside CI (``make crossings``, design review
+section 2.2) on the earlier design, with lo_quad and if_amplifier extracted
+and the other leaves as schematics, before the gain-setting resistors were
+widened. They are not yet rerun. Over ss at -40 C and ff at 85 C, at both
+supplies and with both passive corners, that run gave a gain of 8.86 to
+13.36 dB, a P1dB of -12.97 to -7.39 dBm and an IF bandwidth of 321 to
+589 MHz. About 1.8 dB of the gain spread comes from the supply, because the
+IF currents follow it. On the current design the mismatch rows of the CI
+run give a conversion gain of 10.91 to 11.28 dB and a P1dB of -9.88 to
+-9.67 dBm at tt in eight fixed-seed samples, a P1dB of -12.58 to
+-12.37 dBm at ss, and a gain of 8.31 to 8.37 dB at ff, 85 C, 1.62 V.
 
 7. Quadrature pair
 ==================
@@ -318,29 +319,29 @@ below gives the pair's figures from the CI run of section 4.
      - ff
    * - Image rejection, 8 samples (dB)
      - at least 30
-     - 32.1 to 73.8
-     - 31.4 to 55.1
-     - 32.5 to 70.5
+     - 42.4 to 52.7
+     - 41.6 to 52.5
+     - 43.1 to 66.9
    * - Wake-up of the slower path (ns)
      - at most 200
-     - 32.5
-     - 55.5
-     - 39.0
+     - 35.0
+     - 48.5
+     - 46.0
    * - Bias start-up after a supply ramp (ns)
      - at most 200
-     - 101
-     - 141
-     - 76
+     - 120
+     - 162
+     - 96
    * - DSB noise figure estimate of each path (dB)
      - at most 15
-     - 14.44
+     - 14.80
      -
      -
 
 Thirty-two samples at tt and at ss (``make image-rejection``, design review
-section 2.4) reach down to 28.8 and 28.9 dB, one sample at each corner under
-30 dB. The remaining imbalance is each path's own gain mismatch (0.63 dB in
-that sample), with phase errors under 0.8 degree. The I and Q
+section 2.4) reach down to 41.4 and 41.3 dB, with gain imbalances under
+0.15 dB and phase errors under 0.6 degree. The wide degeneration, mixer
+load and feedback resistors of each path hold its gain to the other's. The I and Q
 LO routes must be matched in the assembly, because any skew between them
 adds phase error.
 
@@ -365,7 +366,7 @@ against the load.
 
 The pd pin powers the macro down when high and has a weak pull-up, so an
 open pin powers it down too. Wake-up from power-down to within 1 dB of the
-final gain takes at most 51 ns, and 56 ns for both paths of birlo_iq.
+final gain takes at most 43.5 ns, and 48.5 ns for both paths of birlo_iq.
 
 9. Curves
 =========

@@ -130,7 +130,7 @@ power) once at the typical corner, with no mismatch or crossing runs:
 
     make conversion
 
-On a fresh clone it took 45 s (one ngspice run, and under a second for the
+On a fresh clone it took 44 s (one ngspice run, and under a second for the
 layout). `CORNER=ss_cold` or `CORNER=ff_hot` runs it at another corner. The
 tests run the measurement tests and then `signoff run` on every
 configuration in signoff/:
@@ -176,33 +176,35 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 
 ## 5. CI run times
 
-A whole .ci/run on a fresh clone of main at deb04ab, alone on the machine
-with 8 cores, took 11.5 minutes of wall time and 4,933 CPU-seconds (4,891 s
-user and 43 s system). The CPU time must stay under 9,000 s, so that CI
-lands within its 120 minutes on a machine with 2 cores. It spent 22 s on
-the measurement tests, 583 s on the spec check of signoff/birlo.toml, 51 s
-on its two planted faults, and under 20 s on each drawn cell's
-configuration (DRC, LVS, extraction, LEF, its own bench and its faults).
-The table below gives the wall time of each bench run of signoff/birlo.toml
-in that run, read from the file times of its run folder, with up to 8 runs
-in parallel.
+A whole .ci/run on a fresh clone of main at 766f488, alone on the machine
+with 8 cores, took 15.4 minutes of wall time and 6,556 CPU-seconds (6,497 s
+user and 58 s system), with all six leaves extracted in every row. The CPU
+time must stay under 9,000 s, so that CI lands within its 120 minutes on a
+machine with 2 cores. It spent 23 s on the measurement tests, 815 s on the
+spec check of signoff/birlo.toml, 49 s on its two planted faults, and under
+20 s on each drawn cell's configuration (DRC, LVS, extraction, LEF, its own
+bench and its faults). The benches settle for 30 ns before a 25 ns
+measurement window and save only the nodes that they read, which paid for
+the extracted netlists (failures, section 3.8). The table below gives the
+wall time of each bench run of signoff/birlo.toml in that run, read from
+the file times of its run folder, with up to 8 runs in parallel.
 
 | Bench | Runs | Wall time per run (s) |
 |---|---|---|
-| conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 41 to 50 |
-| compression | 3 corners, 8 mismatch samples at tt and at ss_cold | 51 to 59 |
-| bandwidth | 3 corners | 87 to 90 |
-| function | 3 corners | 75 to 77 |
-| function_iq | 3 corners | 78 to 81 |
-| noise | tt | 48 |
-| noise_iq | tt | 43 |
-| powerdown | ff_hot | 68 |
-| startup | 3 corners | 36 to 39 |
-| startup_iq | 3 corners | 47 to 52 |
-| stability | 3 corners | 1 to 2 |
-| headroom | ss_cold, ff_hot, ff 1.62 V | 42 to 46 |
-| quadrature | 3 corners, 8 mismatch samples each | 36 to 49 |
-| model | 3 corners | 116 to 119 |
+| conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 35 to 63 |
+| compression | 3 corners, 8 mismatch samples at tt and at ss_cold | 77 to 99 |
+| bandwidth | 3 corners | 175 to 182 |
+| function | 3 corners | 98 to 106 |
+| function_iq | 3 corners | 103 to 109 |
+| noise | tt | 42 |
+| noise_iq | tt | 44 |
+| powerdown | ff_hot | 194 |
+| startup | 3 corners | 60 to 61 |
+| startup_iq | 3 corners | 101 to 114 |
+| stability | 3 corners | 2 to 4 |
+| headroom | ss_cold, ff_hot, ff 1.62 V | 42 to 44 |
+| quadrature | 3 corners, 8 mismatch samples each | 35 to 44 |
+| model | 3 corners | 233 to 242 |
 
 ## 6. Open rows
 
