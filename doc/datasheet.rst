@@ -373,8 +373,7 @@ final gain takes at most 43.5 ns, and 48.5 ns for both paths of birlo_iq.
 
 The curves below are made by ``make plots`` (doc/plots.py), which runs
 ``signoff sim`` with no mismatch into build/plots and names the runs in
-each figure. lo_quad and if_amplifier are extracted and the other blocks
-schematics.
+each figure. All six leaf cells are extracted.
 
 .. figure:: figures/gain_if.png
 

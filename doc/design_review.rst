@@ -370,21 +370,13 @@ and 580 MHz) were compared.
 2.2 Crossings
 -------------
 
-The crossings below were run before the six leaves were extracted in the
-rows and before R_S, R_S1, R_L and R_F were widened. They have not been
-rerun on the current design, and signoff/pending keeps the item open.
-
 Each block's shortest bench was run once at the crossings of the
-specification's ranges by ``make crossings`` on the final design of the
-quadrature and cold-corner work (main at 4ae6ac6, whose circuits are those
-of the CI run of the README), with lo_quad and if_amplifier extracted and the other blocks
-as schematics. The target's configuration (signoff/crossings) adds two
-corners to the locked three, ss at -40 C with res and cap low and ff at
-85 C with res and cap high, and each corner runs at 1.62 and 1.98 V. No
-mismatch is applied in these runs. The first run on that design read
--9.1 mV of saturation margin at ff, 85 C, 1.98 V with res and cap high,
-which R_1 now mends (design failures, section 1.16). The table below gives
-the run after the mend. Every figure meets its limit.
+specification's ranges by ``make crossings`` on main at 766f488, the design
+of the CI run of the README, with all six leaves extracted. The target's
+configuration (signoff/crossings) adds two corners to the locked three, ss
+at -40 C with res and cap low and ff at 85 C with res and cap high, and
+each corner runs at 1.62 and 1.98 V. No mismatch is applied in these runs.
+The table below gives the figures. Every figure meets its limit.
 
 .. list-table::
    :header-rows: 1
@@ -399,78 +391,82 @@ the run after the mend. Every figure meets its limit.
      - Start-up (ns)
    * - ss, -40 C, high
      - 1.62
-     - 11.53
-     - -12.97
-     - 59.3
-     - 374
-     - 90.4
-     - 99.2
+     - 11.07
+     - -12.55
+     - 58.0
+     - 352
+     - 90.1
+     - 118.4
    * - ss, -40 C, high
      - 1.98
-     - 13.36
-     - -11.69
-     - 66.8
-     - 470
-     - 83.0
-     - 80.3
+     - 12.85
+     - -11.52
+     - 65.2
+     - 443
+     - 82.8
+     - 94.4
    * - ss, -40 C, low
      - 1.62
-     - 10.56
-     - -11.09
-     - 71.9
-     - 462
-     - 96.7
-     - 128.8
+     - 10.04
+     - -10.99
+     - 70.0
+     - 443
+     - 96.4
+     - 102.2
    * - ss, -40 C, low
      - 1.98
-     - 12.47
-     - -9.12
-     - 80.9
-     - 589
-     - 88.2
-     - 57.2
+     - 12.03
+     - -9.32
+     - 78.9
+     - 570
+     - 88.0
+     - 73.9
    * - ff, 85 C, low
      - 1.62
-     - 8.86
-     - -8.62
-     - 83.5
-     - 389
-     - 107.0
-     - 74.2
+     - 8.36
+     - -8.42
+     - 81.1
+     - 382
+     - 106.8
+     - 98.0
    * - ff, 85 C, low
      - 1.98
-     - 10.68
-     - -7.39
-     - 100.9
-     - 484
-     - 99.1
-     - 58.3
+     - 10.23
+     - -7.15
+     - 98.1
+     - 474
+     - 98.8
+     - 75.8
    * - ff, 85 C, high
      - 1.62
-     - 10.59
-     - -10.85
-     - 66.6
-     - 321
-     - 99.5
-     - 92.5
+     - 9.88
+     - -10.61
+     - 63.7
+     - 314
+     - 99.4
+     - 111.8
    * - ff, 85 C, high
      - 1.98
-     - 12.20
-     - -9.78
-     - 65.7
-     - 395
-     - 92.9
-     - 76.0
+     - 11.58
+     - -9.58
+     - 72.8
+     - 387
+     - 92.6
+     - 90.0
 
-The gain spans 8.86 to 13.36 dB over these crossings, and about 1.8 dB of
+The gain spans 8.36 to 12.85 dB over these crossings, and about 1.8 dB of
 that comes from the supply, because the IF currents follow it. The ff,
 85 C, 1.62 V case is kept as rows of signoff/birlo.toml (gain_ff_1v62,
 gain_mismatch_ff_1v62 and headroom_ff_1v62). The wake-up of birlo_iq from
-power-down at ss, -40 C, 1.62 V (function_iq) reads 55.5 ns with res and
-cap high and 131.5 ns with res and cap low, and the single macro's start-up
-reads 128.8 ns there. The wake boost pulse is timed by a res_high_po and a
-MIM, so it is shortest with res and cap low. That case meets its limit and
-was not analysed further.
+power-down at ss, -40 C, 1.62 V (function_iq) reads 48.5 ns with res and
+cap high and 83.0 ns with res and cap low. The wake boost pulse is timed by
+a res_high_po and a MIM, so it is shortest with res and cap low. That case
+meets its limit and was not analysed further.
+
+The run before this one, on the design with lo_quad and if_amplifier
+extracted and the other leaves as schematics, first read -9.1 mV of
+saturation margin at ff, 85 C, 1.98 V with res and cap high, which R_1
+mends (design failures, section 1.16).
 
 2.3 Mismatch away from typical
 ------------------------------

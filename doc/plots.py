@@ -53,17 +53,18 @@ def load_config():
         return tomllib.load(stream)
 
 
-def post_options(config, bench):
-    """Options of the measure.BENCH command in the bench's post, as lists of strings."""
+def post_options(config, bench, module=None):
+    """Options of the measure.MODULE command in the bench's post, as lists of strings."""
+    module = module or bench
     posts = [entry.get("post", "") for entry in config.get("bench", []) if entry["name"] == bench]
     if not posts:
         raise PlotError(f"{CONFIG} has no bench '{bench}'")
     for command in posts[0].split("&&"):
         tokens = shlex.split(command)
-        if f"measure.{bench}" not in tokens:
+        if f"measure.{module}" not in tokens:
             continue
         options = {}
-        index = tokens.index(f"measure.{bench}") + 1
+        index = tokens.index(f"measure.{module}") + 1
         while index < len(tokens):
             name, equals, value = tokens[index].partition("=")
             if not equals:
@@ -72,7 +73,7 @@ def post_options(config, bench):
             options.setdefault(name, []).append(value)
             index += 1
         return options
-    raise PlotError(f"the post of bench '{bench}' does not run measure.{bench}")
+    raise PlotError(f"the post of bench '{bench}' does not run measure.{module}")
 
 
 def option(options, name):
@@ -366,7 +367,7 @@ def wake_up(config, run, view):
 
 
 def gain_against_supply(config, runs, view):
-    options = post_options(config, "conversion")
+    options = post_options(config, "conversion_once", "conversion")
     rf_hz = one_number(options, "--rf-hz")
     if_hz = one_number(options, "--if-hz")
     start = one_number(options, "--start-ns") * 1e-9
@@ -390,7 +391,7 @@ def gain_against_supply(config, runs, view):
     axes.set_ylabel("Conversion gain (dB)", fontsize=9)
     supplies = ",".join(f"{vdd:.2f}".replace(".", "v") for vdd in SUPPLIES)
     caption = (f"Conversion bench, -30 dBm at 2.44 GHz, LO 2.40 GHz, process and temperature "
-               f"of each corner. {view}. Runs {RUNS}/conversion_{{{','.join(CORNERS)}}}"
+               f"of each corner. {view}. Runs {RUNS}/conversion_once_{{{','.join(CORNERS)}}}"
                f"_{{{supplies}}}.")
     return save(figure, axes, "gain_supply.png", caption)
 
@@ -411,8 +412,9 @@ def main(argv=None):
     try:
         config = load_config()
         drawn, view = views(config)
-        for bench in ["bandwidth", "compression", "two_tone", "function", "conversion"]:
+        for bench in ["bandwidth", "compression", "two_tone", "function"]:
             post_options(config, bench)
+        post_options(config, "conversion_once", "conversion")
 
         # Old pictures go first, so that a failed run leaves none behind.
         (ROOT / FIGURES).mkdir(parents=True, exist_ok=True)
@@ -423,7 +425,7 @@ def main(argv=None):
         single = Run("compression", "tt")
         tones = Run("two_tone", "tt")
         woken = Run("function", "tt")
-        supply = [Run("conversion", corner, vdd) for corner in CORNERS for vdd in SUPPLIES]
+        supply = [Run("conversion_once", corner, vdd) for corner in CORNERS for vdd in SUPPLIES]
         start_all([tones] + wide + [woken, single] + supply, options.signoff, drawn,
                   options.jobs, options.reuse)
 
