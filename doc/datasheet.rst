@@ -263,12 +263,10 @@ ff only.
 =========================
 
 The crossings come from a run outside CI (``make crossings``, design review
-section 2.2) on the earlier design, with lo_quad and if_amplifier extracted
-and the other leaves as schematics, before the gain-setting resistors were
-widened. They are not yet rerun. Over ss at -40 C and ff at 85 C, at both
-supplies and with both passive corners, that run gave a gain of 8.86 to
-13.36 dB, a P1dB of -12.97 to -7.39 dBm and an IF bandwidth of 321 to
-589 MHz. About 1.8 dB of the gain spread comes from the supply, because the
+section 2.2) on the design of section 4. Over ss at -40 C and ff at 85 C, at
+both supplies and with both passive corners, the gain spans 8.36 to
+12.85 dB, the P1dB -12.55 to -7.15 dBm and the IF bandwidth 314 to
+570 MHz. About 1.8 dB of the gain spread comes from the supply, because the
 IF currents follow it. On the current design the mismatch rows of the CI
 run give a conversion gain of 10.91 to 11.28 dB and a P1dB of -9.88 to
 -9.67 dBm at tt in eight fixed-seed samples, a P1dB of -12.58 to

@@ -471,13 +471,9 @@ mends (design failures, section 1.16).
 2.3 Mismatch away from typical
 ------------------------------
 
-These runs are from the same earlier design as section 2.2. On the current
-design the CI rows give 8.31 to 8.37 dB of gain at ff, 85 C, 1.62 V and
--12.58 to -12.37 dBm of P1dB at ss_cold in 8 samples.
-
-Eight fixed-seed mismatch samples were run in the same target at ss_cold
-and at the ff, 85 C, 1.62 V crossing. The figures are given below as the
-range over the samples.
+Eight fixed-seed mismatch samples were run in the same target and on the
+same design at ss_cold and at the ff, 85 C, 1.62 V crossing. The figures
+are given below as the range over the samples.
 
 .. list-table::
    :header-rows: 1
@@ -486,14 +482,14 @@ range over the samples.
      - Gain (dB)
      - P1dB (dBm)
    * - ss_cold
-     - 11.08 to 11.84
-     - -13.13 to -12.31
+     - 10.74 to 11.26
+     - -12.58 to -12.37
    * - ff, 85 C, 1.62 V
-     - 8.40 to 8.91
-     - -8.71 to -8.26
+     - 8.31 to 8.37
+     - -8.45 to -8.29
 
-The P1dB at ss_cold keeps at least 0.37 dB over the project's -13.5 dBm row
-and 1.87 dB over the specification's -15 dBm in every sample.
+The P1dB at ss_cold keeps at least 0.92 dB over the project's -13.5 dBm row
+and 2.42 dB over the specification's -15 dBm in every sample.
 
 2.4 Image rejection in 32 samples
 ---------------------------------

@@ -107,9 +107,8 @@ in every row of signoff/birlo.toml.
 The crossings of the specification's ranges (ss at -40 C and ff at 85 C,
 each at both supplies and with both passive corners) and the mismatch runs
 at ss_cold and at ff, 85 C, 1.62 V are run by `make crossings` outside CI.
-The design review, section 2, gives their figures. They come from the
-design before all six leaves were extracted in the rows and are not yet
-rerun. The specification asks for no logic, so the project has no OpenROAD
+The design review, section 2, gives their figures, on all six leaves
+extracted. The specification asks for no logic, so the project has no OpenROAD
 flow. The pd path is transistors inside bias_generator.
 
 ![lo_quad](doc/figures/lo_quad.png)
@@ -214,8 +213,9 @@ model follows the transistors' own two-tone IIP3 within 0.20 dB, so the
 miss is the circuit's.
 
 birlo and birlo_iq have no assembled layout, so R_T and the wires between
-blocks are estimated. The crossings are not yet rerun on the six extracted
-leaves. signoff/pending lists each of these under a key of its own. The
+blocks are estimated. signoff/pending lists this under a key of its own.
+Every crossing of `make crossings` on the six extracted leaves meets its
+limit (design review, section 2.2). The
 32-sample record of the image rejection on the current design has no sample
 under 30 dB (41.4 dB worst at tt, 41.3 dB at ss_cold, design review
 section 2.4).
