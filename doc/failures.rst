@@ -369,8 +369,8 @@ and the swing at ff_hot reads 0.359 V against 0.362 V with the sinks
 With the layout keys of all six leaves in signoff/birlo.toml, one
 ``signoff run`` on a scratch copy took 17,250 CPU-seconds, three times the
 run with two extracted leaves and almost twice the 9,000 that CI allows.
-The extracted netlists hold 494 MOS fingers a path against about 40
-devices in the schematics, and every bench kept the settling windows of
+The extracted netlists hold 494 MOS fingers in birlo against 55 MOS
+instances in the schematics, and every bench kept the settling windows of
 the schematic design (100 ns before each measurement window). Runs from
 t = 0 showed the conversion gain settled to 0.001 dB by 25 ns and each
 compression step settled within 5 ns, so the benches now settle for 30 ns

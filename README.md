@@ -96,8 +96,8 @@ in every row of signoff/birlo.toml.
 |---|---|---|---|---|
 | lo_quad | 23.7 x 7.4 | Switch on-resistance at the LO peak (ohm) | <= 50 | 40.4 |
 | if_amplifier | 68.3 x 65.2 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 57.3 |
-| if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 391 |
-| transconductor | 76.9 x 68.4 | Differential G_m at 2.44 GHz (mS) | >= 6 | 6.39 |
+| if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 390 |
+| transconductor | 76.9 x 68.4 | Differential G_m at 2.44 GHz (mS) | >= 6 | 6.41 |
 | lo_input | 61.0 x 48.9 | LO peak at the quad gates, one side (V) | >= 0.35 | 0.359 |
 | output_buffer | 68.0 x 22.7 | Gain into 2 pF at 40 MHz (dB) | >= -0.5 | -0.20 |
 | output_buffer | | -3 dB bandwidth of that gain (MHz) | >= 450 | 505 |
@@ -184,7 +184,13 @@ spec check of signoff/birlo.toml, 49 s on its two planted faults, and under
 20 s on each drawn cell's configuration (DRC, LVS, extraction, LEF, its own
 bench and its faults). The benches settle for 30 ns before a 25 ns
 measurement window and save only the nodes that they read, which paid for
-the extracted netlists (failures, section 3.8). The table below gives the
+the extracted netlists (failures, section 3.8). A second whole run, on a
+fresh clone of 6b66414, which changed only documents, doc/plots.py and
+signoff/pending, gave the same figures and took 19.1 minutes and 8,107
+CPU-seconds (8,044 s user and 64 s system). Its measurement tests took
+31 s against 23 s, so the machine ran about a third slower in that run,
+and the margin under 9,000 CPU-seconds is thin on a slow machine. The
+table below gives the
 wall time of each bench run of signoff/birlo.toml in that run, read from
 the file times of its run folder, with up to 8 runs in parallel.
 
