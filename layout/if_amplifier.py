@@ -6,6 +6,13 @@ from primitives import (GROUP_GAP, HEAD, ROW_RISE, TAP, WIRE, WIRE_GAP, Bank, Ro
                         mim_pair, tap_ring, tap_strip)
 
 
+# resistor banks, (width, length) in nm
+R_S1 = (5730, 3455)
+R_1  = (1410, 4200)
+R_F  = (2850, 16350)
+R_L  = (5730, 4865)
+
+
 def draw():
     """Stage 2 between its tail halves at the bottom, then R_S1, tail 1, R_1
     and R_F, then stage 1, the routing channel, and the mixer loads on top."""
@@ -38,8 +45,8 @@ def draw():
     inner_right = tails[1].right + 600
 
     # the middle banks set the width, the wide R_S1 and R_F above all
-    middle = (Bank.span(5730, 4) + 400 + Row.span(20, 500) + 800 + Bank.span(1410, 4) - TAP
-              + Bank.span(2850, 4))
+    middle = (Bank.span(R_S1[0], 4) + 400 + Row.span(20, 500) + 800 + Bank.span(R_1[0], 4) - TAP
+              + Bank.span(R_F[0], 4))
     inner_left = min(tails[0].left - 600, inner_right - middle)
 
     # tail2 band through all three rows, vss bands out to the ring
@@ -69,18 +76,18 @@ def draw():
     # R_S1, tail 1, R_1 and R_F
     # ------------------------------------------------------------------
     # R_F, the tallest bank, sets the height
-    ceiling = floor + 700 + 16350 + 2 * HEAD + 700
+    ceiling = floor + 700 + R_F[1] + 2 * HEAD + 700
     span = (floor, ceiling)
     # R_S1's lower ends sit level with the tail1 track
     nets = [None, ("tail1", "s1p"), ("tail1", "s1n"), None]
-    degeneration = Bank(sheet, inner_left, floor + ROW_RISE - 100, 5730, 3455, nets, span)
+    degeneration = Bank(sheet, inner_left, floor + ROW_RISE - 100, *R_S1, nets, span)
     strips = ["vss"] * 2 + ["tail1", "vss"] * 9 + ["vss"]
     gates = gates_between(strips, {"tail1": "nif"})
     tail1 = Row(sheet, degeneration.right + 400, floor + ROW_RISE, 4000, 500, [(strips, gates)], {"nif": "bottom"})
     nets = [None, ("fbp", "outp"), ("fbn", "outn"), None]
-    feedback = Bank(sheet, inner_right - Bank.span(2850, 4), floor + 700, 2850, 16350, nets, span)
+    feedback = Bank(sheet, inner_right - Bank.span(R_F[0], 4), floor + 700, *R_F, nets, span)
     nets = [None, ("vdd", "d1p"), ("vdd", "d1n"), None]
-    first_loads = Bank(sheet, feedback.left + TAP - Bank.span(1410, 4), floor + 700, 1410, 4200, nets, span)
+    first_loads = Bank(sheet, feedback.left + TAP - Bank.span(R_1[0], 4), floor + 700, *R_1, nets, span)
 
     # tail1 to the R_S1 ends, vss over the resistors to the ring
     tail1_band = (tail1.y + 150, tail1.y + 1850)
@@ -152,7 +159,7 @@ def draw():
     ceiling = summit + 700
     span = (lines["outn"][1] + 600, ceiling)
     nets = [None, ("inp", "vdd"), ("inn", "vdd"), None]
-    mixer_loads = Bank(sheet, inner_left, summit - 4865 - 2 * HEAD, 5730, 4865, nets, span)
+    mixer_loads = Bank(sheet, inner_left, summit - R_L[1] - 2 * HEAD, *R_L, nets, span)
     plates = mim_pair(sheet, -(2 * 8000 + 1200) // 2, capacitor_bottom, 8000)
     nets = [None, ("outp", "vdd"), ("outn", "vdd"), None]
     second_loads = Bank(sheet, inner_right - Bank.span(2850, 4), summit - 3600 - 2 * HEAD, 2850, 3600, nets, span)
