@@ -129,7 +129,7 @@ power) once at the typical corner, with no mismatch or crossing runs:
 
     make conversion
 
-On a fresh clone it took 44 s, and 67 s on the slower machine of the second CI run (one ngspice run, and under a second for the
+On a fresh clone of 766f488 it took 44 s, and 67 s on a fresh clone of 651ae01 while the machine ran slower (one ngspice run, and under a second for the
 layout). `CORNER=ss_cold` or `CORNER=ff_hot` runs it at another corner. The
 tests run the measurement tests and then `signoff run` on every
 configuration in signoff/:
