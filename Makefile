@@ -9,8 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: conversion bench layout figures iip3 image-rejection crossings plots test measure-tests \
-        signoff clean
+.PHONY: conversion bench layout figures iip3 ports image-rejection crossings plots test \
+        measure-tests signoff clean
 
 # main job: conversion gain and power at one corner, one run
 conversion: layout
@@ -35,6 +35,14 @@ iip3: layout
 		echo "== two_tone $$corner"; \
 		$(SIGNOFF) sim signoff/birlo.toml two_tone --corner $$corner --samples 0 \
 			--out build/iip3/$$corner || exit 1; \
+	done
+
+# RF, LO and IF port figures at the three corners, into build/ports
+ports: layout
+	@for corner in tt ss_cold ff_hot; do \
+		echo "== ports $$corner"; \
+		$(SIGNOFF) sim signoff/birlo.toml ports --corner $$corner --samples 0 \
+			--out build/ports/$$corner || exit 1; \
 	done
 
 # quadrature pair in 32 mismatch samples at tt and ss_cold, into build/image_rejection

@@ -12,8 +12,8 @@ Birlo input 1 dB compression point
 * level is read over its last 25 ns. A step settles within 5 ns. The levels
 * must match the --levels-dbm list of the post script, and bracket the
 * compression point at every corner.
-*   segment   0    1    2    3    4    5
-*   dBm     -30  -18  -15  -12   -9   -6
+*   segment   0    1    2    3    4
+*   dBm     -30  -15  -12   -9   -6
 
 .param frf = 2.44e9
 .param flo = 2.40e9
@@ -21,9 +21,9 @@ Birlo input 1 dB compression point
 
 vsup  vdd   0     {vdd}
 
-vamp  amp   0     pwl(0 {side(-30)} 55n  {side(-30)} 56n  {side(-18)}
-+                     90n  {side(-18)} 91n  {side(-15)} 125n {side(-15)} 126n {side(-12)}
-+                     160n {side(-12)} 161n {side(-9)}  195n {side(-9)}  196n {side(-6)})
+vamp  amp   0     pwl(0 {side(-30)} 55n  {side(-30)} 56n  {side(-15)}
++                     90n  {side(-15)} 91n  {side(-12)} 125n {side(-12)} 126n {side(-9)}
++                     160n {side(-9)}  161n {side(-6)})
 brfp  emfp  0     v = v(amp) * sin(2 * pi * frf * time)
 brfn  emfn  0     v = -v(amp) * sin(2 * pi * frf * time)
 rsrcp emfp  rfp   50
@@ -52,7 +52,7 @@ cload ifp   ifn   2p
 set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn) v(ifp) v(ifn)
-tran 10p 230n 0 10p
+tran 10p 195n 0 10p
 let rf  = v(rfp) - v(rfn)
 let if  = v(ifp) - v(ifn)
 wrdata compression.txt rf if

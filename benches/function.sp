@@ -44,17 +44,19 @@ cload ifp   ifn   2p
 * ----------------------------------------------------------------------------
 * The terminals of the quad and the gm pair are kept for the voltage stress
 * figure.
+* The macro is extracted flat, so an inner net is named by its whole path
+* (xcore_xsig_mixp for xcore/xsig/mixp).
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xcore.xsig.mixp) v(xdut.xcore.xsig.mixn) v(xdut.gatep) v(xdut.gaten) v(xdut.xcore.xsig.srcp) v(xdut.xcore.xsig.srcn) v(xdut.xcore.xsig.xgm.gp) v(xdut.xcore.xsig.xgm.gn) v(xdut.xcore.xsig.xgm.sp) v(xdut.xcore.xsig.xgm.sn)
+save v(pd) v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xcore_xsig_mixp) v(xdut.xcore_xsig_mixn) v(xdut.gatep) v(xdut.gaten) v(xdut.xcore_xsig_srcp) v(xdut.xcore_xsig_srcn) v(xdut.xcore_xsig_xgm_gp) v(xdut.xcore_xsig_xgm_gn) v(xdut.xcore_xsig_xgm_sp) v(xdut.xcore_xsig_xgm_sn)
 tran 10p 280n 0 10p
 let rf  = v(rfp) - v(rfn)
 let if  = v(ifp) - v(ifn)
 wrdata function.txt v(pd) rf if
 let gnd = 0 * time
-wrdata stress.txt v(xdut.xcore.xsig.mixp) v(xdut.gatep) v(xdut.xcore.xsig.srcp) gnd v(xdut.xcore.xsig.mixn) v(xdut.gaten) v(xdut.xcore.xsig.srcp) gnd v(xdut.xcore.xsig.mixp) v(xdut.gaten) v(xdut.xcore.xsig.srcn) gnd v(xdut.xcore.xsig.mixn) v(xdut.gatep) v(xdut.xcore.xsig.srcn) gnd v(xdut.xcore.xsig.srcp) v(xdut.xcore.xsig.xgm.gp) v(xdut.xcore.xsig.xgm.sp) gnd v(xdut.xcore.xsig.srcn) v(xdut.xcore.xsig.xgm.gn) v(xdut.xcore.xsig.xgm.sn) gnd
+wrdata stress.txt v(xdut.xcore_xsig_mixp) v(xdut.gatep) v(xdut.xcore_xsig_srcp) gnd v(xdut.xcore_xsig_mixn) v(xdut.gaten) v(xdut.xcore_xsig_srcp) gnd v(xdut.xcore_xsig_mixp) v(xdut.gaten) v(xdut.xcore_xsig_srcn) gnd v(xdut.xcore_xsig_mixn) v(xdut.gatep) v(xdut.xcore_xsig_srcn) gnd v(xdut.xcore_xsig_srcp) v(xdut.xcore_xsig_xgm_gp) v(xdut.xcore_xsig_xgm_sp) gnd v(xdut.xcore_xsig_srcn) v(xdut.xcore_xsig_xgm_gn) v(xdut.xcore_xsig_xgm_sn) gnd
 .endc
 
 .end

@@ -46,27 +46,27 @@ cload ifp   ifn   2p
 * and so the same V_DSsat. The buffers only sense, so they load no net of the
 * macro, and the copies need no junction areas in a DC probe.
 
-e_mixp   p_mixp   0  xdut.xcore.xsig.mixp       0  1
-e_mixn   p_mixn   0  xdut.xcore.xsig.mixn       0  1
+e_mixp   p_mixp   0  xdut.xcore_xsig_mixp       0  1
+e_mixn   p_mixn   0  xdut.xcore_xsig_mixn       0  1
 e_gatep  p_gatep  0  xdut.gatep            0  1
 e_gaten  p_gaten  0  xdut.gaten            0  1
-e_srcp   p_srcp   0  xdut.xcore.xsig.srcp       0  1
-e_srcn   p_srcn   0  xdut.xcore.xsig.srcn       0  1
-e_gp     p_gp     0  xdut.xcore.xsig.xgm.gp     0  1
-e_gn     p_gn     0  xdut.xcore.xsig.xgm.gn     0  1
-e_sp     p_sp     0  xdut.xcore.xsig.xgm.sp     0  1
-e_sn     p_sn     0  xdut.xcore.xsig.xgm.sn     0  1
-e_gtail  p_gtail  0  xdut.xcore.xsig.xgm.tail   0  1
-e_ngm    p_ngm    0  xdut.xcore.ngm        0  1
-e_nif    p_nif    0  xdut.xcore.nif        0  1
-e_d1p    p_d1p    0  xdut.xcore.xsig.d1p        0  1
-e_d1n    p_d1n    0  xdut.xcore.xsig.d1n        0  1
-e_s1p    p_s1p    0  xdut.xcore.xsig.xif.s1p    0  1
-e_s1n    p_s1n    0  xdut.xcore.xsig.xif.s1n    0  1
-e_tail1  p_tail1  0  xdut.xcore.xsig.xif.tail1  0  1
-e_ampp   p_ampp   0  xdut.xcore.xsig.ampp       0  1
-e_ampn   p_ampn   0  xdut.xcore.xsig.ampn       0  1
-e_tail2  p_tail2  0  xdut.xcore.xsig.xif.tail2  0  1
+e_srcp   p_srcp   0  xdut.xcore_xsig_srcp       0  1
+e_srcn   p_srcn   0  xdut.xcore_xsig_srcn       0  1
+e_gp     p_gp     0  xdut.xcore_xsig_xgm_gp     0  1
+e_gn     p_gn     0  xdut.xcore_xsig_xgm_gn     0  1
+e_sp     p_sp     0  xdut.xcore_xsig_xgm_sp     0  1
+e_sn     p_sn     0  xdut.xcore_xsig_xgm_sn     0  1
+e_gtail  p_gtail  0  xdut.xcore_xsig_xgm_tail   0  1
+e_ngm    p_ngm    0  xdut.xcore_ngm        0  1
+e_nif    p_nif    0  xdut.xcore_nif        0  1
+e_d1p    p_d1p    0  xdut.xcore_xsig_d1p        0  1
+e_d1n    p_d1n    0  xdut.xcore_xsig_d1n        0  1
+e_s1p    p_s1p    0  xdut.xcore_xsig_xif_s1p    0  1
+e_s1n    p_s1n    0  xdut.xcore_xsig_xif_s1n    0  1
+e_tail1  p_tail1  0  xdut.xcore_xsig_xif_tail1  0  1
+e_ampp   p_ampp   0  xdut.xcore_xsig_ampp       0  1
+e_ampn   p_ampn   0  xdut.xcore_xsig_ampn       0  1
+e_tail2  p_tail2  0  xdut.xcore_xsig_xif_tail2  0  1
 e_ifp    p_ifp    0  ifp                   0  1
 e_ifn    p_ifn    0  ifn                   0  1
 
@@ -93,14 +93,17 @@ xc_quad4      p_mixn p_gatep p_srcn 0     sky130_fd_pr__nfet_01v8_lvt w=4   l=0.
 * ----------------------------------------------------------------------------
 * Margins are kept from 30 ns on, one whole IF period of 25 ns. The quad
 * columns come last, because the post script judges them only at the LO
-* crossings, where the quad must stay saturated.
+* crossings, where the quad must stay saturated. Steps of 10 ps read the
+* margin within 0.1 mV of 5 ps.
+* The macro is extracted flat, so an inner net is named by its whole path
+* (xcore_xsig_mixp for xcore/xsig/mixp).
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.gatep) v(xdut.gaten) @m.xc_gm1.msky130_fd_pr__nfet_01v8[vds] @m.xc_gm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_gm2.msky130_fd_pr__nfet_01v8[vds] @m.xc_gm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_gm_tail.msky130_fd_pr__nfet_01v8[vds] @m.xc_gm_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_if1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if1n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if1n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if1_tail.msky130_fd_pr__nfet_01v8[vds] @m.xc_if1_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_if2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if2n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_if2n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_if2_tail.msky130_fd_pr__nfet_01v8[vds] @m.xc_if2_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_follower_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_follower_p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_follower_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_follower_n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_sink_p.msky130_fd_pr__nfet_01v8[vds] @m.xc_sink_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_sink_n.msky130_fd_pr__nfet_01v8[vds] @m.xc_sink_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xc_quad1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_quad2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_quad3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xc_quad4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xc_quad4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-tran 5p 55n 30n 5p
+tran 10p 55n 30n 10p
 let lo = v(xdut.gatep) - v(xdut.gaten)
 let gm1 = @m.xc_gm1.msky130_fd_pr__nfet_01v8[vds] - @m.xc_gm1.msky130_fd_pr__nfet_01v8[vdsat]
 let gm2 = @m.xc_gm2.msky130_fd_pr__nfet_01v8[vds] - @m.xc_gm2.msky130_fd_pr__nfet_01v8[vdsat]

@@ -58,22 +58,27 @@ xrb      nrb        0      0 sky130_fd_pr__res_high_po w=2.85 l=15.55
 * (nif) and the beta multiplier's R_B branch.
 
 * Gear integration, because trapezoidal steps ring in the supply current.
+* No LO runs, so steps of at most 0.5 ns follow the 1 ns pd edges and
+* read the slowest start-up within 0.2 ns of 0.2 ns steps.
 .option method=gear
+
+* The macro is extracted flat, so an inner net is named by its whole path
+* (xcore_xsig_mixp for xcore/xsig/mixp).
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pd) v(nrs) v(nrs1) v(nrb) v(xdut.xcore.xsig.xgm.sp) v(xdut.xcore.xsig.xgm.sn) v(xdut.xcore.xsig.xgm.tail) v(xdut.xcore.xsig.xif.s1p) v(xdut.xcore.xsig.xif.s1n) v(xdut.xcore.xsig.xif.tail1) v(xdut.xcore.xbias.nsource)
-tran 0.2n 4.4u 0 0.2n
+save v(vdd) v(pd) v(nrs) v(nrs1) v(nrb) v(xdut.xcore_xsig_xgm_sp) v(xdut.xcore_xsig_xgm_sn) v(xdut.xcore_xsig_xgm_tail) v(xdut.xcore_xsig_xif_s1p) v(xdut.xcore_xsig_xif_s1n) v(xdut.xcore_xsig_xif_tail1) v(xdut.xcore_xbias_nsource)
+tran 0.5n 4.4u 0 0.5n
 let r_s    = mean(v(nrs)) / 1m
 let r_s1   = mean(v(nrs1)) / 1m
 let r_b    = mean(v(nrb)) / 10u
 let supply = v(vdd)
 let pd     = v(pd)
-let i_ngm  = (v(xdut.xcore.xsig.xgm.sp) + v(xdut.xcore.xsig.xgm.sn) - 2 * v(xdut.xcore.xsig.xgm.tail)) / r_s
-let i_nif  = (v(xdut.xcore.xsig.xif.s1p) + v(xdut.xcore.xsig.xif.s1n) - 2 * v(xdut.xcore.xsig.xif.tail1)) / r_s1
-let i_core = v(xdut.xcore.xbias.nsource) / r_b
+let i_ngm  = (v(xdut.xcore_xsig_xgm_sp) + v(xdut.xcore_xsig_xgm_sn) - 2 * v(xdut.xcore_xsig_xgm_tail)) / r_s
+let i_nif  = (v(xdut.xcore_xsig_xif_s1p) + v(xdut.xcore_xsig_xif_s1n) - 2 * v(xdut.xcore_xsig_xif_tail1)) / r_s1
+let i_core = v(xdut.xcore_xbias_nsource) / r_b
 wrdata startup.txt supply pd i_ngm i_nif i_core
 .endc
 

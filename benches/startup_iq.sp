@@ -61,28 +61,33 @@ xrb      nrb        0      0 sky130_fd_pr__res_high_po w=2.85 l=15.55
 * stage-1 tail (nif), then the beta multiplier's R_B branch.
 
 * Gear integration, because trapezoidal steps ring in the supply current.
+* No LO runs, so steps of at most 0.5 ns follow the 1 ns pd edges and
+* read the slowest start-up within 0.2 ns of 0.2 ns steps.
 .option method=gear
+
+* The macro is extracted flat, so an inner net is named by its whole path
+* (xcore_xsig_mixp for xcore/xsig/mixp).
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pd) v(nrs) v(nrs1) v(nrb) v(xdut.xcore.xbias.nsource)
-+ v(xdut.xcore.xsigi.xgm.sp) v(xdut.xcore.xsigi.xgm.sn) v(xdut.xcore.xsigi.xgm.tail)
-+ v(xdut.xcore.xsigi.xif.s1p) v(xdut.xcore.xsigi.xif.s1n) v(xdut.xcore.xsigi.xif.tail1)
-+ v(xdut.xcore.xsigq.xgm.sp) v(xdut.xcore.xsigq.xgm.sn) v(xdut.xcore.xsigq.xgm.tail)
-+ v(xdut.xcore.xsigq.xif.s1p) v(xdut.xcore.xsigq.xif.s1n) v(xdut.xcore.xsigq.xif.tail1)
-tran 0.2n 4.4u 0 0.2n
+save v(vdd) v(pd) v(nrs) v(nrs1) v(nrb) v(xdut.xcore_xbias_nsource)
++ v(xdut.xcore_xsigi_xgm_sp) v(xdut.xcore_xsigi_xgm_sn) v(xdut.xcore_xsigi_xgm_tail)
++ v(xdut.xcore_xsigi_xif_s1p) v(xdut.xcore_xsigi_xif_s1n) v(xdut.xcore_xsigi_xif_tail1)
++ v(xdut.xcore_xsigq_xgm_sp) v(xdut.xcore_xsigq_xgm_sn) v(xdut.xcore_xsigq_xgm_tail)
++ v(xdut.xcore_xsigq_xif_s1p) v(xdut.xcore_xsigq_xif_s1n) v(xdut.xcore_xsigq_xif_tail1)
+tran 0.5n 4.4u 0 0.5n
 let r_s      = mean(v(nrs)) / 1m
 let r_s1     = mean(v(nrs1)) / 1m
 let r_b      = mean(v(nrb)) / 10u
 let supply   = v(vdd)
 let pd       = v(pd)
-let i_ngm_i  = (v(xdut.xcore.xsigi.xgm.sp) + v(xdut.xcore.xsigi.xgm.sn) - 2 * v(xdut.xcore.xsigi.xgm.tail)) / r_s
-let i_nif_i  = (v(xdut.xcore.xsigi.xif.s1p) + v(xdut.xcore.xsigi.xif.s1n) - 2 * v(xdut.xcore.xsigi.xif.tail1)) / r_s1
-let i_ngm_q  = (v(xdut.xcore.xsigq.xgm.sp) + v(xdut.xcore.xsigq.xgm.sn) - 2 * v(xdut.xcore.xsigq.xgm.tail)) / r_s
-let i_nif_q  = (v(xdut.xcore.xsigq.xif.s1p) + v(xdut.xcore.xsigq.xif.s1n) - 2 * v(xdut.xcore.xsigq.xif.tail1)) / r_s1
-let i_core   = v(xdut.xcore.xbias.nsource) / r_b
+let i_ngm_i  = (v(xdut.xcore_xsigi_xgm_sp) + v(xdut.xcore_xsigi_xgm_sn) - 2 * v(xdut.xcore_xsigi_xgm_tail)) / r_s
+let i_nif_i  = (v(xdut.xcore_xsigi_xif_s1p) + v(xdut.xcore_xsigi_xif_s1n) - 2 * v(xdut.xcore_xsigi_xif_tail1)) / r_s1
+let i_ngm_q  = (v(xdut.xcore_xsigq_xgm_sp) + v(xdut.xcore_xsigq_xgm_sn) - 2 * v(xdut.xcore_xsigq_xgm_tail)) / r_s
+let i_nif_q  = (v(xdut.xcore_xsigq_xif_s1p) + v(xdut.xcore_xsigq_xif_s1n) - 2 * v(xdut.xcore_xsigq_xif_tail1)) / r_s1
+let i_core   = v(xdut.xcore_xbias_nsource) / r_b
 wrdata startup.txt supply pd i_ngm_i i_nif_i i_ngm_q i_nif_q i_core
 .endc
 

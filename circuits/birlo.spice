@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* birlo.spice   Birlo signal path, core and macro with wire loads
+* birlo.spice   Birlo signal path, core and macro
 * ----------------------------------------------------------------------------
 
 .include transconductor.spice
@@ -28,28 +28,6 @@ xbuf   ampp ampn ifp ifn nif vdd vss              output_buffer
 rwfp   fbp  d1p  sky130_fd_pr__res_generic_m1 w=0.5 l=2
 rwfn   fbn  d1n  sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
-* wire loads
-* Estimates for routes of 50 to 300 um on metal 2 and 3 at about 0.1 fF/um.
-* The bias lines are counted once a path, from the generator to its blocks.
-cw_srcp   srcp  vss  8f
-cw_srcn   srcn  vss  8f
-cw_gatep  gatep vss  10f
-cw_gaten  gaten vss  10f
-cw_mixp   mixp  vss  15f
-cw_mixn   mixn  vss  15f
-cw_d1p    d1p   vss  5f
-cw_d1n    d1n   vss  5f
-cw_fbp    fbp   vss  5f
-cw_fbn    fbn   vss  5f
-cw_ampp   ampp  vss  10f
-cw_ampn   ampn  vss  10f
-cw_ifp    ifp   vss  20f
-cw_ifn    ifn   vss  20f
-cw_ngm    ngm   vss  30f
-cw_nif    nif   vss  60f
-cw_vrf    vrf   vss  20f
-cw_vlo    vlo   vss  20f
-
 .ends birlo_signal
 
 * ----------------------------------------------------------------------------
@@ -63,12 +41,11 @@ cw_vlo    vlo   vss  20f
 * termination
 * 200 ohm across the pins sets P1dB against noise (review R4). It went down
 * from 270 ohm to hold 0.5 dB of P1dB margin at ss_cold once R_F was raised.
-xrt    rfp rfn vss  sky130_fd_pr__res_high_po w=2.85 l=0.5
+* The body is 0.51 um long, because Magic's DRC reads it 0.16 um short.
+xrt    rfp rfn vss  sky130_fd_pr__res_high_po w=2.85 l=0.51
 
 xsig   rfp rfn gatep gaten vlo ifp ifn ngm nif vrf vdd vss  birlo_signal
 xbias  pd ngm nif vrf vlo vdd vss                 bias_generator
-
-cw_pd     pd    vss  10f
 
 .ends birlo_core
 
@@ -80,8 +57,5 @@ cw_pd     pd    vss  10f
 
 xcore  rfp rfn gatep gaten vlo ifp ifn pd vdd vss birlo_core
 xlo    lop lon gatep gaten vlo vss                lo_input
-
-cw_lop    lop   vss  10f
-cw_lon    lon   vss  10f
 
 .ends birlo

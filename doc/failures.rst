@@ -409,3 +409,21 @@ The Q LO started at its 90 degree phase, so the operating point held
 0.4 V of LO offset across the Q coupling caps, and the Q gain took 50 ns
 to settle where the I gain took 25 ns. The Q sources now start late by
 3/4 and 1/4 of an LO period at zero, so that both paths settle alike.
+
+4. Assembled macros
+===================
+
+4.1 A planted slip that the noise row could not catch
+-----------------------------------------------------
+
+Once birlo and birlo_iq are listed as drawn cells, the two circuit faults
+no longer reach the gain rows, so they were aimed at the noise testbench,
+which keeps the signal path level as a schematic. The transconductor's
+swapped bias pins raise the noise figure estimate to 17.1 dB at tt and are
+caught by the noise row. The quad gate slip leaves neither held state with
+gain, and the noise measurement then stopped with an error, which a fault
+run counts as no catch (signoff run --only faults on a scratch copy). The
+measurement now prints the smaller held-state gain over the conversion
+gain as held_ratio, negative where the two states share a sign, and gives
+no noise figure below 0.5. The row noise_held_state (at least 0.5 at tt)
+reads 1.68 on the design at tt and catches the slip.

@@ -22,7 +22,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import bandwidth, compression, conversion, function, two_tone
+from measure import bandwidth, compression, conversion, function, ports, two_tone
 from measure.waveform import MeasurementError, Window, crossings, read_wrdata
 
 CONFIG    = "signoff/birlo.toml"
@@ -396,23 +396,61 @@ def gain_against_supply(config, runs, view):
     return save(figure, axes, "gain_supply.png", caption)
 
 
+def return_loss(config, runs, view):
+    options = post_options(config, "ports")
+    band = number_list(options, "--band-hz")
+
+    figure, axes = new_figure("RF return loss against 100 ohm differential")
+    axes.axvspan(min(band) * 1e-9, max(band) * 1e-9, color="0.92",
+                 label=f"{min(band) * 1e-9:.2f} to {max(band) * 1e-9:.2f} GHz")
+    highest = 0.0
+    for run in runs:
+        frequency, impedance = ports.read_port(run.folder() / ports.RF_FILE, ports.RF_COLUMNS)
+        least = min(float(ports.return_loss_db(ports.impedance_at(frequency, impedance, hz,
+                                                                  "RF impedance")))
+                    for hz in band)
+        agree(least, run.figure("rf_return_loss_db"), f"{run.out} rf_return_loss_db")
+        losses = finite_curve(ports.return_loss_db(impedance), frequency.size, str(run.out))
+        axes.plot(frequency * 1e-9, losses, "-", linewidth=1.2, color=COLOURS[run.corner],
+                  label=f"{run.corner}, {least:.1f} dB least in band")
+        highest = max(highest, float(np.max(losses)))
+
+    # from 0 dB, with room for the legend above the curves
+    axes.set_ylim(0, 5 * math.ceil(highest / 5) + 5)
+    axes.set_xlim(frequency[0] * 1e-9, frequency[-1] * 1e-9)
+    axes.set_xlabel("Frequency (GHz)", fontsize=9)
+    axes.set_ylabel("Return loss (dB)", fontsize=9)
+    caption = (f"Port bench, 1 A AC into rfp and out of rfn, powered up with no RF and the LO "
+               f"sources at DC 0 behind 50 ohm. {view}. "
+               f"Runs {RUNS}/ports_{{{','.join(run.corner for run in runs)}}}.")
+    return save(figure, axes, "return_loss.png", caption)
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
+    global RUNS
+    names = ["gain_if.png", "output_input.png", "wake_up.png", "gain_supply.png",
+             "return_loss.png"]
     arguments = argparse.ArgumentParser(prog="plots", description="Datasheet curves.")
     arguments.add_argument("--signoff", default="signoff", help="sign-off command")
     arguments.add_argument("--jobs", type=int, default=2, help="runs at once (default 2)")
     arguments.add_argument("--reuse", action="store_true",
                            help="take runs in build/plots that ended well, start the rest")
+    arguments.add_argument("--runs", default=str(RUNS), help=f"folder of the runs (default {RUNS})")
+    arguments.add_argument("--only", action="append", choices=names,
+                           help="draw this figure and start only its runs (repeatable)")
     options = arguments.parse_args(argv)
+    RUNS = Path(options.runs)
+    if options.only:
+        names = [name for name in names if name in options.only]
 
-    names = ["gain_if.png", "output_input.png", "wake_up.png", "gain_supply.png"]
     try:
         config = load_config()
         drawn, view = views(config)
-        for bench in ["bandwidth", "compression", "two_tone", "function"]:
+        for bench in ["bandwidth", "compression", "two_tone", "function", "ports"]:
             post_options(config, bench)
         post_options(config, "conversion_once", "conversion")
 
@@ -426,13 +464,24 @@ def main(argv=None):
         tones = Run("two_tone", "tt")
         woken = Run("function", "tt")
         supply = [Run("conversion_once", corner, vdd) for corner in CORNERS for vdd in SUPPLIES]
-        start_all([tones] + wide + [woken, single] + supply, options.signoff, drawn,
+        port = [Run("ports", corner) for corner in CORNERS]
+        plan = {
+            "gain_if.png":      (wide,            lambda: gain_against_if(config, wide, view)),
+            "output_input.png": ([tones, single], lambda: output_against_input(config, single,
+                                                                               tones, view)),
+            "wake_up.png":      ([woken],         lambda: wake_up(config, woken, view)),
+            "gain_supply.png":  (supply,          lambda: gain_against_supply(config, supply,
+                                                                              view)),
+            "return_loss.png":  (port,            lambda: return_loss(config, port, view)),
+        }
+
+        # The longest runs start first.
+        needed = [run for name in names for run in plan[name][0]]
+        order = [tones] + wide + [woken, single] + supply + port
+        start_all([run for run in order if run in needed], options.signoff, drawn,
                   options.jobs, options.reuse)
 
-        written = [gain_against_if(config, wide, view),
-                   output_against_input(config, single, tones, view),
-                   wake_up(config, woken, view),
-                   gain_against_supply(config, supply, view)]
+        written = [plan[name][1]() for name in names]
     except (PlotError, MeasurementError, OSError) as error:
         for name in names:
             (ROOT / FIGURES / name).unlink(missing_ok=True)

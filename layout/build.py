@@ -6,7 +6,7 @@ import importlib
 import sys
 from pathlib import Path
 
-CELLS = ["lo_quad", "if_amplifier", "transconductor", "lo_input", "output_buffer", "bias_generator"]
+CELLS = ["lo_quad", "if_amplifier", "transconductor", "lo_input", "output_buffer", "bias_generator", "birlo", "birlo_iq"]
 
 
 def main(argv):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ["lo_quad", "if_amplifier", "transconductor", "lo_input", "output_buffer", "bias_generator"]
+CELLS = ["lo_quad", "if_amplifier", "transconductor", "lo_input", "output_buffer", "bias_generator", "birlo", "birlo_iq"]
 WIDTH = 640
 STYLE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 

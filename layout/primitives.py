@@ -30,20 +30,23 @@ LAYERS = {
     "m3":      (70, 20),
     "via3":    (70, 44),
     "m4":      (71, 20),
+    "via4":    (71, 44),
+    "m5":      (72, 20),
     "capm":    (89, 44),
     "outline": (235, 4),
 }
 PIN_PURPOSE   = 16
 LABEL_PURPOSE = 5
 
-METALS = ["li", "m1", "m2", "m3", "m4"]
-LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
+LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "m5": "met5"}
 SUPPLIES   = {"vdd": "POWER", "vss": "GROUND"}
 CUTS   = {                      # cut, size, space, inset from the metals around it
     "li": ("mcon", 170, 190, 60),
     "m1": ("via1", 150, 170, 85),
     "m2": ("via2", 200, 200, 85),
     "m3": ("via3", 200, 200, 90),
+    "m4": ("via4", 800, 800, 310),
 }
 
 STRIP      = 310                # source or drain strip, one licon column
@@ -115,22 +118,42 @@ class Sheet:
         self.box("outline", bbox.left, bbox.bottom, bbox.right, bbox.top)
         self.layout.write(str(path))
 
-    def write_lef(self, path):
-        """Abstract of the cell: every labelled pin on its own metal, the rest of each metal as obstruction.
-
-        Coordinates stay those of the GDS, and ORIGIN moves the lower left
-        corner to 0,0, as Magic writes it.
-        """
-        bbox, name = self.cell.bbox(), self.cell.name
-        um = self.layout.dbu
+    def pins(self):
+        """Every labelled pin of the top cell: net to a list of (metal, box)."""
         pins = {}
         for metal in METALS:
             labels = self.cell.shapes(self.layer(metal, LABEL_PURPOSE))
             for shape in self.cell.shapes(self.layer(metal, PIN_PURPOSE)).each():
                 texts = [text.text.string for text in labels.each() if shape.box.contains(text.text.trans.disp)]
                 if len(texts) != 1:
-                    raise ValueError(f"{name}: a {metal} pin box holds {len(texts)} labels, one expected")
+                    raise ValueError(f"{self.cell.name}: a {metal} pin box holds {len(texts)} labels, one expected")
                 pins.setdefault(texts[0], []).append((metal, shape.box))
+        return pins
+
+    def place(self, leaf, x, y, rotation=0, mirror=False):
+        """An instance of another sheet's cell, its tree copied in once.
+
+        Returns the leaf's pins, moved to where the instance puts them. mirror
+        flips about the x axis before the rotation (in quarter turns).
+        """
+        target = self.layout.cell(leaf.cell.name)
+        if target is None:
+            target = self.layout.create_cell(leaf.cell.name)
+            target.copy_tree(leaf.cell)
+        trans = db.Trans(rotation, mirror, x, y)
+        self.cell.insert(db.CellInstArray(target.cell_index(), trans))
+        return {net: [(metal, box.transformed(trans)) for metal, box in boxes] for net, boxes in leaf.pins().items()}
+
+    def write_lef(self, path):
+        """Abstract of the cell: every labelled pin on its own metal, the rest of each metal,
+        instances included, as obstruction.
+
+        Coordinates stay those of the GDS, and ORIGIN moves the lower left
+        corner to 0,0, as Magic writes it.
+        """
+        bbox, name = self.cell.bbox(), self.cell.name
+        um = self.layout.dbu
+        pins = self.pins()
 
         def rect(box):
             return f"RECT {box.left * um:.3f} {box.bottom * um:.3f} {box.right * um:.3f} {box.top * um:.3f} ;"
@@ -146,7 +169,7 @@ class Sheet:
             lines += ["    END", f"  END {net}"]
         lines.append("  OBS")
         for metal in METALS:
-            rest = db.Region(self.cell.shapes(self.layer(metal)))
+            rest = db.Region(self.cell.begin_shapes_rec(self.layer(metal)))
             rest -= db.Region([box for boxes in pins.values() for layer, box in boxes if layer == metal])
             if rest.is_empty():
                 continue

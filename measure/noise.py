@@ -119,14 +119,16 @@ def noise_factor(rf_sums, if_sums, conversion_from_source, source_density):
     return rf_added, if_added
 
 
-def check_states(held_a, held_b, conversion_from_pins):
-    for name, held in (("a", held_a), ("b", held_b)):
-        if abs(held) < 0.5 * conversion_from_pins:
-            raise MeasurementError(
-                f"held state {name} gain {held:.6g} is below half the conversion gain "
-                f"{conversion_from_pins:.6g}, so the quad is not held")
-    if (held_a > 0) == (held_b > 0):
-        raise MeasurementError(f"held gains {held_a:.6g} and {held_b:.6g} have the same sign")
+def held_ratio(held_a, held_b, conversion_from_pins):
+    """Smaller held-state gain over the conversion gain, negative where the signs agree.
+
+    A quad that is not held in both states (a balanced or slipped quad) gives
+    under 0.5, and the noise figure is then not estimated (review R5).
+    """
+    if conversion_from_pins <= 0:
+        raise MeasurementError("no conversion gain to compare the held states with")
+    ratio = min(abs(held_a), abs(held_b)) / conversion_from_pins
+    return ratio if (held_a > 0) != (held_b > 0) else -ratio
 
 
 def resistor_ratio(density, ohms, kelvin):
@@ -189,18 +191,28 @@ def measure(argv):
             path = folder / f"{files}{band}_{state}.txt"
             sums.append(grouped(device_powers(read_point(path), path), path, groups))
         terms.append(noise_factor(*sums, conversion_from_source, source_density))
-    check_states(held["a"], held["b"], conversion_from_pins)
+    ratio = held_ratio(held["a"], held["b"], conversion_from_pins)
 
-    rf_added = sum(term[0] for term in terms) / len(terms)
-    if_added = sum(term[1] for term in terms) / len(terms)
     figures = {
-        f"nf_dsb{names}_db":          10 * math.log10(1 + rf_added + if_added),
-        f"rf_added{names}_ratio":     rf_added,
-        f"if_added{names}_ratio":     if_added,
         f"conversion_gain{names}_db": decibels(conversion_from_pins, "IF to RF"),
         f"held_gain{names}_a":        held["a"],
         f"held_gain{names}_b":        held["b"],
+        f"held_ratio{names}":         ratio,
     }
+    if ratio < 0.5:
+        print(f"measure.noise: held gains {held['a']:.6g} and {held['b']:.6g} against a conversion gain of "
+              f"{conversion_from_pins:.6g}, so the quad is not held and no noise figure is estimated",
+              file=sys.stderr)
+        figures.update(ratios)
+        return figures
+
+    rf_added = sum(term[0] for term in terms) / len(terms)
+    if_added = sum(term[1] for term in terms) / len(terms)
+    figures.update({
+        f"nf_dsb{names}_db":          10 * math.log10(1 + rf_added + if_added),
+        f"rf_added{names}_ratio":     rf_added,
+        f"if_added{names}_ratio":     if_added,
+    })
     figures.update(ratios)
     return figures
 

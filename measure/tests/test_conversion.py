@@ -86,3 +86,42 @@ def test_missing_argument_fails(tmp_path, run_main):
     write_run(tmp_path, 0.02)
     code, _, err = run_main(conversion, tmp_path, [], vdd=1.8)
     assert code == 1 and "--start-ns" in err
+
+
+# ----------------------------------------------------------------------------
+# Offset and LO leakage
+# ----------------------------------------------------------------------------
+
+def write_leakage_run(folder, lo_rf_peak=1e-3, lo_if_peak=0.4e-3, offset_v=0.012):
+    time = jittered_time(80e-9, 5e-12)
+    rf = sine(time, 0.01, RF_HZ) + sine(time, lo_rf_peak, 2.40e9, 0.3)
+    if_out = (sine(time, 0.02, IF_HZ) + offset_v + sine(time, lo_if_peak, 2.40e9, 1.1)
+              + sine(time, 2e-3, RF_HZ) + sine(time, 0.003, 80e6))
+    idd = 7e-3 + sine(time, 1e-3, 2.40e9)
+    write_wrdata(folder / "conversion.txt", ["time", "v(rf)", "v(if)", "i(vdd)"],
+                 [time, rf, if_out, idd])
+
+
+def test_offset_and_lo_leakage(tmp_path, run_main):
+    write_leakage_run(tmp_path)
+    code, figures, _ = run_main(conversion, tmp_path, ARGV, vdd=1.8)
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(6.02, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(12.0, abs=0.05)
+    assert figures["lo_if_mv"] == pytest.approx(0.4, abs=0.01)
+    assert figures["lo_rf_dbm"] == pytest.approx(-53.01, abs=0.05)
+
+
+def test_negative_offset_and_weaker_leakage(tmp_path, run_main):
+    write_leakage_run(tmp_path, lo_rf_peak=0.1e-3, lo_if_peak=0.05e-3, offset_v=-0.006)
+    code, figures, _ = run_main(conversion, tmp_path, ARGV, vdd=1.8)
+    assert code == 0
+    assert figures["offset_mv"] == pytest.approx(-6.0, abs=0.05)
+    assert figures["lo_if_mv"] == pytest.approx(0.05, abs=0.005)
+    assert figures["lo_rf_dbm"] == pytest.approx(-73.01, abs=0.1)
+
+
+def test_lo_off_the_window_fails(tmp_path, run_main):
+    write_leakage_run(tmp_path)
+    code, _, err = run_main(conversion, tmp_path, ARGV + ["--lo-hz", "2.41e9"], vdd=1.8)
+    assert code == 1 and "whole number" in err

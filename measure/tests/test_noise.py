@@ -97,13 +97,24 @@ def test_resistor_ratio(tmp_path, run_main):
     assert figures["gpo_noise_ratio"] == pytest.approx(1.0, rel=1e-4)
 
 
-@pytest.mark.parametrize("held", [(5.0, 5.0), (-5.0, -5.0), (-1.5, 5.0), (0.0, 5.0)])
-def test_quad_not_held_fails(tmp_path, run_main, held):
+@pytest.mark.parametrize("held, ratio", [((5.0, 5.0), -1.25), ((-5.0, -5.0), -1.25),
+                                         ((-1.5, 5.0), 0.375), ((0.0, 5.0), 0.0)])
+def test_quad_not_held_gives_no_noise_figure(tmp_path, run_main, held, ratio):
     # same sign, or a gain under half the conversion gain of 4
     write_run(tmp_path, held=held)
-    code, _, error = run_main(noise, tmp_path, ARGV)
-    assert code == 1
-    assert "held" in error
+    code, figures, _ = run_main(noise, tmp_path, ARGV)
+    assert code == 0
+    assert figures["held_ratio"] == pytest.approx(ratio, abs=0.01)
+    assert "nf_dsb_db" not in figures
+
+
+@pytest.mark.parametrize("held", [(-5.0, 2.5), (2.5, -5.0)])
+def test_held_ratio_takes_the_smaller_state(tmp_path, run_main, held):
+    write_run(tmp_path, held=held)
+    code, figures, _ = run_main(noise, tmp_path, ARGV)
+    assert code == 0
+    assert figures["held_ratio"] == pytest.approx(0.625, abs=0.01)
+    assert "nf_dsb_db" in figures
 
 
 def test_unknown_device_fails(tmp_path, run_main):

@@ -143,6 +143,7 @@ its result in the design review, section 2.
 | Target | Runs |
 |---|---|
 | `make iip3` | transistor two-tone bench at the three corners |
+| `make ports` | RF, LO and IF port impedances, RF return loss and IF common mode at the three corners |
 | `make image-rejection` | birlo_iq in 32 mismatch samples at tt and ss_cold |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and mismatch at ss_cold and at ff, 85 C, 1.62 V |
 | `make plots` | the datasheet curves |
