@@ -18,7 +18,9 @@ plan (F1 to F4). D1 and D2 are decisions taken during the design. The drawn
 core, the model and the quadrature pair were then read and run (W1 to W6),
 and the plan of the work after the specification was read by a fresh
 reviewer who had only the specification, the plan and the netlists (G1 to
-G4). Each finding is listed below with the fix that the design carries and
+G4). The six drawn leaves and the quadrature macro were read and run (X1 to
+X5), and the plan for the assembled macros was read by a fresh reviewer
+(M1 to M5). Each finding is listed below with the fix that the design carries and
 the test or run that covers it. Severity is the one given in the review.
 
 .. list-table::
@@ -301,6 +303,90 @@ the test or run that covers it. Severity is the one given in the review.
        resistors at w=2.85, with the currents kept.
      - LVS of bias_generator once drawn. The single macro's rows of
        signoff/birlo.toml were run again with the resized generator.
+   * - X1
+     - Two rows kept under 0.4 dB: the noise figure estimate (14.65 dB,
+       14.80 dB a birlo_iq path) and the gain at ff, 85 C, 1.62 V
+       (8.36 dB), and the wires between blocks can only cost more.
+     - medium
+     - The assembled macros were measured as drawn (section 2.7). Raising
+       both margins to 1 dB is the next piece of work, and stays open
+       until then.
+     - rows noise, noise_iq_i, noise_iq_q, gain_ff_1v62 and
+       gain_mismatch_ff_1v62 on the assembled macros, and make crossings
+       (section 2.7).
+   * - X2
+     - The whole .ci/run took 8,979 CPU-s on a fresh clone, at the
+       9,000 CPU-s budget before the assembly.
+     - medium
+     - Leaner start-up, power-down, compression, bandwidth and headroom
+       benches, each compared with the old deck (section 2.6), paid for
+       the macros.
+     - CPU time of the whole run and of each bench in the README,
+       section 5.
+   * - X3
+     - The datasheet's description quoted figures that its own table and
+       the README did not.
+     - low
+     - Every figure of the datasheet is taken from the run that it names.
+     - Reading.
+   * - X4
+     - benches/quadrature.sp said it settled 100 ns while the deck settles
+       30 ns.
+     - low
+     - The comment says what the deck does. One run at 30 and one at 100 ns
+       of settling on the assembled macro (section 2.8).
+     - quadrature at tt, both settling times.
+   * - X5
+     - An integrator had no port figures.
+     - medium
+     - Port bench on the assembled macro at the three corners (benches/
+       ports.sp, make ports), datasheet section 10.
+     - make ports.
+   * - M1
+     - Supply straps sized only to the current-density rules drop 30 to
+       50 mV over a macro, and 10 mV of vss between the bias generator and
+       the IF tails costs 0.4 dB of gain at ff, 85 C, 1.62 V.
+     - high
+     - m5 straps and m4 or m5 rings sized for at most 3 mV to any block and
+       1 mV of vss between the generator and each mirrored tail. birlo_iq's
+       feed is symmetric about its axis.
+     - Drops computed from the drawn straps by layout/birlo.py and
+       layout/birlo_iq.py (datasheet section 11). Magic's resistance
+       extraction of either macro exits with signal 11, so the row on
+       benches/supply.sp is listed in signoff/pending as a tool fault.
+   * - M2
+     - Once the macros are listed, the circuit faults no longer reach the
+       gain row, and stability cannot open a flat extraction's links.
+     - high
+     - Both slips aim at the noise testbench on birlo_core. The quad gate
+       slip leaves no held state with gain, so it is caught by the row
+       noise_held_state (failures, section 4.1). stability keeps birlo_core
+       over the six extracted leaves.
+     - Both faults in the CI run. The README says which netlist each row
+       uses.
+   * - M3
+     - The levers first named do not reach 14.0 dB of noise figure and
+       9.0 dB of gain at every crossing together.
+     - high
+     - Not taken up yet. The lever table and the attempts come with the
+       work on the margins.
+     - Lever table, to come.
+   * - M4
+     - The plan had no CPU line for the macros' rows, a separate LO leakage
+       run and two flat DRC, LVS and LEF runs.
+     - medium
+     - The macros' own rows run at tt only. The LO at the RF pins is read
+       from the conversion testbench's 2.40 GHz bin in the mismatch samples
+       that already run (row lo_at_rf).
+     - CPU time of the whole run and of each bench in the README.
+   * - M5
+     - The plan's IF output impedance was half the differential value.
+     - medium
+     - Every port impedance is V_pn over I, with I into the p pin and out of
+       the n pin. The measurement tests hold a network whose half value
+       fails.
+     - make ports at three corners, cross-checked against the buffer's
+       bandwidth into 2 pF.
 
 
 
@@ -532,3 +618,190 @@ That run was on the design before the six leaves were extracted in the
 rows and before the resistors were widened, and it has not been rerun. On
 the current design the model bench's own transistor two-tone in CI gives
 -0.74 dBm at tt, -3.28 dBm at ss_cold and +2.69 dBm at ff_hot.
+
+2.6 Leaner benches
+------------------
+
+Before the assembly, five benches were made leaner to pay for it, and each
+was run once with its old and its new deck by ``signoff sim`` at one corner
+on the same netlists (six extracted leaves, no wire loads). The figures are
+given below. The conversion bench was left at 5 ps steps, because 10 ps
+read its gain 0.015 dB higher, in the direction that would hide a loss of
+the thinnest margin (gain_ff_1v62).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Change
+     - Old figure
+     - New figure
+     - CPU old, new (s)
+   * - compression, ss_cold
+     - the -18 dBm level dropped, five levels in 195 ns
+     - P1dB -12.616 dBm
+     - -12.615 dBm
+     - 90, 81
+   * - startup, tt
+     - steps of at most 0.5 ns instead of 0.2 ns
+     - 90.43 ns
+     - 90.58 ns
+     - 58, 26
+   * - startup_iq, tt
+     - as startup
+     - 120.24 ns
+     - 120.32 ns
+     - 166, 67
+   * - powerdown, ff_hot
+     - steps of 20 ps instead of 10 ps
+     - 0.2560 uA, 0.2910 uA open, 0.4105 V
+     - 0.2566 uA, 0.2916 uA open, 0.4093 V
+     - 229, 118
+   * - bandwidth, tt
+     - steps of 10 ps instead of 5 ps
+     - 421.3 MHz
+     - 421.5 MHz
+     - 163, 83
+   * - headroom, ss_cold
+     - steps of 10 ps instead of 5 ps
+     - 57.85 mV
+     - 57.92 mV
+     - 89, 53
+
+The CPU times of the old and new decks were taken in runs that shared the
+machine with other work, so they show the ratio rather than the CI figure.
+
+2.7 Crossings and mismatch on the assembled macros
+--------------------------------------------------
+
+``make crossings`` was run again on main at d3b1551, with both macros
+assembled and extracted, in the same configuration as section 2.2. Gain,
+P1dB, headroom, bandwidth and start-up come from the assembled birlo, and
+the phase margin from birlo_core over the six extracted leaves. No mismatch
+is applied in these runs. Every figure meets its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, res and cap
+     - Supply (V)
+     - Gain (dB)
+     - P1dB (dBm)
+     - Headroom (mV)
+     - IF BW (MHz)
+     - Phase margin (deg)
+     - Start-up (ns)
+   * - ss, -40 C, high
+     - 1.62
+     - 11.04
+     - -12.55
+     - 57.8
+     - 353
+     - 90.3
+     - 119.9
+   * - ss, -40 C, high
+     - 1.98
+     - 12.82
+     - -11.52
+     - 65.0
+     - 444
+     - 83.0
+     - 95.4
+   * - ss, -40 C, low
+     - 1.62
+     - 10.01
+     - -11.00
+     - 69.8
+     - 444
+     - 96.5
+     - 104.2
+   * - ss, -40 C, low
+     - 1.98
+     - 12.00
+     - -9.33
+     - 78.7
+     - 571
+     - 88.1
+     - 75.1
+   * - ff, 85 C, low
+     - 1.62
+     - 8.34
+     - -8.42
+     - 80.9
+     - 382
+     - 106.9
+     - 99.4
+   * - ff, 85 C, low
+     - 1.98
+     - 10.22
+     - -7.15
+     - 97.9
+     - 475
+     - 98.9
+     - 76.8
+   * - ff, 85 C, high
+     - 1.62
+     - 9.85
+     - -10.61
+     - 63.4
+     - 314
+     - 99.5
+     - 112.7
+   * - ff, 85 C, high
+     - 1.98
+     - 11.55
+     - -9.58
+     - 72.6
+     - 387
+     - 92.7
+     - 90.9
+
+The gain spans 8.34 to 12.82 dB, against 8.36 to 12.85 dB on the six leaves
+with estimated wires, so the drawn routes cost about 0.02 dB at the
+crossings. The ff, 85 C, 1.62 V case keeps the least margin and stays a row
+of signoff/birlo.toml. The wake-up of birlo_iq at ss, -40 C, 1.62 V reads
+47.5 ns with res and cap high and 77.5 ns with res and cap low.
+
+Eight fixed-seed mismatch samples were run in the same target, at ss_cold
+and at ff, 85 C, 1.62 V. The flat macro draws its devices' mismatch in
+another order than the six leaves did, so these are a new draw of eight
+samples rather than the samples of section 2.3 again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - P1dB (dBm)
+   * - ss_cold
+     - 10.67 to 11.52
+     - -12.89 to -12.31
+   * - ff, 85 C, 1.62 V
+     - 8.20 to 8.45
+     - -8.64 to -8.28
+
+The run took 15.4 minutes of wall time and 3,835 CPU-seconds with five runs
+at once.
+
+2.8 Quadrature settling
+-----------------------
+
+The quadrature bench was run at tt with no mismatch on the assembled macro
+(main at d3b1551) with 30 ns of settling, as in CI, and with 100 ns. The
+figures agree to the digits below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling (ns)
+     - Image rejection (dB)
+     - Gain imbalance (dB)
+     - Phase error (degree)
+   * - 30
+     - 51.93
+     - 0.0126
+     - 0.278
+   * - 100
+     - 51.96
+     - 0.0127
+     - 0.277

@@ -427,3 +427,46 @@ measurement now prints the smaller held-state gain over the conversion
 gain as held_ratio, negative where the two states share a sign, and gives
 no noise figure below 0.5. The row noise_held_state (at least 0.5 at tt)
 reads 1.68 on the design at tt and catches the slip.
+
+4.2 R_T too short for Magic's DRC
+---------------------------------
+
+R_T was res_high_po at 2.85 by 0.5 um. Drawn to the schematic in either
+macro, Magic's full rules flagged P+ poly.1a (xhrpoly width under 0.35 um),
+because Magic takes 0.08 um off each end of the body before it checks.
+KLayout's deck passed it. Drawn at 0.51 um the DRC passes, but LVS then
+fails on the length. The schematic now gives 0.51 um in circuits/birlo.spice
+and circuits/birlo_iq.spice, about 1 ohm more, and both macros draw it so.
+
+4.3 I and Q parasitics from an unlike bias generator
+----------------------------------------------------
+
+The first extraction of birlo_iq gave the I and Q copies of srcn, gaten
+and the mixer nets up to 0.35 fF apart, although every Q route is the
+mirror of its I route. The bias generator sits on the axis, and its north
+and south halves are not alike, so the quads within Magic's coupling range
+of it saw different neighbours. The quads now sit more than 8 um from the
+generator, and the generator's vdd stub on met5, which the I mixer lines
+pass under, has an unconnected mirror copy on the Q side. The I and Q
+copies then extract equal to the printed digits.
+
+4.4 Resistance extraction of the macros
+---------------------------------------
+
+The supply drop was to be checked on a resistance extraction of each macro
+at ff, 85 C. Magic's resistance extraction exits with signal 11 on the flat
+birlo and birlo_iq, while each of the six leaves extracts alone. The drop
+row waits in signoff/pending as a tool fault, and the drops computed from
+the drawn straps stand in (datasheet section 11).
+
+4.5 Unequal halves in birlo
+---------------------------
+
+In birlo the routes of each differential pair are drawn at equal lengths,
+but not as exact mirror images, because the leaves' own pins are not placed
+symmetrically about one axis (the transconductor is turned, and lo_input's
+gate pins and the quad's gate straps lie on opposite sides). The extraction
+gives srcp and srcn 62.8 and 61.2 fF, mixp and mixn 84.8 and 82.2 fF, and
+ampp and ampn 78.0 and 80.9 fF, of which the routes add 8.4 and 7.5, 11.1
+and 10.5, and 12.5 and 15.7 fF. birlo_iq, whose Q half is the mirror of its
+I half, extracts its I and Q copies equal.

@@ -2,11 +2,15 @@
 
 Birlo is a 2.4 GHz double-balanced downconversion mixer hard macro on SKY130
 for a duty-cycled receiver. It converts 2.44 GHz RF to a 40 MHz IF with
-11.15 dB of conversion gain at tt (CI run of section 1, all six leaf
-cells extracted), runs from one 1.8 V supply, and has a power-down pin with a
+11.13 dB of conversion gain at tt (CI run of section 1, assembled macro
+extracted), runs from one 1.8 V supply, and has a power-down pin with a
 bounded wake-up. birlo_iq is a second macro for image rejection: two signal
 paths on one RF input, one input termination and one bias generator, driven
-by an I and a Q LO. The datasheet is kept in doc/.
+by an I and a Q LO. Both are drawn hard macros. `make layout` builds their GDS and
+LEF, `signoff extract signoff/birlo_macro.toml birlo` (or birlo_iq_macro
+and birlo_iq) writes the extracted netlist into build/extracted, and the
+Verilog-A model and the port figures are in model/ and the datasheet. The datasheet is kept
+in doc/.
 
 A degenerated NMOS pair turns the RF voltage into current, an LO switching
 quad commutes it into the mixer loads, a Cherry-Hooper IF amplifier lifts it,
@@ -30,70 +34,80 @@ process and temperature, and a V/R current biases the IF stages.
 
 The table below gives the figures of each locked row at the three corners,
 from `signoff run signoff/birlo.toml` in the whole .ci/run on a fresh clone
-of section 5.
-All six leaf cells are simulated from their drawn layouts, extracted by
-Magic with capacitance only. The levels of birlo.spice and birlo_iq.spice
-(R_T and the wires between the blocks) are schematics with estimated wire
-loads until the macro is assembled. The noise figure is a .noise estimate with the
-quad held in each switching state, so it leaves out noise folded from the LO
-harmonics. The model rows come from the Verilog-A model, fitted at each
-corner from block runs of the same netlists.
+of d3b1551 (section 5). Each row names the netlist that its bench
+simulates. "Macro" is the flat Magic extraction (capacitance only) of the
+assembled birlo or birlo_iq. "Core" is the schematic of the birlo_core or
+birlo_iq_core level over the six leaves extracted one by one, with no route
+capacitance between them. The noise figure is a .noise estimate with the
+quad held in each switching state, so it leaves out noise folded from the
+LO harmonics. The model rows come from the Verilog-A model, fitted at each
+corner from block runs of core netlists.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Conversion gain, woken from power-down (dB) | >= 8 | 11.17 | 11.08 | 10.25 |
-| Conversion gain (dB) | >= 8 | 11.15 | 11.07 | 10.23 |
-| IF -3 dB bandwidth (MHz) | >= 150 | 416 | 352 | 474 |
-| Input P1dB (dBm) | >= -15 | -9.84 | -12.55 | -7.15 |
-| DSB noise figure estimate (dB) | <= 15, tt | 14.65 | | |
-| Power (mW) | <= 16, tt | 14.16 | | |
-| Power-down current (uA) | <= 2, ff_hot | | | 0.258 |
-| Wake-up to within 1 dB (ns) | <= 200 | 32.5 | 38.0 | 43.5 |
-| Slowest bias start-up (ns) | <= 200 | 90.6 | 118.4 | 75.8 |
-| Cherry-Hooper phase margin (deg) | >= 45 | 93.5 | 90.1 | 98.8 |
-| Model against transistor gain (dB, model) | <= 0.5 | 0.016 | 0.004 | 0.017 |
-| IIP3 (dBm, model, stretch) | >= 0 | -0.93 | -3.20 | 2.80 |
+| Row | Netlist | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Conversion gain, woken from power-down (dB) | macro | >= 8 | 11.15 | 11.06 | 10.24 |
+| Conversion gain (dB) | macro | >= 8 | 11.13 | 11.04 | 10.22 |
+| IF -3 dB bandwidth (MHz) | macro | >= 150 | 417 | 353 | 475 |
+| Input P1dB (dBm) | macro | >= -15 | -9.84 | -12.55 | -7.15 |
+| DSB noise figure estimate (dB) | core | <= 15, tt | 14.61 | | |
+| Power (mW) | macro | <= 16, tt | 14.16 | | |
+| Power-down current (uA) | macro | <= 2, ff_hot | | | 0.258 |
+| Wake-up to within 1 dB (ns) | macro | <= 200 | 32.5 | 37.5 | 44.0 |
+| Slowest bias start-up (ns) | macro | <= 200 | 91.6 | 119.9 | 76.8 |
+| Cherry-Hooper phase margin (deg) | core | >= 45 | 93.5 | 90.3 | 98.9 |
+| Model against transistor gain (dB, model) | core | <= 0.5 | 0.016 | 0.005 | 0.017 |
+| IIP3 (dBm, model, stretch) | core | >= 0 | -0.99 | -3.27 | 2.80 |
 
-The mismatch rows run 8 fixed-seed samples at tt. The conversion gain spans
-10.91 to 11.28 dB and P1dB -9.88 to -9.67 dBm. The stretch row IIP3 is
-printed and gates nothing. It is missed at tt and ss_cold. The model now
-carries a cubic term for the IF amplifier and buffer as well as the
-transconductor's, and the model bench runs the transistor two-tone itself,
-which gives -0.74, -3.28 and +2.69 dBm at tt, ss_cold and ff_hot.
+The mismatch rows run 8 fixed-seed samples at tt on the macro. The
+conversion gain spans 10.87 to 11.48 dB and P1dB -10.22 to -9.56 dBm. The
+stretch row IIP3 is printed and gates nothing. It is missed at tt and
+ss_cold, and the model follows the transistors' own two-tone IIP3 within
+0.23 dB at every corner.
 
-The project keeps rows of its own, from the design review and the
+The project keeps rows of its own, from the design reviews and the
 quadrature pair. Their figures, from the same run, are listed below.
 
-| Row | Limit | Figure |
-|---|---|---|
-| Model against transistor two-tone IIP3 (dB, model) | <= 1 | 0.20 at tt, 0.08 at ss_cold, 0.11 at ff_hot |
-| Conversion gain at ff, 85 C, 1.62 V (dB) | >= 8 | 8.36 |
-| Conversion gain there, 8 mismatch samples (dB) | >= 8 | 8.31 to 8.37 |
-| Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | >= 50 | 81.1 |
-| Worst V_DS - V_DSsat at -13 dBm (mV) | >= 50 | 58.0 at ss_cold, 98.1 at ff_hot |
-| P1dB at ss_cold, 8 mismatch samples (dBm) | >= -13.5 | -12.58 to -12.37 |
-| Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | >= 30 | 42.4 to 52.7 at tt, 41.6 to 52.5 at ss_cold, 43.1 to 66.9 at ff_hot |
-| birlo_iq wake-up, slower path (ns) | <= 200 | 35.0 at tt, 48.5 at ss_cold, 46.0 at ff_hot |
-| birlo_iq bias start-up after a supply ramp (ns) | <= 200 | 120.5 at tt, 162.4 at ss_cold, 96.2 at ff_hot |
-| birlo_iq DSB noise figure estimate, each path, tt (dB) | <= 15 | 14.80 and 14.80 |
-| Supply current with pd left open from vdd/2, ff_hot (uA) | <= 2 | 0.321 |
-| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | <= 1.98 | 1.46 awake, 0.41 powered down |
-| res_high_po and res_generic_po noise against 4kT/R | 0.98 to 1.02 | 1.00 and 1.00 |
+| Row | Netlist | Limit | Figure |
+|---|---|---|---|
+| Model against transistor two-tone IIP3 (dB, model) | core | <= 1 | 0.23 at tt, 0.09 at ss_cold, 0.14 at ff_hot |
+| Conversion gain at ff, 85 C, 1.62 V (dB) | macro | >= 8 | 8.34 |
+| Conversion gain there, 8 mismatch samples (dB) | macro | >= 8 | 8.20 to 8.45 |
+| Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | macro | >= 50 | 80.9 |
+| Worst V_DS - V_DSsat at -13 dBm (mV) | macro | >= 50 | 57.8 at ss_cold, 97.9 at ff_hot |
+| P1dB at ss_cold, 8 mismatch samples (dBm) | macro | >= -13.5 | -12.89 to -12.31 |
+| LO at the RF pins, 8 mismatch samples at tt (dBm) | macro | <= -60 | -97.96 to -81.08 |
+| Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | macro | >= 30 | 38.0 to 56.4 at tt, 37.2 to 54.4 at ss_cold, 39.0 to 66.7 at ff_hot |
+| birlo_iq wake-up, slower path (ns) | macro | <= 200 | 35.0 at tt, 47.5 at ss_cold, 46.0 at ff_hot |
+| birlo_iq bias start-up after a supply ramp (ns) | macro | <= 200 | 122.4 at tt, 165.6 at ss_cold, 98.0 at ff_hot |
+| birlo_iq DSB noise figure estimate, each path, tt (dB) | core | <= 15 | 14.74 and 14.74 |
+| Held-state gain over conversion gain, noise testbench, tt | core | >= 0.5 | 1.68 |
+| Supply current with pd left open from vdd/2, ff_hot (uA) | macro | <= 2 | 0.310 |
+| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | macro | <= 1.98 | 1.49 awake, 0.41 powered down |
+| res_high_po and res_generic_po noise against 4kT/R | bench | 0.98 to 1.02 | 1.00 and 1.00 |
+
+The noise rows run on the core levels, which carry no route capacitance.
+The assembled birlo adds 8.4 and 7.5 fF of routes on srcp and srcn, where
+the earlier estimate of 8 fF a side gave 14.65 dB against 14.61 dB now. The
+mismatch samples of the flat macro draw their devices in another order
+than the six leaves did, so their ranges are a new draw rather than a
+change of the design (design review, section 2.7).
 
 The gate of the quad reaches about 2.3 V above the substrate at ff_hot while
 the LO runs, because vlo sits near vdd. That figure is printed as
 gate_bulk_v and discussed in the design review (D2).
 
-Every leaf is drawn, and each has a configuration of its own with one bench
-on that cell, simulated from its extracted netlist. All six show zero DRC
+Both macros and all six leaves are drawn, and each has a configuration of
+its own, simulated from its extracted netlist. All eight show zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match
 and a passing LEF abstract in the same CI run. The planted layout and
-schematic faults of lo_quad, the open follower body of output_buffer and
-the mirror slip of bias_generator are caught by LVS. All six are extracted
-in every row of signoff/birlo.toml.
+schematic faults of lo_quad, the open follower body of output_buffer, the
+mirror slip of bias_generator and the Q LO slip of birlo_iq are caught by
+LVS.
 
 | Cell | Size (um) | Row | Limit | Worst of tt, ss_cold, ff_hot |
 |---|---|---|---|---|
+| birlo | 198.8 x 151.6 | Conversion gain of the extracted macro, tt (dB) | >= 8 | 11.13 |
+| birlo_iq | 274.3 x 215.4 | Image rejection of the extracted macro, no mismatch, tt (dB) | >= 40 | 51.9 |
 | lo_quad | 23.7 x 7.4 | Switch on-resistance at the LO peak (ohm) | <= 50 | 40.4 |
 | if_amplifier | 68.3 x 65.2 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 57.3 |
 | if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 390 |
@@ -104,23 +118,27 @@ in every row of signoff/birlo.toml.
 | bias_generator | 89.8 x 65.6 | gm tail current from ngm after a supply ramp (mA) | 1.3 to 4.4 | 1.62 to 3.83 |
 | bias_generator | | Buffer sink current from nif after a supply ramp (mA) | 0.95 to 2.5 | 1.19 to 2.14 |
 
+The supply straps of both macros keep the drop under 3 mV to every block
+and the vss difference between the bias generator and its mirrored tails
+under 1 mV, computed from the drawn straps (datasheet section 11.1). The
+same drop on a resistance extraction is open, because Magic's resistance
+extraction of either flat macro exits with signal 11 (section 6). The RF,
+LO and IF port figures are in the datasheet, section 10, from `make ports`.
+
 The crossings of the specification's ranges (ss at -40 C and ff at 85 C,
 each at both supplies and with both passive corners) and the mismatch runs
 at ss_cold and at ff, 85 C, 1.62 V are run by `make crossings` outside CI.
-The design review, section 2, gives their figures, on all six leaves
-extracted. The specification asks for no logic, so the project has no OpenROAD
+The design review, section 2.7, gives their figures on the assembled
+macros. The specification asks for no logic, so the project has no OpenROAD
 flow. The pd path is transistors inside bias_generator.
 
-![lo_quad](doc/figures/lo_quad.png)
-![if_amplifier](doc/figures/if_amplifier.png)
-![transconductor](doc/figures/transconductor.png)
-![lo_input](doc/figures/lo_input.png)
-![output_buffer](doc/figures/output_buffer.png)
-![bias_generator](doc/figures/bias_generator.png)
+![birlo](doc/figures/birlo.png)
+![birlo_iq](doc/figures/birlo_iq.png)
 
-The layout pictures are made by `make figures` (layout/figures.py) from
-the GDS that layout/build.py builds. The datasheet curves are made by
-`make plots` (doc/plots.py) from runs that it names.
+The layout pictures of the macros and of the six leaves (doc/figures) are
+made by `make figures` (layout/figures.py) from the GDS that layout/build.py
+builds. The datasheet curves are made by `make plots` (doc/plots.py) from
+runs that it names.
 
 ## 2. Use
 
@@ -129,8 +147,10 @@ power) once at the typical corner, with no mismatch or crossing runs:
 
     make conversion
 
-On a fresh clone of 766f488 it took 44 s, and 67 s on a fresh clone of 651ae01 while the machine ran slower (one ngspice run, and under a second for the
-layout). `CORNER=ss_cold` or `CORNER=ff_hot` runs it at another corner. The
+On a fresh clone of d3b1551, with both macros assembled, it took 35 s of
+wall time and 35 CPU-seconds (one ngspice run on the extracted birlo, about
+a second for the layout, and seconds for Magic's extraction of the eight
+cells), while the machine ran two other simulations. `CORNER=ss_cold` or `CORNER=ff_hot` runs it at another corner. The
 tests run the measurement tests and then `signoff run` on every
 configuration in signoff/:
 
@@ -169,60 +189,67 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 | benches/ | ngspice testbenches, one a bench of a signoff configuration |
 | measure/ | Python measurements that the benches call, with their tests |
 | model/ | Verilog-A model and the model bench that fits and runs it |
-| layout/ | one klayout.db script a drawn cell on shared primitives, build.py for the GDS and LEF of all, and figures.py for their pictures |
-| signoff/ | birlo.toml, one configuration a drawn cell, the copied limits, the pending list, and crossings/ with the configuration of make crossings |
+| layout/ | one klayout.db script a drawn cell on shared primitives (the six leaves, and birlo.py and birlo_iq.py, which place them as instances and print their supply drops), build.py for the GDS and LEF of all, and figures.py for their pictures |
+| signoff/ | birlo.toml, one configuration a drawn cell (birlo_macro.toml and birlo_iq_macro.toml for the macros), the copied limits, the pending list, and crossings/ with the configuration of make crossings |
 | tests/faults/ | planted faults, applied by `signoff run` to a copy |
 | doc/ | datasheet, design review record, design failures, figures and their script |
 
 ## 5. CI run times
 
-A whole .ci/run on a fresh clone of main at 766f488, alone on the machine
-with 8 cores, took 15.4 minutes of wall time and 6,556 CPU-seconds (6,497 s
-user and 58 s system), with all six leaves extracted in every row. The CPU
-time must stay under 9,000 s, so that CI lands within its 120 minutes on a
-machine with 2 cores. It spent 23 s on the measurement tests, 815 s on the
-spec check of signoff/birlo.toml, 49 s on its two planted faults, and under
-20 s on each drawn cell's configuration (DRC, LVS, extraction, LEF, its own
-bench and its faults). The benches settle for 30 ns before a 25 ns
-measurement window and save only the nodes that they read, which paid for
-the extracted netlists (failures, section 3.8). A second whole run, on a
-fresh clone of 6b66414, which changed only documents, doc/plots.py and
-signoff/pending, gave the same figures and took 19.1 minutes and 8,107
-CPU-seconds (8,044 s user and 64 s system). Its measurement tests took
-31 s against 23 s, so the machine ran about a third slower in that run,
-and the margin under 9,000 CPU-seconds is thin on a slow machine. The
-table below gives the
-wall time of each bench run of signoff/birlo.toml in that run, read from
-the file times of its run folder, with up to 8 runs in parallel.
+The CPU time of a whole .ci/run must stay under 9,000 s, so that CI lands
+within its 120 minutes on a machine with 2 cores. The last whole run, on a
+fresh clone of main at d3b1551 with an empty HOME, alone on the machine with
+8 cores, took 19.6 minutes of wall time and 7,488 CPU-seconds (7,403 s user
+and 85 s system), with both macros assembled and extracted. The three runs
+before the assembly took 6,556, 8,107 and 8,979 CPU-seconds on one design,
+so the machine's speed alone moves the figure by a third. The assembly was
+paid for with leaner start-up, power-down, compression, bandwidth and
+headroom benches, each compared with its old deck (design review, section
+2.6).
 
-| Bench | Runs | Wall time per run (s) |
-|---|---|---|
-| conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 35 to 63 |
-| compression | 3 corners, 8 mismatch samples at tt and at ss_cold | 77 to 99 |
-| bandwidth | 3 corners | 175 to 182 |
-| function | 3 corners | 98 to 106 |
-| function_iq | 3 corners | 103 to 109 |
-| noise | tt | 42 |
-| noise_iq | tt | 44 |
-| powerdown | ff_hot | 194 |
-| startup | 3 corners | 60 to 61 |
-| startup_iq | 3 corners | 101 to 114 |
-| stability | 3 corners | 2 to 4 |
-| headroom | ss_cold, ff_hot, ff 1.62 V | 42 to 44 |
-| quadrature | 3 corners, 8 mismatch samples each | 35 to 44 |
-| model | 3 corners | 233 to 242 |
+The measurement tests took 28 s, the spec check of signoff/birlo.toml
+964 s of wall time and its two planted faults 39 s, and each drawn cell's
+configuration (DRC, LVS, extraction, LEF, its own bench and faults) under
+70 s. The table below gives the CPU time of the ngspice runs of each bench
+in that run. It was read from a log of every ngspice process's user and
+system time, kept by a wrapper on the path of that run only, and it leaves
+out the measurement scripts and the layout tools (about 200 CPU-s in all).
+
+| Configuration | Bench | Runs | CPU (s) |
+|---|---|---|---|
+| birlo | quadrature | 3 corners, 8 mismatch samples each | 1,834 |
+| birlo | compression | 3 corners, 8 mismatch samples at tt and at ss_cold | 1,652 |
+| birlo | conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 948 |
+| birlo | model | 3 corners, 7 ngspice runs each | 727 |
+| birlo | function_iq | 3 corners | 470 |
+| birlo | function | 3 corners | 405 |
+| birlo | bandwidth | 3 corners | 364 |
+| birlo | startup_iq | 3 corners | 249 |
+| birlo | powerdown | ff_hot | 160 |
+| birlo | headroom | ss_cold, ff_hot, ff 1.62 V | 91 |
+| birlo | startup | 3 corners | 91 |
+| birlo | noise_iq | tt | 77 |
+| birlo | noise | tt | 47 |
+| birlo | stability | 3 corners | 7 |
+| birlo, faults | noise | tt, two faults | 69 |
+| birlo_iq_macro | quadrature | tt | 56 |
+| birlo_macro | conversion | tt | 30 |
+| the six leaves | one bench each | 3 corners each | 10 |
+| all | | | 7,289 |
 
 ## 6. Open rows
 
 No row of the sign-off stands unmet. The stretch row IIP3 on the model is
-missed at tt (-0.93 dBm) and ss_cold (-3.20 dBm) and gates nothing. The
-model follows the transistors' own two-tone IIP3 within 0.20 dB, so the
+missed at tt (-0.99 dBm) and ss_cold (-3.27 dBm) and gates nothing. The
+model follows the transistors' own two-tone IIP3 within 0.23 dB, so the
 miss is the circuit's.
 
-birlo and birlo_iq have no assembled layout, so R_T and the wires between
-blocks are estimated. signoff/pending lists this under a key of its own.
-Every crossing of `make crossings` on the six extracted leaves meets its
-limit (design review, section 2.2). The
-32-sample record of the image rejection on the current design has no sample
-under 30 dB (41.4 dB worst at tt, 41.3 dB at ss_cold, design review
-section 2.4).
+signoff/pending holds one entry. The supply drop of the macros on a
+resistance extraction cannot be run, because Magic's resistance
+extraction exits with signal 11 on either flat macro while every leaf
+extracts alone. The drops computed from the drawn straps stand in
+(datasheet section 11.1).
+
+The noise figure estimate (14.61 dB, 14.74 dB a birlo_iq path) and the gain
+at ff, 85 C, 1.62 V (8.34 dB, 8.20 dB in its mismatch samples) keep under
+0.4 dB of margin. Raising both to 1 dB is the next piece of work.
