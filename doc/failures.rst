@@ -447,8 +447,10 @@ mirror of its I route. The bias generator sits on the axis, and its north
 and south halves are not alike, so the quads within Magic's coupling range
 of it saw different neighbours. The quads now sit more than 8 um from the
 generator, and the generator's vdd stub on met5, which the I mixer lines
-pass under, has an unconnected mirror copy on the Q side. The I and Q
-copies then extract equal to the printed digits.
+pass under, has an unconnected mirror copy on the Q side. In the CI run
+of d3b1551 the I and Q copies of srcp, srcn, the gate nets and the mixer
+nets extract equal to 0.01 fF (59.34, 58.60, 70.77, 73.06, 87.70 and
+85.43 fF).
 
 4.4 Resistance extraction of the macros
 ---------------------------------------
@@ -466,7 +468,9 @@ In birlo the routes of each differential pair are drawn at equal lengths,
 but not as exact mirror images, because the leaves' own pins are not placed
 symmetrically about one axis (the transconductor is turned, and lo_input's
 gate pins and the quad's gate straps lie on opposite sides). The extraction
-gives srcp and srcn 62.8 and 61.2 fF, mixp and mixn 84.8 and 82.2 fF, and
-ampp and ampn 78.0 and 80.9 fF, of which the routes add 8.4 and 7.5, 11.1
-and 10.5, and 12.5 and 15.7 fF. birlo_iq, whose Q half is the mirror of its
+of birlo in the CI run of d3b1551 gives srcp and srcn 62.8 and 61.2 fF,
+mixp and mixn 84.8 and 82.2 fF, and ampp and ampn 78.0 and 80.9 fF. A comparison
+with the same nets in the leaves' own extractions, made on the layout just
+before R_T grew to 0.51 um, put the routes' share at 8.4 and 7.5, 11.1 and
+10.5, and 12.5 and 15.7 fF. birlo_iq, whose Q half is the mirror of its
 I half, extracts its I and Q copies equal.

@@ -86,7 +86,8 @@ quadrature pair. Their figures, from the same run, are listed below.
 | res_high_po and res_generic_po noise against 4kT/R | bench | 0.98 to 1.02 | 1.00 and 1.00 |
 
 The noise rows run on the core levels, which carry no route capacitance.
-The assembled birlo adds 8.4 and 7.5 fF of routes on srcp and srcn, where
+The routes of the assembled birlo add about 8.4 and 7.5 fF on srcp and
+srcn (failures, section 4.5), where
 the earlier estimate of 8 fF a side gave 14.65 dB against 14.61 dB now. The
 mismatch samples of the flat macro draw their devices in another order
 than the six leaves did, so their ranges are a new draw rather than a
@@ -205,9 +206,12 @@ before the assembly took 6,556, 8,107 and 8,979 CPU-seconds on one design,
 so the machine's speed alone moves the figure by a third. The assembly was
 paid for with leaner start-up, power-down, compression, bandwidth and
 headroom benches, each compared with its old deck (design review, section
-2.6).
+2.6). A second whole run, on a fresh clone of a707065, which changed only
+documents, figures and a bench comment, gave the same figures in every row
+and took 18.0 minutes and 6,785 CPU-seconds (6,713 s user and 72 s system),
+after `make conversion` had run alone on the same clone in 34 s.
 
-The measurement tests took 28 s, the spec check of signoff/birlo.toml
+In the run of d3b1551 the measurement tests took 28 s, the spec check of signoff/birlo.toml
 964 s of wall time and its two planted faults 39 s, and each drawn cell's
 configuration (DRC, LVS, extraction, LEF, its own bench and faults) under
 70 s. The table below gives the CPU time of the ngspice runs of each bench
