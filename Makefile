@@ -29,21 +29,20 @@ layout:
 figures: layout
 	$(PYTHON) layout/figures.py build/gds doc/figures
 
+# one bench at the three corners with no mismatch: $(call three_corners,BENCH,FOLDER)
+three_corners = for corner in tt ss_cold ff_hot; do \
+		echo "== $(1) $$corner"; \
+		$(SIGNOFF) sim signoff/birlo.toml $(1) --corner $$corner --samples 0 \
+			--out build/$(2)/$$corner || exit 1; \
+	done
+
 # two-tone input IP3 at the three corners, into build/iip3
 iip3: layout
-	@for corner in tt ss_cold ff_hot; do \
-		echo "== two_tone $$corner"; \
-		$(SIGNOFF) sim signoff/birlo.toml two_tone --corner $$corner --samples 0 \
-			--out build/iip3/$$corner || exit 1; \
-	done
+	@$(call three_corners,two_tone,iip3)
 
 # RF, LO and IF port figures at the three corners, into build/ports
 ports: layout
-	@for corner in tt ss_cold ff_hot; do \
-		echo "== ports $$corner"; \
-		$(SIGNOFF) sim signoff/birlo.toml ports --corner $$corner --samples 0 \
-			--out build/ports/$$corner || exit 1; \
-	done
+	@$(call three_corners,ports,ports)
 
 # quadrature pair in 32 mismatch samples at tt and ss_cold, into build/image_rejection
 image-rejection: layout

@@ -352,8 +352,8 @@ the test or run that covers it. Severity is the one given in the review.
        feed is symmetric about its axis.
      - Drops computed from the drawn straps by layout/birlo.py and
        layout/birlo_iq.py (datasheet section 11). Magic's resistance
-       extraction of either macro exits with signal 11, so the row on
-       benches/supply.sp is listed in signoff/pending as a tool fault.
+       extraction of either macro exits with signal 11, so the drop row is
+       listed in signoff/pending as a tool fault.
    * - M2
      - Once the macros are listed, the circuit faults no longer reach the
        gain row, and stability cannot open a flat extraction's links.

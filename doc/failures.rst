@@ -419,14 +419,16 @@ to settle where the I gain took 25 ns. The Q sources now start late by
 Once birlo and birlo_iq are listed as drawn cells, the two circuit faults
 no longer reach the gain rows, so they were aimed at the noise testbench,
 which keeps the signal path level as a schematic. The transconductor's
-swapped bias pins raise the noise figure estimate to 17.1 dB at tt and are
-caught by the noise row. The quad gate slip leaves neither held state with
+swapped bias pins raise the noise figure estimate to 17.1 dB at tt (signoff
+sim of the noise bench on a patched scratch copy, six extracted leaves) and
+are caught by the noise row. The quad gate slip leaves neither held state with
 gain, and the noise measurement then stopped with an error, which a fault
 run counts as no catch (signoff run --only faults on a scratch copy). The
 measurement now prints the smaller held-state gain over the conversion
 gain as held_ratio, negative where the two states share a sign, and gives
 no noise figure below 0.5. The row noise_held_state (at least 0.5 at tt)
-reads 1.68 on the design at tt and catches the slip.
+reads 1.68 at tt in the CI run of d3b1551 (core levels over the six
+extracted leaves), and -0.03 with the slip, which it catches.
 
 4.2 R_T too short for Magic's DRC
 ---------------------------------

@@ -12,9 +12,7 @@ import lo_input
 import lo_quad
 import output_buffer
 import transconductor
-from primitives import CUTS, LAYERS, Bank, Sheet
-
-LAYERS["m1res"] = (68, 13)
+from primitives import CUT_OHMS, CUTS, SHEET_OHMS, Bank, Sheet
 
 # ----------------------------------------------------------------------------
 # Floor plan (nm)
@@ -70,8 +68,6 @@ CURRENTS = {
     ("vss", "bias_generator"): 1.03e-3,
 }
 
-SHEET_OHMS = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.0285}
-CUT_OHMS   = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}     # sky130A.tech, per cut
 MIRRORS    = ["transconductor", "if_amplifier", "output_buffer"]
 
 

@@ -10,9 +10,8 @@ import lo_input
 import lo_quad
 import output_buffer
 import transconductor
-from primitives import CUTS, METALS, TAP, Bank, Sheet
+from primitives import CUT_OHMS, CUTS, LAYERS, METALS, SHEET_OHMS, TAP, Bank, Sheet
 
-M1_RESISTOR = (68, 13)          # met1 resistor marker
 
 # ----------------------------------------------------------------------------
 # Floor plan (nm), I path north of the axis y = 0
@@ -206,7 +205,7 @@ def path(half, pins):
         half.box("m4", IF_X + riser - 500, bottom, LINK_X + 3000, top)
         half.stack(LINK_X + 2000, bottom, LINK_X + 3000, top, "m1", "m4")
         half.box("m1", LINK_X, centre - 250, LINK_X + 2000, centre + 250)
-        half.cell.shapes(half.layout.layer(*M1_RESISTOR)).insert(db.Box(LINK_X, centre - 250, LINK_X + 2000, centre + 250))
+        half.cell.shapes(half.layout.layer(*LAYERS["m1res"])).insert(db.Box(LINK_X, centre - 250, LINK_X + 2000, centre + 250))
         half.stack(LINK_X - 1000, bottom, LINK_X, top, "m1", "m2")
         half.box("m2", LINE_END - 500, bottom, LINK_X, top)
 
@@ -381,8 +380,6 @@ def ports(sheet, pins):
 # as fed. The rings and the m4 under the straps are left out, which can only
 # raise the figures.
 
-M5_OHMS  = 0.0285               # per square
-CUT_OHMS = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 # Block currents (A) from an operating point of birlo_iq at ff_hot (20.9 mA
 # in all), scaled up to the 22 mA budget.
@@ -444,7 +441,7 @@ class Strap:
 
     def resistors(self):
         places = sorted(set(self.taps + self.pins + [edge for x0, x1, _ in self.spans for edge in (x0, x1)]))
-        return [(f"{self.name}@{a}", f"{self.name}@{b}", M5_OHMS * (b - a) / self.width((a + b) / 2))
+        return [(f"{self.name}@{a}", f"{self.name}@{b}", SHEET_OHMS["m5"] * (b - a) / self.width((a + b) / 2))
                 for a, b in zip(places, places[1:])]
 
 
@@ -481,7 +478,7 @@ def drops():
     # the generator, on the axis strap and, through its m5 stub, on the I path's vdd strap
     tap(axis, "bias_generator_vss", [(BIAS_VSS, "m2", "m3"), (BIAS_PADS["vss"], "m3", "m5")], CURRENTS["vss", "bias_generator"])
     pad = BIAS_PADS["vdd"]
-    stub = M5_OHMS * (VDD_NORTH[0] - pad[3]) / (pad[2] - pad[0])
+    stub = SHEET_OHMS["m5"] * (VDD_NORTH[0] - pad[3]) / (pad[2] - pad[0])
     tap(straps[2], "bias_generator_vdd", [(BIAS_VDD, "m2", "m3"), (pad, "m3", "m5")], CURRENTS["vdd", "bias_generator"], stub)
 
     for strap in straps:

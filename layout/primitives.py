@@ -24,6 +24,7 @@ LAYERS = {
     "li":      (67, 20),
     "mcon":    (67, 44),
     "m1":      (68, 20),
+    "m1res":   (68, 13),
     "via1":    (68, 44),
     "m2":      (69, 20),
     "via2":    (69, 44),
@@ -48,6 +49,10 @@ CUTS   = {                      # cut, size, space, inset from the metals around
     "m3": ("via3", 200, 200, 90),
     "m4": ("via4", 800, 800, 310),
 }
+
+# Resistance for the supply drop budgets, ohm a square and ohm a cut
+SHEET_OHMS = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.0285}
+CUT_OHMS   = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 STRIP      = 310                # source or drain strip, one licon column
 GATE_GAP   = 340                # diffusion edge to gate bar

@@ -88,7 +88,8 @@ quadrature pair. Their figures, from the same run, are listed below.
 The noise rows run on the core levels, which carry no route capacitance.
 The routes of the assembled birlo add about 8.4 and 7.5 fF on srcp and
 srcn (failures, section 4.5), where
-the earlier estimate of 8 fF a side gave 14.65 dB against 14.61 dB now. The
+the earlier estimate of 8 fF a side gave 14.65 dB in the CI run of
+41a821c, against 14.61 dB now. The
 mismatch samples of the flat macro draw their devices in another order
 than the six leaves did, so their ranges are a new draw rather than a
 change of the design (design review, section 2.7).
@@ -209,7 +210,9 @@ headroom benches, each compared with its old deck (design review, section
 2.6). A second whole run, on a fresh clone of a707065, which changed only
 documents, figures and a bench comment, gave the same figures in every row
 and took 18.0 minutes and 6,785 CPU-seconds (6,713 s user and 72 s system),
-after `make conversion` had run alone on the same clone in 34 s.
+after `make conversion` had run alone on the same clone in 34 s. A third, on
+3cdb937 (documents only again), took 19.4 minutes and 7,377 CPU-seconds
+(7,306 s user and 72 s system).
 
 In the run of d3b1551 the measurement tests took 28 s, the spec check of signoff/birlo.toml
 964 s of wall time and its two planted faults 39 s, and each drawn cell's
