@@ -17,14 +17,17 @@ xdut     pd ngm nif vrf vlo vdd 0 bias_generator
 * ----------------------------------------------------------------------------
 * Mirror loads
 * ----------------------------------------------------------------------------
-* The ngm mirror has the 50 units of the transconductor tail, the nif mirror
-* the 32 units of the two output buffer sinks. Their drains are held at 0.6 V,
-* near the tail and sink drains at tt, and the currents are read in the
-* holding sources.
+* The ngm mirror carries the 62 units of the transconductor tail and the 20
+* of the IF stage-1 tail, the nif mirror the 32 units of the two output
+* buffer sinks. Their drains are held at 0.6 V, near the tail and sink drains
+* at tt. The current is read in the holding sources of 50 ngm units, the
+* count that the rows were set for, and of the sinks.
 
 vgm      gm_d   0      0.6
+vgx      gx_d   0      0.6
 vif      if_d   0      0.6
 xgm      gm_d   ngm    0      0      sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=50
+xgx      gx_d   ngm    0      0      sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32
 xif      if_d   nif    0      0      sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=32
 
 * ----------------------------------------------------------------------------

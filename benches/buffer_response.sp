@@ -10,7 +10,7 @@ Birlo output buffer gain and bandwidth into the IF load
 * Circuit
 * ----------------------------------------------------------------------------
 * The bias generator sets nif. The inputs sit 0.6 V under vdd, the stage-2
-* output level, and are fed through R_D2 (553 ohm), which is more than the
+* output level, and are fed through R_D2 (677 ohm), which is more than the
 * shunt-fed stage 2 shows, so the input pole is not flattered.
 
 vsup   vdd    0      {vdd}
@@ -20,8 +20,8 @@ xbias  pd ngm nif vrf vlo vdd 0 bias_generator
 vlevel vdd    level  0.6
 vsigp  emfp   level  dc 0 ac 0.5
 vsign  emfn   level  dc 0 ac -0.5
-xrsp   emfp   inp    0  sky130_fd_pr__res_high_po w=2.85 l=3.6
-xrsn   emfn   inn    0  sky130_fd_pr__res_high_po w=2.85 l=3.6
+xrsp   emfp   inp    0  sky130_fd_pr__res_high_po w=2.85 l=4.685
+xrsn   emfn   inn    0  sky130_fd_pr__res_high_po w=2.85 l=4.685
 
 xdut   inp inn ifp ifn nif vdd 0 output_buffer
 cload  ifp    ifn    2p

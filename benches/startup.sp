@@ -45,17 +45,17 @@ cload    ifp        ifn    2p
 * by extraction, but their nets keep their names.
 
 irs      0          nrs    1m
-xrs      nrs        0      sky130_fd_pr__res_generic_po w=2 l=1.6
+xrs      nrs        0      sky130_fd_pr__res_generic_po w=2 l=1.44
 irs1     0          nrs1   1m
-xrs1     nrs1       0      0 sky130_fd_pr__res_high_po w=2.85 l=1.1
+xrs1     nrs1       0      0 sky130_fd_pr__res_high_po w=2.85 l=1.45
 irb      0          nrb    10u
 xrb      nrb        0      0 sky130_fd_pr__res_high_po w=2.85 l=15.55
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The bias currents are the transconductor tail (ngm), the IF stage-1 tail
-* (nif) and the beta multiplier's R_B branch.
+* The bias currents are the transconductor tail and the IF stage-1 tail, both
+* on ngm, and the beta multiplier's R_B branch.
 
 * Gear integration, because trapezoidal steps ring in the supply current.
 * No LO runs, so steps of at most 0.5 ns follow the 1 ns pd edges and
@@ -77,9 +77,9 @@ let r_b    = mean(v(nrb)) / 10u
 let supply = v(vdd)
 let pd     = v(pd)
 let i_ngm  = (v(xdut.xcore_xsig_xgm_sp) + v(xdut.xcore_xsig_xgm_sn) - 2 * v(xdut.xcore_xsig_xgm_tail)) / r_s
-let i_nif  = (v(xdut.xcore_xsig_xif_s1p) + v(xdut.xcore_xsig_xif_s1n) - 2 * v(xdut.xcore_xsig_xif_tail1)) / r_s1
+let i_tail1  = (v(xdut.xcore_xsig_xif_s1p) + v(xdut.xcore_xsig_xif_s1n) - 2 * v(xdut.xcore_xsig_xif_tail1)) / r_s1
 let i_core = v(xdut.xcore_xbias_nsource) / r_b
-wrdata startup.txt supply pd i_ngm i_nif i_core
+wrdata startup.txt supply pd i_ngm i_tail1 i_core
 .endc
 
 .endc

@@ -48,17 +48,17 @@ cloadq   ifqp       ifqn   2p
 * by extraction, but their nets keep their names.
 
 irs      0          nrs    1m
-xrs      nrs        0      sky130_fd_pr__res_generic_po w=2 l=1.6
+xrs      nrs        0      sky130_fd_pr__res_generic_po w=2 l=1.44
 irs1     0          nrs1   1m
-xrs1     nrs1       0      0 sky130_fd_pr__res_high_po w=2.85 l=1.1
+xrs1     nrs1       0      0 sky130_fd_pr__res_high_po w=2.85 l=1.45
 irb      0          nrb    10u
 xrb      nrb        0      0 sky130_fd_pr__res_high_po w=2.85 l=15.55
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The bias currents of each path are the transconductor tail (ngm) and the IF
-* stage-1 tail (nif), then the beta multiplier's R_B branch.
+* The bias currents of each path are the transconductor tail and the IF
+* stage-1 tail, both on ngm, then the beta multiplier's R_B branch.
 
 * Gear integration, because trapezoidal steps ring in the supply current.
 * No LO runs, so steps of at most 0.5 ns follow the 1 ns pd edges and
@@ -84,11 +84,11 @@ let r_b      = mean(v(nrb)) / 10u
 let supply   = v(vdd)
 let pd       = v(pd)
 let i_ngm_i  = (v(xdut.xcore_xsigi_xgm_sp) + v(xdut.xcore_xsigi_xgm_sn) - 2 * v(xdut.xcore_xsigi_xgm_tail)) / r_s
-let i_nif_i  = (v(xdut.xcore_xsigi_xif_s1p) + v(xdut.xcore_xsigi_xif_s1n) - 2 * v(xdut.xcore_xsigi_xif_tail1)) / r_s1
+let i_tail1_i  = (v(xdut.xcore_xsigi_xif_s1p) + v(xdut.xcore_xsigi_xif_s1n) - 2 * v(xdut.xcore_xsigi_xif_tail1)) / r_s1
 let i_ngm_q  = (v(xdut.xcore_xsigq_xgm_sp) + v(xdut.xcore_xsigq_xgm_sn) - 2 * v(xdut.xcore_xsigq_xgm_tail)) / r_s
-let i_nif_q  = (v(xdut.xcore_xsigq_xif_s1p) + v(xdut.xcore_xsigq_xif_s1n) - 2 * v(xdut.xcore_xsigq_xif_tail1)) / r_s1
+let i_tail1_q  = (v(xdut.xcore_xsigq_xif_s1p) + v(xdut.xcore_xsigq_xif_s1n) - 2 * v(xdut.xcore_xsigq_xif_tail1)) / r_s1
 let i_core   = v(xdut.xcore_xbias_nsource) / r_b
-wrdata startup.txt supply pd i_ngm_i i_nif_i i_ngm_q i_nif_q i_core
+wrdata startup.txt supply pd i_ngm_i i_tail1_i i_ngm_q i_tail1_q i_core
 .endc
 
 .endc

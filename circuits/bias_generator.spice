@@ -90,9 +90,12 @@ xif_off    nif       sleep   vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.1
 * vrf replica
 * ----------------------------------------------------------------------------
 
-* gm device at 4/25 scale over 6.25 R_S and the tail drop (0.84 kohm, 0.17 V
-* at tt, matched to the wider tail's V_DSsat), each resistor as two 2.85 um
-* strips in parallel. Four units, because after a supply ramp vrf charges
+* A gm device of 12.8 um over 248 ohm and the tail drop (0.84 kohm, 0.17 V
+* at tt, matched to the tail's V_DSsat), each resistor as two 2.85 um strips
+* in parallel. It was sized as 4/25 of an 80 um pair over 6.25 R_S. The
+* 110 um pair on 62 units runs at 14 uA/um against the replica's 16 uA/um
+* with a 4 mV larger R_S drop, so vrf sits a few mV high and the tail keeps
+* that much more V_DS. Four units, because after a supply ramp vrf charges
 * the 8 pF of the pair's gm coupling caps from 0 V, which took 231 ns at
 * ss_cold with two.
 xrf_p      vrf       pbias   vdd       vdd  sky130_fd_pr__pfet_01v8 w=160  l=1    nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86

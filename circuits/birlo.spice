@@ -19,7 +19,7 @@
 
 xgm    rfp rfn srcp srcn vrf ngm vss              transconductor
 xquad  gatep gaten srcp srcn mixp mixn vss        lo_quad
-xif    mixp mixn ampp ampn d1p d1n fbp fbn nif vdd vss  if_amplifier
+xif    mixp mixn ampp ampn d1p d1n fbp fbn nif ngm vdd vss  if_amplifier
 xbuf   ampp ampn ifp ifn nif vdd vss              output_buffer
 
 * feedback links
@@ -39,10 +39,12 @@ rwfn   fbn  d1n  sky130_fd_pr__res_generic_m1 w=0.5 l=2
 .subckt birlo_core rfp rfn gatep gaten vlo ifp ifn pd vdd vss
 
 * termination
-* 200 ohm across the pins sets P1dB against noise (review R4). It went down
-* from 270 ohm to hold 0.5 dB of P1dB margin at ss_cold once R_F was raised.
-* The body is 0.51 um long, because Magic's DRC reads it 0.16 um short.
-xrt    rfp rfn vss  sky130_fd_pr__res_high_po w=2.85 l=0.51
+* 210 ohm across the pins sets the noise figure against the IIP3 at ss_cold
+* (review R4). Every 6 % more buys about 0.15 dB of noise figure for 0.15 dB
+* of IIP3 at each corner, and 224 ohm took the IIP3 at ss_cold under that of
+* the design before. A body under 0.51 um fails Magic's DRC, which reads it
+* 0.16 um short.
+xrt    rfp rfn vss  sky130_fd_pr__res_high_po w=2.85 l=0.59
 
 xsig   rfp rfn gatep gaten vlo ifp ifn ngm nif vrf vdd vss  birlo_signal
 xbias  pd ngm nif vrf vlo vdd vss                 bias_generator

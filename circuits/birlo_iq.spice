@@ -13,10 +13,9 @@
 .subckt birlo_iq_core rfp rfn gateip gatein gateqp gateqn vlo ifip ifin ifqp ifqn pd vdd vss
 
 * termination
-* One 200 ohm for both paths, so the pins see what they see on birlo. Two in
+* One 210 ohm for both paths, so the pins see what they see on birlo. Two in
 * parallel would raise the noise figure estimate of each path (review G2).
-* The body is 0.51 um long, because Magic's DRC reads it 0.16 um short.
-xrt    rfp rfn vss  sky130_fd_pr__res_high_po w=2.85 l=0.51
+xrt    rfp rfn vss  sky130_fd_pr__res_high_po w=2.85 l=0.59
 
 * shared bias
 * One generator for both paths takes the bias mismatch between them out of

@@ -308,12 +308,15 @@ the test or run that covers it. Severity is the one given in the review.
        14.80 dB a birlo_iq path) and the gain at ff, 85 C, 1.62 V
        (8.36 dB), and the wires between blocks can only cost more.
      - medium
-     - The assembled macros were measured as drawn (section 2.7). Raising
-       both margins to 1 dB is the next piece of work, and stays open
-       until then.
-     - rows noise, noise_iq_i, noise_iq_q, gain_ff_1v62 and
+     - The stage-1 tail moved to the constant-gm line, and the gm pair,
+       its tail, the stage-1 pair and the resistors were resized with the
+       transistor IIP3 held (section 2.9). The noise figure came down from
+       14.61 to 14.25 dB and the gain at ff, 85 C, 1.62 V rose from 8.34
+       to 9.17 dB, but the 1 dB targets are met only at that nominal
+       crossing. The rest stays in signoff/pending with its best figure.
+     - Rows noise, noise_margin, noise_iq_i, noise_iq_q, gain_ff_1v62 and
        gain_mismatch_ff_1v62 on the assembled macros, and make crossings
-       (section 2.7).
+       (section 2.10).
    * - X2
      - The whole .ci/run took 8,979 CPU-s on a fresh clone, at the
        9,000 CPU-s budget before the assembly.
@@ -368,9 +371,14 @@ the test or run that covers it. Severity is the one given in the review.
      - The levers first named do not reach 14.0 dB of noise figure and
        9.0 dB of gain at every crossing together.
      - high
-     - Not taken up yet. The lever table and the attempts come with the
-       work on the margins.
-     - Lever table, to come.
+     - Each lever was measured alone, bleeding into the quad sources,
+       wider gm devices and a resistor-ratio gain included, and three
+       attempts were recorded (section 2.9). The kept design raises the
+       smaller margin, the gain at ff, 85 C, 1.62 V in the mismatch
+       samples, from 0.20 to 0.96 dB, and the noise figure margin from
+       0.39 to 0.75 dB. Neither reaches 1 dB everywhere while the
+       transistor IIP3 at ss_cold is held.
+     - Lever table and attempts in section 2.9; rows in the CI run.
    * - M4
      - The plan had no CPU line for the macros' rows, a separate LO leakage
        run and two flat DRC, LVS and LEF runs.
@@ -805,3 +813,212 @@ figures agree to the digits below.
      - 51.96
      - 0.0127
      - 0.277
+
+2.9 Noise and gain levers
+-------------------------
+
+Each lever of Birlo architecture, section 11.5 was measured alone against
+the design of main at ea7f302, at tt for the noise figure estimate and the
+power, at ss_cold for P1dB and headroom, and at ff, 85 C, 1.62 V with res
+low for the gain and headroom. These runs are on the schematic of every
+level, not on the assembled macro, because each lever would have needed its
+leaf redrawn and both macros re-fitted. On that schematic the design of
+ea7f302 gives 14.16 dB of noise figure and 9.01 dB of gain at ff, 85 C,
+1.62 V, against 14.61 and 8.34 dB on the netlists of its CI run, so a lever's
+change is read against the first line of the table, not its level. Every
+run is a ``signoff sim`` at one corner with no mismatch, in a scratch copy
+named as the lever.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever (run)
+     - NF tt (dB)
+     - Gain ff 1.62 V (dB)
+     - P1dB ss_cold (dBm)
+     - Headroom ss_cold (mV)
+     - Headroom ff 1.62 V (mV)
+     - Power tt (mW)
+   * - None (base)
+     - 14.16
+     - 9.01
+     - -12.89
+     - 59.1
+     - 82.8
+     - 14.16
+   * - R_L +10 % (rl10)
+     - 13.83
+     - 9.53
+     - -13.38
+     - 47.7
+     - 80.7
+     - 14.15
+   * - R_L +30 % (rl30)
+     - 13.34
+     - 9.95
+     - -14.20
+     - 16.0
+     - 11.7
+     - 14.14
+   * - R_T 200 to 270 ohm (rt270)
+     - 13.43
+     - 9.01
+     - -13.64
+     - 51.0
+     - 79.1
+     - 14.16
+   * - R_F +10 % (rf10)
+     - 14.12
+     - 9.69
+     - -13.12
+     - 47.3
+     - 82.8
+     - 14.16
+   * - R_S 40 to 30 ohm (rs30)
+     - 13.60
+     - 9.81
+     - -13.81
+     - 48.8
+     - 83.6
+     - 14.18
+   * - R_S 40 to 50 ohm (p3)
+     - 14.69
+     - 8.28
+     - -11.94
+     - 52.0
+     - 69.1
+     - 14.14
+   * - gm pair 80 to 120 um (gmw120)
+     - 13.70
+     - 9.75
+     - -13.69
+     - 56.6
+     - 74.1
+     - 14.21
+   * - gm tail 50 to 58 units (p2)
+     - 13.92
+     - 8.82
+     - -12.61
+     - 46.9
+     - 59.4
+     - 14.76
+   * - R_S1 270 to 220 ohm (rs1m)
+     - 13.89
+     - 9.99
+     - -13.67
+     - 40.9
+     - 82.8
+     - 14.17
+   * - R_1 +9 % (r1p)
+     - 14.12
+     - 9.20
+     - -12.93
+     - 58.6
+     - 82.8
+     - 14.13
+   * - Tail 1 18 to 22 units, tail 2 48 to 44 (split)
+     - 14.07
+     - 9.28
+     - -13.09
+     - 59.1
+     - 82.8
+     - 14.13
+   * - Tail 2 48 to 56 units (p1)
+     - 14.15
+     - 9.20
+     - -12.72
+     - -3.9
+     - 64.5
+     - 14.79
+   * - Stage-1 tail on the constant-gm line (cgm1)
+     - 14.16
+     - 9.73
+     - -13.08
+     - 58.3
+     - 50.1
+     - 14.15
+   * - Every IF current on the constant-gm line (cgm)
+     - 14.17
+     - 9.95
+     - -13.41
+     - 59.1
+     - -102.3
+     - 14.06
+   * - Bleed 0.4 mA a side into srcp and srcn, R_L 512 ohm (b1)
+     - 13.16
+     - 11.30
+     - below -15
+     - 9.1
+     - 83.9
+     - 14.16
+   * - b1 with R_S1 397 ohm (b2)
+     - 13.65
+     - 9.12
+     - -13.95
+     - 60.8
+     - 53.7
+     - 14.15
+   * - b1 with R_F 1.52 kohm (b3)
+     - 13.26
+     - 9.20
+     - -14.65
+     - 60.8
+     - 83.9
+     - 14.16
+   * - Bleed 0.2 mA a side, R_L 414 ohm, R_F 1.68 kohm (b4)
+     - 13.73
+     - 8.80
+     - -13.77
+     - 59.7
+     - 83.3
+     - 14.16
+   * - Bleed 0.2 mA a side, R_L 414 ohm, R_S1 316 ohm (b5)
+     - 13.88
+     - 9.23
+     - -13.53
+     - 59.7
+     - 83.3
+     - 14.16
+   * - gm tail 58 units with 0.2 mA bled (cur)
+     - 13.99
+     - 9.00
+     - -13.02
+     - 47.3
+     - 60.2
+     - 14.78
+
+The bleeders are res_high_po from vdd to srcp and srcn, which sit about
+0.8 V under vdd at every corner because vlo follows vdd, and their own
+noise is counted on the RF side. Bleeding lowers the quad's current, so its
+source impedance rises (the RF swing at srcp grew by 4 dB in b1) and the
+quad compresses earlier: at a given noise figure every bleeding run loses
+more P1dB at ss_cold than R_T, R_L or the gm width do. Every other lever
+that lowers the noise figure costs P1dB at ss_cold and the transistor IIP3
+at about the same rate, about 1 dB of P1dB for 1 dB of noise figure for
+R_T and 1.6 dB for R_S or the gm width. Only the tail currents buy noise
+figure and linearity together, and they cost power and headroom.
+
+The gain at ff, 85 C, 1.62 V is low against the other corners because the
+V/R currents of if_amplifier fall with the supply and the temperature,
+while the resistors are low there. Putting the stage-1 tail on the
+constant-gm line (cgm1) makes gm1 follow 1/R, so the stage's gain rests on
+R_F over R_B, and it lifts that gain by 0.72 dB for 0.26 dB at ss_cold.
+The stage-2 tail and the buffer sinks stay on the V/R line, because their
+drops set the output level, and on the constant-gm line the buffer sinks
+leave saturation at ff, 85 C, 1.62 V (run cgm).
+
+Three attempts were then made, each recorded in the scratch search logs:
+
+1. A coordinate search over R_T, R_S, R_L, R_F, R_S1, R_1, R_D2 and the
+   three tail counts, with cgm1 and without it, holding P1dB, headroom and
+   power. It stopped at 13.96 dB of noise figure and 9.38 dB of gain
+   without cgm1, and 13.99 and 10.07 dB with it, on the schematic, both
+   short of what the extraction leaves (about 0.45 dB of noise figure and
+   0.8 dB of gain at ff, 85 C, 1.62 V in the mismatch samples).
+2. Sequential linear programming over the same sizes plus the gm width and
+   the stage-1 width. It reached 13.18 dB and 10.15 dB on the schematic,
+   but the transistor IIP3 fell by 0.4 to 0.5 dB at every corner, which
+   the issue holds, so it was not kept.
+3. The same search with the transistor IIP3 at the three corners, the IF
+   bandwidth at ss_cold, every device's headroom and the power held, then
+   the tail counts rounded to whole rows. This is the design kept.

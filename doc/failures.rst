@@ -476,3 +476,29 @@ with the same nets in the leaves' own extractions, made on the layout just
 before R_T grew to 0.51 um, put the routes' share at 8.4 and 7.5, 11.1 and
 10.5, and 12.5 and 15.7 fF. birlo_iq, whose Q half is the mirror of its
 I half, extracts its I and Q copies equal.
+
+5. Noise and gain margins
+=========================
+
+5.1 Macro routes tied to leaf coordinates
+-----------------------------------------
+
+Both macros landed on the leaves at coordinates copied from the leaves'
+drawings. Once the transconductor's gm pair grew and its R_S shrank, the
+srcp via2 cuts of birlo fell on the sp track and on outp, so the drawn
+macro would have shorted outp to sp, and the vrf stack landed on the R_B
+bodies. The grown if_amplifier also overlapped lo_input. Both macros were
+re-fitted, and their landings are now read from the leaves' pins, outlines
+and size constants wherever that was simple, so a later change of a leaf's
+size moves them with it. DRC and LVS of both macros in CI cover it.
+
+5.2 IIP3 at ss_cold lower on the extracted leaves than in the search
+--------------------------------------------------------------------
+
+The sizes were chosen on the schematic, where the transconductor's 110 um
+pair and the 240 um stage-1 pair gave 0.17 dB more IIP3 at ss_cold than
+the earlier design. On the six extracted leaves the same sizes gave
+-3.38 dBm, 0.1 dB under the -3.28 dBm of the earlier design, because the
+extraction now lowers the IIP3 at ss_cold less than it did before. R_T was
+taken down from 224 to 210 ohm, which gives -3.22 dBm on the extracted
+leaves for 0.16 dB of noise figure.

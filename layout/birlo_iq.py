@@ -10,7 +10,7 @@ import lo_input
 import lo_quad
 import output_buffer
 import transconductor
-from primitives import CUT_OHMS, CUTS, LAYERS, METALS, SHEET_OHMS, TAP, Bank, Sheet
+from primitives import CUT_OHMS, CUTS, HEAD, METALS, SHEET_OHMS, TAP, Bank, Sheet
 
 
 # ----------------------------------------------------------------------------
@@ -25,47 +25,57 @@ QUAD_X,  QUAD_Y  = 46600,  42500       # lo_quad beside the gm drains
 LO_X,    LO_Y    = 72500,  98595       # lo_input, flipped, gates south
 BIAS_X,  BIAS_Y  = 45935,  -31610      # bias_generator, its vss line on the axis
 IF_X,    IF_Y    = 185795, 3535        # if_amplifier
-BUF_X,   BUF_Y   = 180350, 91480       # output_buffer, flipped, gates south
+BUF_X,   BUF_Y   = 180350, 98230       # output_buffer, flipped, gates south, 2.33 um over the amplifier
+
+LEAVES = [("gm",     transconductor, GM_X,   GM_Y,   False),
+          ("quad",   lo_quad,        QUAD_X, QUAD_Y, False),
+          ("lo",     lo_input,       LO_X,   LO_Y,   True),
+          ("if",     if_amplifier,   IF_X,   IF_Y,   False),
+          ("buffer", output_buffer,  BUF_X,  BUF_Y,  True)]
+
+# Drawn leaf metal that the macro lands on besides the pins, each found as
+# the shape that holds a pin. The generator's lines all end together.
+FEATURES = {"if":   {"channel": ("m2", "d1p"), "vss bus": ("m2", "vss"), "vdd bus": ("m2", "vdd")},
+            "bias": {"channel": ("m2", "vss")}}
 
 # The quad's nets sit more than 8 um above the generator, beyond the halo in
 # which Magic extracts coupling, because the generator's two halves differ
 # and would otherwise load the I and Q nets differently.
 
-BIAS_END = BIAS_X + 87770               # east end of the generator's lines
-LINE_END = IF_X + 27865                 # east end of the amplifier's channel lines
-
 # routes between the blocks, x (nm)
 SOURCE_JOG = {"srcp": 39300, "srcn": 41300}     # m2, srcp kept above srcn
 GATEN_X    = QUAD_X + 19700                     # gaten stack on the quad's strap
 JOG_X      = {"outp": 143000, "outn": 144200}   # quad drains up to the amplifier inputs, m3
-AMP_X      = {"outp": IF_X - 14000, "outn": IF_X + 13000}   # clear of the amplifier's caps and climbs
-LINK_X     = IF_X + 30000                       # feedback links, m1 resistor from here east
+AMP_X      = {"outp": IF_X - 14000, "outn": IF_X + 12000}   # clear of the amplifier's caps, climbs and vdd riser
+LINK_GAP   = 1300                               # amplifier outline to the feedback links
 SUPPLY_X   = (134000, 137000)                   # generator vdd and vss line ends
 VLO_X      = 138300                             # bias spines, m4
 NIF_X      = 140100
 PD_X       = 141700                             # m3
+NGM_X      = 143500                             # m4
+R_T        = (2850, 590)                        # termination, width and length
 
 # ----------------------------------------------------------------------------
 # Edge, rings and straps (nm)
 # ----------------------------------------------------------------------------
 
-WEST, EAST, NORTH = -47000, 227300, 107700
+WEST, EAST, NORTH = -47000, 228920, 107700
 RING        = 3000              # m4 ring width, vss outside, vdd inside
 RING_GAP    = 1000
+LINK_CLEAR  = 1500              # feedback links to the vdd ring
 
 VSS_WEST    = 18000             # half height of the m5 plate over the transconductors
 VSS_AXIS    = 9000              # half height of the m5 strap along the axis
-VSS_NORTH   = (86000, 93000)    # m5 strap over the buffer sinks
-VDD_NORTH   = (63500, 79500)    # m5 strap over the amplifier loads and the followers
+VSS_NORTH   = (92750, 99750)    # m5 strap over the buffer sinks
+VDD_NORTH   = (70250, 86250)    # m5 strap over the amplifier loads and the followers
 PLATE_END   = GM_X + 39500
 VSS_NORTH_X = BUF_X - 34000
 
-# tap spans (nm, relative to each leaf), clear of the RF spines, the buffer's
-# source risers and the amplifier's output risers
+# tap spans (nm, relative to each leaf), clear of the RF spines and the
+# buffer's source risers
 TAIL_BAND    = (1500, 4190)
 TAIL_TAPS    = [(-37500, -24000), (24000, 37500)]
-IF_VSS_BUS   = (-39465, 28575)
-IF_VDD_TAPS  = [(-38645, -14800), (-13200, 12200), (13800, 27755)]
+OUTPUT_GAP   = 800              # amplifier output riser to the vdd taps either side
 BUF_VSS_BAND = (-2520, -1490)
 BUF_VSS_TAPS = [(-33000, -3000), (3000, 33000)]
 BUF_VDD_BAND = (-15340, -13140)
@@ -73,6 +83,11 @@ BUF_VDD_TAPS = [(-31975, -6310), (6310, 31975)]
 BIAS_VSS     = (SUPPLY_X[0], -800, SUPPLY_X[1], 800)
 BIAS_VDD     = (SUPPLY_X[0], 16800, SUPPLY_X[1], 17600)
 BIAS_PADS    = {"vss": (131000, -2400, SUPPLY_X[1], 2400), "vdd": (131000, 16800, SUPPLY_X[1], 20000)}
+
+
+def check(condition, message):
+    if not condition:
+        raise ValueError(f"birlo_iq: {message}")
 
 
 def draw():
@@ -91,24 +106,37 @@ def draw():
 def place(sheet):
     """Each leaf drawn once, placed for I and mirrored for Q; the bias generator once.
 
-    Returns the pins of the I instances and of the generator, as net to box.
+    Returns the pins of the I instances and of the generator, as net to box,
+    with each outline and the features listed for it.
     """
     pins = {}
-    for name, module, x, y, flipped in [("gm", transconductor, GM_X, GM_Y, False),
-                                        ("quad", lo_quad, QUAD_X, QUAD_Y, False),
-                                        ("lo", lo_input, LO_X, LO_Y, True),
-                                        ("if", if_amplifier, IF_X, IF_Y, False),
-                                        ("buffer", output_buffer, BUF_X, BUF_Y, True)]:
+    for name, module, x, y, flipped in LEAVES + [("bias", bias_generator, BIAS_X, BIAS_Y, False)]:
         leaf = module.draw()
+        trans = db.Trans(0, flipped, x, y)
         pins[name] = first(sheet.place(leaf, x, y, 0, flipped))
-        sheet.place(leaf, x, -y, 0, not flipped)
-    pins["bias"] = first(sheet.place(bias_generator.draw(), BIAS_X, BIAS_Y))
+        pins[name]["outline"] = corners(leaf.cell.bbox().transformed(trans))
+        for feature, (metal, net) in FEATURES.get(name, {}).items():
+            pins[name][feature] = reach(leaf, trans, metal, pins[name][net])
+        if name != "bias":
+            sheet.place(leaf, x, -y, 0, not flipped)
     return pins
+
+
+def corners(box):
+    return box.left, box.bottom, box.right, box.top
 
 
 def first(found):
     """The first box of each pin, as a tuple."""
-    return {net: (box.left, box.bottom, box.right, box.top) for net, [(_, box), *_] in found.items()}
+    return {net: corners(box) for net, [(_, box), *_] in found.items()}
+
+
+def reach(leaf, trans, metal, box):
+    """The whole of the leaf's drawn metal that holds box, both in the macro's frame."""
+    drawn = db.Region(leaf.cell.begin_shapes_rec(leaf.layer(metal))).merged()
+    held = drawn.interacting(db.Region(db.Box(*box).transformed(trans.inverted())))
+    check(held.count() == 1, f"{leaf.cell.name}: {metal} at {box} is not one shape")
+    return corners(held.bbox().transformed(trans))
 
 
 def unfold(sheet, half):
@@ -133,7 +161,7 @@ def middle(box, height):
 def rf_input(sheet, half, pins):
     """R_T on the axis between the pin stubs, and an m4 spine from each stub to both gm caps."""
     gm = pins["gm"]
-    termination = Bank(sheet, -34000, -2335, 2850, 510, [("rfn", "rfp")], (-2800, 2800))
+    termination = Bank(sheet, -34000, -(R_T[1] + 2 * HEAD) // 2, *R_T, [("rfn", "rfp")], (-2800, 2800))
     for (x0, y0, x1, y1), (low, high) in zip(termination.heads(0), [(-2000, -1000), (1000, 2000)]):
         sheet.cuts("via1", x0 + 85, low + 85, x1 - 85, high - 85, 150, 170)
     for net, low, high in [("rfp", 1000, 2000), ("rfn", -2000, -1000)]:
@@ -197,17 +225,19 @@ def path(half, pins):
         half.stack(x - 500, strap[1], x + 500, strap[3], "m1", "m4")
 
     # Cherry-Hooper feedback links, res_generic_m1 east of the amplifier
-    for end, riser, line in [("fbp", 19130, "d1p"), ("fbn", 22480, "d1n")]:
+    link, line_end = amplifier["outline"][2] + LINK_GAP, amplifier["channel"][2]
+    check(link + 3000 + LINK_CLEAR <= EAST - 2 * RING - RING_GAP, "the feedback links reach the vdd ring")
+    for end, line in [("fbp", "d1p"), ("fbn", "d1n")]:
         head, (_, bottom, _, top) = amplifier[end], amplifier[line]
-        centre = (bottom + top) // 2
+        riser, centre = (head[0] + head[2]) // 2, (bottom + top) // 2
         half.stack(*head, "m2", "m4")
-        half.box("m4", IF_X + riser - 500, head[1], IF_X + riser + 500, top)
-        half.box("m4", IF_X + riser - 500, bottom, LINK_X + 3000, top)
-        half.stack(LINK_X + 2000, bottom, LINK_X + 3000, top, "m1", "m4")
-        half.box("m1", LINK_X, centre - 250, LINK_X + 2000, centre + 250)
-        half.cell.shapes(half.layout.layer(*LAYERS["m1res"])).insert(db.Box(LINK_X, centre - 250, LINK_X + 2000, centre + 250))
-        half.stack(LINK_X - 1000, bottom, LINK_X, top, "m1", "m2")
-        half.box("m2", LINE_END - 500, bottom, LINK_X, top)
+        half.box("m4", riser - 500, head[1], riser + 500, top)
+        half.box("m4", riser - 500, bottom, link + 3000, top)
+        half.stack(link + 2000, bottom, link + 3000, top, "m1", "m4")
+        half.box("m1", link, centre - 250, link + 2000, centre + 250)
+        half.box("m1res", link, centre - 250, link + 2000, centre + 250)
+        half.stack(link - 1000, bottom, link, top, "m1", "m2")
+        half.box("m2", line_end - 500, bottom, link, top)
 
     # IF outputs to the east edge, from the sink tracks' far end
     for net in ["ifp", "ifn"]:
@@ -231,6 +261,7 @@ def path(half, pins):
 
 def bias(sheet, half, pins):
     gm, lo, amplifier, buffer, generator = (pins[name] for name in ["gm", "lo", "if", "buffer", "bias"])
+    end = generator["channel"][2]
 
     # ngm, west of the generator, up to each tail strap
     line, strap = generator["ngm"], gm["ngm"]
@@ -240,6 +271,16 @@ def bias(sheet, half, pins):
     half.stack(39500, strap[1], 40500, strap[3], "m3", "m4")
     half.box("m3", 2 * GM_X - strap[2], strap[1], 40500, strap[3])
     half.stack(2 * GM_X - strap[2], strap[1], 2 * GM_X - strap[0], strap[3], "m1", "m3")
+
+    # ngm again, east of the generator, to the amplifier's stage 1 tail
+    # The branch stays on m4 as far as the pin, because the amplifier's vss
+    # bus and tail tracks take m2 and m3 beneath it.
+    line, pin = generator["ngm"], amplifier["ngm"]
+    sheet.box("m2", end - 500, line[1], NGM_X + 500, line[3])
+    sheet.stack(NGM_X - 500, line[1], NGM_X + 500, line[3], "m2", "m4")
+    half.box("m4", NGM_X - 500, 0, NGM_X + 500, pin[3])
+    half.box("m4", NGM_X - 500, pin[1], pin[2], pin[3])
+    half.stack(*pin, "m2", "m4")
 
     # vrf, along the axis and up between the gm caps
     line, pin = generator["vrf"], gm["vrf"]
@@ -254,7 +295,7 @@ def bias(sheet, half, pins):
     # vlo, east of the generator and over the top of the LO input
     line, pin = generator["vlo"], lo["vlo"]
     low, high = middle(pin, 1000)
-    sheet.box("m2", BIAS_END - 500, line[1], VLO_X + 500, line[3])
+    sheet.box("m2", end - 500, line[1], VLO_X + 500, line[3])
     sheet.stack(VLO_X - 500, line[1], VLO_X + 500, line[3], "m2", "m4")
     half.box("m4", VLO_X - 500, 0, VLO_X + 500, high)
     half.stack(VLO_X - 500, low, VLO_X + 500, high, "m2", "m4")
@@ -263,7 +304,7 @@ def bias(sheet, half, pins):
 
     # nif, east of the generator, to the amplifier tail line and the buffer sinks
     line, tails, sinks = generator["nif"], amplifier["nif"], buffer["nif"]
-    sheet.box("m2", BIAS_END - 500, line[1], NIF_X + 500, line[3])
+    sheet.box("m2", end - 500, line[1], NIF_X + 500, line[3])
     sheet.stack(NIF_X - 500, line[1], NIF_X + 500, line[3], "m2", "m4")
     half.box("m4", NIF_X - 500, 0, NIF_X + 500, sinks[3])
     half.box("m4", NIF_X - 500, tails[1], tails[2], tails[3])
@@ -274,7 +315,7 @@ def bias(sheet, half, pins):
 
     # pd, along the axis to the east edge
     line = generator["pd"]
-    sheet.box("m2", BIAS_END - 500, line[1], PD_X + 300, line[3])
+    sheet.box("m2", end - 500, line[1], PD_X + 300, line[3])
     sheet.stack(PD_X - 300, line[1], PD_X + 300, line[3], "m2", "m3")
     sheet.box("m3", PD_X - 300, -300, PD_X + 300, line[3])
     sheet.box("m3", PD_X - 300, -300, EAST, 300)
@@ -306,13 +347,14 @@ def supply(sheet, half, pins):
 
     # Block taps. The amplifier's vss bus is only 0.66 um tall, so its m4
     # cover is widened towards the axis to hold a row of via4.
-    for places in taps().values():
+    for places in taps(pins).values():
         for place in places:
             for box, low, high in place:
                 half.stack(*box, low, high)
 
     # generator vss line at its east end
-    sheet.box("m2", BIAS_END - 500, BIAS_VSS[1] + 400, SUPPLY_X[1], BIAS_VSS[3] - 400)
+    end = pins["bias"]["channel"][2]
+    sheet.box("m2", end - 500, BIAS_VSS[1] + 400, SUPPLY_X[1], BIAS_VSS[3] - 400)
     sheet.stack(*BIAS_VSS, "m2", "m3")
     sheet.stack(*BIAS_PADS["vss"], "m3", "m5")
 
@@ -323,29 +365,33 @@ def supply(sheet, half, pins):
     # Generator vdd line at its east end, up to the strap. The stub is drawn
     # on the Q side too, where it meets nothing, because the mix lines pass
     # under it and must see the same m5 in both paths.
-    sheet.box("m2", BIAS_END - 500, BIAS_VDD[1], SUPPLY_X[1], BIAS_VDD[3])
+    sheet.box("m2", end - 500, BIAS_VDD[1], SUPPLY_X[1], BIAS_VDD[3])
     sheet.stack(*BIAS_VDD, "m2", "m3")
     sheet.stack(*BIAS_PADS["vdd"], "m3", "m5")
     half.box("m5", BIAS_PADS["vdd"][0], BIAS_PADS["vdd"][3], SUPPLY_X[1], VDD_NORTH[0])
 
 
-def taps():
+def taps(pins):
     """Via stacks from the straps down into the blocks of the I half, by rail and block.
 
     Each entry is a list of places, and each place a list of stacks in series,
-    (box, low metal, high metal).
+    (box, low metal, high metal). The amplifier's vss tap feeds both of its
+    tails, the stage 1 tail on ngm included.
     """
-    bus = (IF_X + IF_VSS_BUS[0], IF_X + IF_VSS_BUS[1])
+    amplifier = pins["if"]
+    vss, bus = amplifier["vss"], amplifier["vss bus"]
+    vdd, rail = amplifier["vdd"], amplifier["vdd bus"]
+    edges = [rail[0]] + [x + side * OUTPUT_GAP for x in sorted(AMP_X.values()) for side in (-1, 1)] + [rail[2]]
     return {
         ("vss", "transconductor"): [[((GM_X + x0, GM_Y + TAIL_BAND[0], GM_X + x1, GM_Y + TAIL_BAND[1]), "m2", "m5")]
                                     for x0, x1 in TAIL_TAPS],
-        ("vss", "if_amplifier"):   [[((bus[0], IF_Y - 410, bus[1], IF_Y + 250), "m3", "m4"),
-                                     ((bus[0], 1000, bus[1], IF_Y + 250), "m4", "m5")]],
+        ("vss", "if_amplifier"):   [[((bus[0], vss[1], bus[2], vss[3]), "m3", "m4"),
+                                     ((bus[0], 1000, bus[2], vss[3]), "m4", "m5")]],
         ("vss", "output_buffer"):  [[((BUF_X + x0, BUF_Y + BUF_VSS_BAND[0], BUF_X + x1, BUF_Y + BUF_VSS_BAND[1]), "m2", "m3"),
                                      ((BUF_X + x0, BUF_Y + BUF_VSS_BAND[0] - 280, BUF_X + x1, BUF_Y + BUF_VSS_BAND[1] + 290),
                                       "m3", "m5")]
                                     for x0, x1 in BUF_VSS_TAPS],
-        ("vdd", "if_amplifier"):   [[((IF_X + x0, IF_Y + 61300, IF_X + x1, IF_Y + 63370), "m3", "m5")] for x0, x1 in IF_VDD_TAPS],
+        ("vdd", "if_amplifier"):   [[((x0, vdd[1], x1, vdd[3]), "m3", "m5")] for x0, x1 in zip(edges[::2], edges[1::2])],
         ("vdd", "output_buffer"):  [[((BUF_X + x0, BUF_Y + BUF_VDD_BAND[0], BUF_X + x1, BUF_Y + BUF_VDD_BAND[1]), "m2", "m5")]
                                     for x0, x1 in BUF_VDD_TAPS],
     }
@@ -381,12 +427,12 @@ def ports(sheet, pins):
 # raise the figures.
 
 
-# Block currents (A) from an operating point of birlo_iq at ff_hot (20.9 mA
-# in all), scaled up to the 22 mA budget.
-BUDGET   = 22e-3 / 20.89e-3
-CURRENTS = {("vss", "transconductor"): 3.386e-3, ("vss", "if_amplifier"): 4.405e-3, ("vdd", "if_amplifier"): 7.791e-3,
-            ("vss", "output_buffer"): 2.175e-3, ("vdd", "output_buffer"): 2.175e-3,
-            ("vss", "bias_generator"): 0.957e-3, ("vdd", "bias_generator"): 0.958e-3}
+# Block currents (A) from an operating point of the birlo_iq schematic at
+# ff_hot, 22.49 mA in all. That is over the 22 mA budget, so the currents
+# are taken as they are rather than scaled up to it.
+CURRENTS = {("vss", "transconductor"): 4.330e-3, ("vss", "if_amplifier"): 4.208e-3, ("vdd", "if_amplifier"): 8.537e-3,
+            ("vss", "output_buffer"): 2.221e-3, ("vdd", "output_buffer"): 2.221e-3,
+            ("vss", "bias_generator"): 0.977e-3, ("vdd", "bias_generator"): 0.978e-3}
 SLICE    = 8000                 # a wider tap is cut into slices of at most this width, each its share of the load
 
 
@@ -445,7 +491,7 @@ class Strap:
                 for a, b in zip(places, places[1:])]
 
 
-def drops():
+def drops(pins):
     """Worst static drop (V) from the pins to each block on each rail at ff_hot, and the
     vss difference between the bias generator and each tail that it mirrors."""
     resistors, loads, blocks = [], {}, {}
@@ -459,7 +505,7 @@ def drops():
             node = f"{block}@{a}"
             ohms = sum(stack_ohms((a, box[1], b, box[3]), low, high) for box, low, high in place) + extra
             resistors.append((node, strap.node((a + b) // 2), ohms))
-            loads[node] = amps * BUDGET / count
+            loads[node] = amps / count
             blocks.setdefault(block, []).append(node)
 
     axis = Strap("vss_axis", [(WEST, PLATE_END, 2 * VSS_WEST), (PLATE_END, EAST, 2 * VSS_AXIS)], [WEST, EAST])
@@ -468,7 +514,7 @@ def drops():
         north = Strap(f"vss_north_{path}", [(VSS_NORTH_X, EAST, VSS_NORTH[1] - VSS_NORTH[0])], [EAST])
         vdd = Strap(f"vdd_{path}", [(BIAS_PADS["vdd"][0], EAST, VDD_NORTH[1] - VDD_NORTH[0])], [EAST])
         straps += [north, vdd]
-        for (rail, block), places in taps().items():
+        for (rail, block), places in taps(pins).items():
             strap = vdd if rail == "vdd" else north if block == "output_buffer" else axis
             width = sum(place[0][0][2] - place[0][0][0] for place in places)
             for place in places:
@@ -490,7 +536,7 @@ def drops():
 
 
 if __name__ == "__main__":
-    worst, difference = drops()
+    worst, difference = drops(place(Sheet("birlo_iq")))
     for name, value in sorted(worst.items()):
         print(f"{name:26s} {value * 1e3:7.3f} mV")
     for name, value in sorted(difference.items()):

@@ -80,35 +80,32 @@ def intercept_amplitude(linear, cubic):
     return math.sqrt(4 / 3 * linear / abs(cubic))
 
 
-def two_poles(frequency, response, low_hz, high_hz):
-    """z0, f1, f2 (f1 <= f2) of z0 / ((1 + jf/f1)(1 + jf/f2)) fitted over a band.
+def real_poles(frequency, response, low_hz, high_hz, count=3):
+    """z0 and count real poles, lowest first, of z0 / prod(1 + jf/f_k) fitted over a band.
 
-    Only the magnitude is fitted. The IF chain has more delay than two poles
+    Only the magnitude is fitted. The IF chain has more delay than the poles
     carry, and a fit that also chased the phase would give up magnitude.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     band = (frequency >= low_hz) & (frequency <= high_hz)
-    if band.sum() < 5:
-        raise MeasurementError(f"fewer than 5 points between {low_hz:.6g} and {high_hz:.6g} Hz")
+    if band.sum() < count + 3:
+        raise MeasurementError(f"fewer than {count + 3} points between {low_hz:.6g} and {high_hz:.6g} Hz")
     if not np.all(np.isfinite(response[band])) or np.any(response[band] == 0):
         raise MeasurementError("the response is zero or not finite in the band")
     f, magnitude = frequency[band], np.abs(response[band])
 
     def misfit(logs):
-        z0, f1, f2 = np.exp(logs)
-        model = np.log(z0) - 0.5 * np.log1p((f / f1) ** 2) - 0.5 * np.log1p((f / f2) ** 2)
+        model = logs[0] - sum(0.5 * np.log1p((f / pole) ** 2) for pole in np.exp(logs[1:]))
         return model - np.log(magnitude)
 
-    start = np.log([magnitude[0], high_hz / 2, high_hz * 2])
-    result = least_squares(misfit, start, method="lm", max_nfev=2000)
-    z0, f1, f2 = np.exp(result.x)
-    f1, f2 = sorted((f1, f2))
-    worst = np.max(np.abs(np.exp(misfit(np.log([z0, f1, f2]))) - 1))
+    start = np.log([magnitude[0]] + list(np.geomspace(high_hz / 2, high_hz * 2, count)))
+    result = least_squares(misfit, start, method="lm", max_nfev=4000)
+    worst = np.max(np.abs(np.exp(misfit(result.x)) - 1))
     if worst > POLE_FIT_TOLERANCE:
-        raise MeasurementError(f"two poles miss the response by {worst:.1%} in the band")
+        raise MeasurementError(f"{count} poles miss the response by {worst:.1%} in the band")
     sign = 1.0 if np.real(response[band][0]) >= 0 else -1.0
-    return sign * z0, f1, f2
+    return sign * np.exp(result.x[0]), tuple(sorted(np.exp(result.x[1:])))
 
 
 def input_admittance(admittance, frequency):

@@ -12,28 +12,139 @@ BOLTZMANN     = 1.380649e-23
 SOURCE_OHMS   = 100.0
 SUM_TOLERANCE = 0.01
 
-# Device groups by instance path. Anything that matches none of them fails the
-# run, so that no device drops out of the estimate unseen.
-SOURCE  = ("rsrcp", "rsrcn")
-RF_SIDE = ("xdut.xrt", "xdut.xsig.xgm.")
-IF_SIDE = ("xdut.xsig.xquad.", "xdut.xsig.xif.", "xdut.xsig.rwf", "xdut.xsig.xbuf.", "xdut.xbias.", "xlo.")
-BENCH   = ("rgp", "rgn", "rlop", "rlon", "rpd", "xhpo.", "xgpo.")
+# Blocks and their leaf instances. Every device of the run belongs to one
+# block, found from its instance path and, inside a leaf, from the nets of its
+# terminals in the run's cells.spice, which holds the leaves as the run
+# simulates them (schematic or extracted, where devices are numbered). A
+# device that no rule places fails the run, so that none drops out unseen.
+# RF blocks are read at the mixer nodes at the RF, IF blocks at the IF pins.
+RF_BLOCKS = ("r_t", "gm_pair", "gm_bias", "r_s", "tail")
+IF_BLOCKS = ("quad", "mixer_loads", "stage_1", "stage_2", "buffer", "lo_input", "bias_generator")
+
+SOURCE = ("rsrcp", "rsrcn")
+BENCH  = ("rgp", "rgn", "rlop", "rlon", "rpd", "xhpo.", "xgpo.")
+
+# instance path of each leaf: cell, and the block that takes the whole leaf
+# (None where the nets inside decide)
+SIGNAL_LEAVES = {"xgm.": "transconductor", "xquad.": "lo_quad", "xif.": "if_amplifier",
+                 "xbuf.": "output_buffer"}
+WHOLE_LEAVES  = {"lo_quad": "quad", "output_buffer": "buffer", "lo_input": "lo_input",
+                 "bias_generator": "bias_generator"}
 
 # Quadrature pair, for either path. The other path's transconductor reaches
-# this one through the shared RF pins, so it is RF side, and the rest of it
-# only through the shared bias lines at the IF.
-PAIR_PATHS   = ("xdut.xsigi.", "xdut.xsigq.")
-PAIR_RF_SIDE = ("xdut.xrt",) + tuple(path + "xgm." for path in PAIR_PATHS)
-PAIR_IF_SIDE = (tuple(path + block for path in PAIR_PATHS
-                      for block in ("xquad.", "xif.", "rwf", "xbuf."))
-                + ("xdut.xbias.", "xloi.", "xloq."))
-PAIR_BENCH   = ("rgip", "rgin", "rgqp", "rgqn", "rloip", "rloin", "rloqp", "rloqn", "rpd")
+# this one through the shared RF pins, so it is read on the RF side, and the
+# rest of it only through the shared bias lines at the IF.
+PAIR_PATHS = {"i": "xdut.xsigi.", "q": "xdut.xsigq."}
+PAIR_BENCH = ("rgip", "rgin", "rgqp", "rgqn", "rloip", "rloin", "rloqp", "rloqn", "rpd")
 
-GROUPS = {
-    None: {"source": SOURCE, "rf": RF_SIDE, "if": IF_SIDE, "bench": BENCH},
-    "i":  {"source": SOURCE, "rf": PAIR_RF_SIDE, "if": PAIR_IF_SIDE, "bench": PAIR_BENCH},
-    "q":  {"source": SOURCE, "rf": PAIR_RF_SIDE, "if": PAIR_IF_SIDE, "bench": PAIR_BENCH},
-}
+
+class Layout:
+    """Instance paths of one testbench: leaves, lone devices and other path."""
+
+    def __init__(self, path=None):
+        if path is None:
+            signal, lo, self.bench = "xdut.xsig.", {"xlo.": "lo_input"}, BENCH
+            self.other = ()
+        else:
+            signal = PAIR_PATHS[path]
+            other = PAIR_PATHS["q" if path == "i" else "i"]
+            lo = {f"xlo{path}.": "lo_input"}
+            self.other = (other, f"xlo{'q' if path == 'i' else 'i'}.")
+            self.bench = PAIR_BENCH
+        self.leaves = {signal + name: cell for name, cell in SIGNAL_LEAVES.items()}
+        self.leaves.update(lo)
+        self.leaves["xdut.xbias."] = "bias_generator"
+        self.lone = {"xdut.xrt.": "r_t", signal + "rwf": "stage_2"}
+        self.rf_other = (self.other[0] + "xgm.",) if self.other else ()
+
+
+def leaf_block(cell, nets, model):
+    """Block of one device inside a leaf, from its cell, terminal nets and model.
+
+    Dummies, whose terminals are all on one net, make no noise and fall to the
+    block of the rows that they end.
+    """
+    if cell in WHOLE_LEAVES:
+        return WHOLE_LEAVES[cell]
+    terminals = set(nets)
+    resistor = "__res_" in model
+    gate = nets[1] if not resistor and len(nets) > 1 else None
+    if cell == "transconductor":
+        if resistor:
+            return "r_s" if terminals & {"sp", "sn"} else "gm_bias"
+        return "gm_pair" if gate in ("gp", "gn") or terminals & {"sp", "sn", "outp", "outn"} else "tail"
+    if cell == "if_amplifier":
+        if resistor:
+            if terminals & {"inp", "inn"}:
+                return "mixer_loads"
+            if terminals & {"s1p", "s1n", "d1p", "d1n", "tail1"}:
+                return "stage_1"
+            return "stage_2"
+        if gate in ("inp", "inn") or terminals & {"s1p", "s1n", "tail1"}:
+            return "stage_1"
+        return "stage_2"
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Leaf netlists
+# ----------------------------------------------------------------------------
+
+def read_cells(path):
+    """{cell: {device: (nets, model)}} of the x lines of each subcircuit."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, devices = {}, None
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt":
+            devices = cells.setdefault(tokens[1].lower(), {})
+        elif head == ".ends":
+            devices = None
+        elif devices is not None and head.startswith("x"):
+            models = [index for index, token in enumerate(tokens) if "sky130_fd_pr__" in token]
+            if models:
+                devices[head] = ([net.lower() for net in tokens[1:models[0]]], tokens[models[0]].lower())
+    return cells
+
+
+def block_of(device, layout, cells):
+    """Block of one noise source, 'source', 'bench' or 'other_path'; None if unknown."""
+    if device in SOURCE:
+        return "source"
+    if device in layout.bench:
+        return "bench"
+    # strip the device letter: m.xdut.xsig.xgm.x3.msky130... -> xdut.xsig.xgm.x3.msky130...
+    path = device.split(".", 1)[1] if "." in device and len(device.split(".", 1)[0]) == 1 else device
+    if any(path.startswith(prefix) for prefix in layout.bench if prefix.endswith(".")):
+        return "bench"
+    if any(path.startswith(prefix) for prefix in layout.rf_other):
+        return "other_path_rf"
+    if any(path.startswith(prefix) for prefix in layout.other):
+        return "other_path_if"
+    for prefix, block in layout.lone.items():
+        if path.startswith(prefix):
+            return block
+    for prefix, cell in layout.leaves.items():
+        if path.startswith(prefix):
+            if cell in WHOLE_LEAVES:
+                return WHOLE_LEAVES[cell]
+            name = path[len(prefix):].split(".")[0]
+            if cell not in cells or name not in cells[cell]:
+                raise MeasurementError(f"device {device}: no {name} in the run's {cell} netlist")
+            return leaf_block(cell, *cells[cell][name])
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -82,27 +193,14 @@ def device_powers(point, path):
     return powers
 
 
-def group_of(device, groups=GROUPS[None]):
-    path = "." + device
-    if device in groups["source"]:
-        return "source"
-    if any("." + prefix in path for prefix in groups["rf"]):
-        return "rf"
-    if any("." + prefix in path for prefix in groups["if"]):
-        return "if"
-    bench = groups["bench"]
-    if device in bench or any("." + prefix in path for prefix in bench if prefix.endswith(".")):
-        return "bench"
-    return None
-
-
-def grouped(powers, path, groups=GROUPS[None]):
-    sums = {"source": 0.0, "rf": 0.0, "if": 0.0, "bench": 0.0}
+def blocks(powers, path, layout, cells):
+    """Noise power of each block at the output."""
+    sums = {}
     for device, power in powers.items():
-        group = group_of(device, groups)
-        if group is None:
-            raise MeasurementError(f"{path}: device {device} belongs to no noise group")
-        sums[group] += power
+        block = block_of(device, layout, cells)
+        if block is None:
+            raise MeasurementError(f"{path}: device {device} belongs to no noise block")
+        sums[block] = sums.get(block, 0.0) + power
     return sums
 
 
@@ -110,13 +208,22 @@ def grouped(powers, path, groups=GROUPS[None]):
 # Figure
 # ----------------------------------------------------------------------------
 
-def noise_factor(rf_sums, if_sums, conversion_from_source, source_density):
-    """F_DSB for one held state."""
-    if rf_sums["source"] <= 0:
+RF_SIDE = RF_BLOCKS + ("other_path_rf",)
+IF_SIDE = IF_BLOCKS + ("other_path_if",)
+
+
+def added_noise(rf_sums, if_sums, conversion_from_source, source_density):
+    """Noise factor added by each block for one held state, source excluded.
+
+    RF blocks are referred to the source at the mixer nodes, IF blocks through
+    the DSB conversion gain from the source EMF, so F = 1 + the sum.
+    """
+    if rf_sums.get("source", 0.0) <= 0:
         raise MeasurementError("the source makes no noise at the RF output")
-    rf_added = rf_sums["rf"] / rf_sums["source"]
-    if_added = if_sums["if"] / (2 * conversion_from_source ** 2 * source_density)
-    return rf_added, if_added
+    added = {block: rf_sums.get(block, 0.0) / rf_sums["source"] for block in RF_SIDE}
+    if_scale = 2 * conversion_from_source ** 2 * source_density
+    added.update({block: if_sums.get(block, 0.0) / if_scale for block in IF_SIDE})
+    return added
 
 
 def held_ratio(held_a, held_b, conversion_from_pins):
@@ -153,7 +260,8 @@ def measure(argv):
     options = arguments.parse_args(argv)
     folder = run_folder(options.dir)
     kelvin = temperature(options.temp)
-    groups = GROUPS[options.path]
+    layout = Layout(options.path)
+    cells = read_cells(folder / "cells.spice")
     files = f"noise_{options.path}_" if options.path else "noise_"
     names = f"_{options.path}" if options.path else ""
 
@@ -189,8 +297,8 @@ def measure(argv):
         sums = []
         for band in ("rf", "if"):
             path = folder / f"{files}{band}_{state}.txt"
-            sums.append(grouped(device_powers(read_point(path), path), path, groups))
-        terms.append(noise_factor(*sums, conversion_from_source, source_density))
+            sums.append(blocks(device_powers(read_point(path), path), path, layout, cells))
+        terms.append(added_noise(*sums, conversion_from_source, source_density))
     ratio = held_ratio(held["a"], held["b"], conversion_from_pins)
 
     figures = {
@@ -206,13 +314,19 @@ def measure(argv):
         figures.update(ratios)
         return figures
 
-    rf_added = sum(term[0] for term in terms) / len(terms)
-    if_added = sum(term[1] for term in terms) / len(terms)
+    # each block's added noise factor, the mean of the two held states
+    added = {block: sum(term[block] for term in terms) / len(terms) for block in terms[0]}
+    rf_added = sum(added[block] for block in RF_SIDE)
+    if_added = sum(added[block] for block in IF_SIDE)
     figures.update({
         f"nf_dsb{names}_db":          10 * math.log10(1 + rf_added + if_added),
         f"rf_added{names}_ratio":     rf_added,
         f"if_added{names}_ratio":     if_added,
     })
+    for block in RF_BLOCKS + IF_BLOCKS:
+        figures[f"block_{block}{names}_ratio"] = added[block]
+    if options.path:
+        figures[f"block_other_path{names}_ratio"] = added["other_path_rf"] + added["other_path_if"]
     figures.update(ratios)
     return figures
 

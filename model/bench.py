@@ -262,6 +262,11 @@ ndut  rfp rfn lop lon ifp ifn birlo_model
 .model birlo_model birlo {values}
 cload ifp   ifn   2p
 
+* At the default reltol the model's third-order products at ff_hot sit only
+* 16 dB over the run's numerical floor, which the two-tone measurement
+* refuses.
+.option reltol=1e-4
+
 .control
 pre_osdi {osdi}
 set num_threads=1
@@ -342,13 +347,13 @@ def front_end_terms(folder):
 
 def if_chain_terms(folder, at_if):
     _, (frequency, real, imaginary) = read_wrdata(folder / "if_chain.txt", 3)
-    _, pole1, pole2 = modelfit.two_poles(frequency, real + 1j * imaginary, *POLE_BAND_HZ)
-    z_if = at_if * math.sqrt((1 + (IF_HZ / pole1) ** 2) * (1 + (IF_HZ / pole2) ** 2))
+    _, poles = modelfit.real_poles(frequency, real + 1j * imaginary, *POLE_BAND_HZ, count=3)
+    z_if = at_if / passband(poles)
     point = read_point(folder / "input.txt")
     if "y_real" not in point or "y_imag" not in point:
         raise MeasurementError("input.txt has no y_real and y_imag")
     r_in, c_in = modelfit.input_admittance(complex(point["y_real"], point["y_imag"]), RF_HZ)
-    return z_if, pole1, pole2, r_in, c_in
+    return z_if, poles, r_in, c_in
 
 
 def conversion_gain(folder, output):
@@ -371,12 +376,16 @@ def if_compression_terms(folder):
     return modelfit.intermodulation_terms(drive, fundamentals, products)
 
 
-def compression_term(z_if, pole1, pole2, linear, cubic):
+def passband(poles):
+    """Magnitude of the poles' response at the IF."""
+    return 1 / math.sqrt(math.prod(1 + (IF_HZ / pole) ** 2 for pole in poles))
+
+
+def compression_term(z_if, poles, linear, cubic):
     """z3 of the model's v = z_if i + z3 i^3, where i is the current behind the
-    two poles. The block run sets the ratio of cubic to linear term, and the
+    poles. The block run sets the ratio of cubic to linear term, and the
     front end sets z_if, so the model's small-signal gain is left as it was."""
-    passband = 1 / ((1 + (IF_HZ / pole1) ** 2) * (1 + (IF_HZ / pole2) ** 2))
-    return z_if * cubic / linear / passband
+    return z_if * cubic / linear / passband(poles) ** 2
 
 
 def two_tone_figure(folder, runs):
@@ -413,10 +422,10 @@ def measure(argv):
     simulate(folder, "front_end", front_end_deck(sensed), "two_tone_b.txt")
     simulate(folder, "if_chain", if_chain_deck(levels), "if_chain.txt")
     gm1, gm3, at_if, currents = front_end_terms(folder)
-    z_if, pole1, pole2, r_in, c_in = if_chain_terms(folder, at_if)
+    z_if, poles, r_in, c_in = if_chain_terms(folder, at_if)
     simulate(folder, "if_compression", if_compression_deck(sensed, currents), "if_compression.txt")
     linear, cubic = if_compression_terms(folder)
-    z3 = compression_term(z_if, pole1, pole2, linear, cubic)
+    z3 = compression_term(z_if, poles, linear, cubic)
 
     # IIP3 of each part, referred to the RF pins
     commutation = modelfit.commutation_coefficient(LO_PEAK, V_SWITCH)
@@ -426,7 +435,7 @@ def measure(argv):
     # Verilog-A runs
     osdi = compile_model(folder)
     parameters = {"r_in": r_in, "c_in": c_in, "gm1": gm1, "gm3": gm3, "v_switch": V_SWITCH,
-                  "z_if": z_if, "f_pole1": pole1, "f_pole2": pole2, "z3": z3}
+                  "z_if": z_if, "f_pole1": poles[0], "f_pole2": poles[1], "f_pole3": poles[2], "z3": z3}
     simulate(folder, "model_conversion",
              model_deck(osdi, parameters, sine_rf(CONVERSION_DBM), SETTLE, SETTLE + WINDOW,
                         "model_conversion.txt"),
@@ -461,8 +470,9 @@ def measure(argv):
         "z_if_ohm":               z_if,
         "if_chain_z1_ohm":        linear,
         "z3_ohm_per_ma2":         z3 * 1e-6,
-        "pole1_mhz":              pole1 / 1e6,
-        "pole2_mhz":              pole2 / 1e6,
+        "pole1_mhz":              poles[0] / 1e6,
+        "pole2_mhz":              poles[1] / 1e6,
+        "pole3_mhz":              poles[2] / 1e6,
         "r_in_ohm":               r_in,
         "c_in_ff":                c_in * 1e15,
     }

@@ -8,7 +8,7 @@
 module birlo(rfp, rfn, lop, lon, ifp, ifn);
     inout rfp, rfn, lop, lon, ifp, ifn;
     electrical rfp, rfn, lop, lon, ifp, ifn;
-    electrical pole1, pole2;
+    electrical pole1, pole2, pole3;
 
     // RF input, pins to the termination and gate networks
     parameter real r_in     = 200.0  from (0:inf);
@@ -21,10 +21,11 @@ module birlo(rfp, rfn, lop, lon, ifp, ifn);
     // LO commutation, tanh of the differential LO over v_switch
     parameter real v_switch = 0.05   from (0:inf);
 
-    // IF transimpedance and its two poles
+    // IF transimpedance and its three poles
     parameter real z_if     = 1000.0 exclude 0;
     parameter real f_pole1  = 300e6  from (0:inf);
     parameter real f_pole2  = 1e9    from (0:inf);
+    parameter real f_pole3  = 1e9    from (0:inf);
     parameter real v_cm     = 0.5;
 
     // IF amplifier and buffer compression, cubic in the IF current
@@ -42,17 +43,19 @@ module birlo(rfp, rfn, lop, lon, ifp, ifn);
         commutation = tanh(V(lop, lon) / v_switch);
         i_if = i_rf * commutation;
 
-        // two real IF poles on unit-resistance nodes
+        // three real IF poles on unit-resistance nodes
         I(pole1) <+ V(pole1) - z_if * i_if;
         I(pole1) <+ ddt(V(pole1)) / (2 * `M_PI * f_pole1);
         I(pole2) <+ V(pole2) - V(pole1);
         I(pole2) <+ ddt(V(pole2)) / (2 * `M_PI * f_pole2);
+        I(pole3) <+ V(pole3) - V(pole2);
+        I(pole3) <+ ddt(V(pole3)) / (2 * `M_PI * f_pole3);
 
         // IF chain compression
         // The cubic acts on the filtered current, so that the LO-harmonic
         // terms of i_if do not fold into the IF band as they would in the
         // raw product.
-        i_chain = V(pole2) / z_if;
+        i_chain = V(pole3) / z_if;
         v_if = z_if * i_chain + z3 * i_chain * i_chain * i_chain;
 
         // differential IF pins

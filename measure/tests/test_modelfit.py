@@ -95,39 +95,47 @@ def test_no_intercept_fails(linear, cubic):
 
 
 # ----------------------------------------------------------------------------
-# Two poles
+# Real poles
 # ----------------------------------------------------------------------------
 
-def two_pole_response(frequency, z0, f1, f2):
-    return z0 / ((1 + 1j * frequency / f1) * (1 + 1j * frequency / f2))
+def pole_response(frequency, z0, *poles):
+    return z0 / np.prod([1 + 1j * frequency / pole for pole in poles], axis=0)
 
 
-@pytest.mark.parametrize("f1, f2", [(350e6, 800e6), (800e6, 350e6)])
-def test_known_two_poles(f1, f2):
+@pytest.mark.parametrize("poles", [(350e6, 800e6, 1.6e9), (1.6e9, 350e6, 800e6)])
+def test_known_three_poles(poles):
     frequency = np.logspace(6, 9.7, 150)
-    z0, low, high = modelfit.two_poles(frequency, two_pole_response(frequency, 1000, f1, f2), 1e6, 1e9)
+    z0, found = modelfit.real_poles(frequency, pole_response(frequency, 1000, *poles), 1e6, 1e9)
+    assert z0 == pytest.approx(1000, rel=1e-3)
+    assert found == pytest.approx(sorted(poles), rel=2e-2)
+
+
+def test_known_two_poles():
+    frequency = np.logspace(6, 9.7, 150)
+    z0, found = modelfit.real_poles(frequency, pole_response(frequency, 1000, 350e6, 800e6), 1e6, 1e9, count=2)
     assert z0 == pytest.approx(1000, rel=1e-4)
-    assert low == pytest.approx(350e6, rel=1e-3)
-    assert high == pytest.approx(800e6, rel=1e-3)
+    assert found == pytest.approx((350e6, 800e6), rel=1e-3)
 
 
 def test_inverted_response_keeps_its_sign():
     frequency = np.logspace(6, 9.7, 150)
-    z0, _, _ = modelfit.two_poles(frequency, -two_pole_response(frequency, 500, 300e6, 1e9), 1e6, 1e9)
-    assert z0 == pytest.approx(-500, rel=1e-4)
+    z0, _ = modelfit.real_poles(frequency, -pole_response(frequency, 500, 300e6, 1e9, 2e9), 1e6, 1e9)
+    assert z0 == pytest.approx(-500, rel=1e-3)
 
 
-def test_three_pole_response_is_refused():
+def test_peaking_response_is_refused():
+    # a pole pair with a Q of 2 peaks by 6 dB, which no real poles follow
     frequency = np.logspace(6, 9.7, 150)
-    response = two_pole_response(frequency, 1000, 200e6, 200e6) / (1 + 1j * frequency / 200e6)
+    s = 1j * frequency / 300e6
+    response = 1000 / (1 + s / 2 + s ** 2)
     with pytest.raises(MeasurementError, match="miss"):
-        modelfit.two_poles(frequency, response, 1e6, 1e9)
+        modelfit.real_poles(frequency, response, 1e6, 1e9)
 
 
 def test_empty_band_fails():
     frequency = np.logspace(6, 7, 20)
     with pytest.raises(MeasurementError):
-        modelfit.two_poles(frequency, two_pole_response(frequency, 1000, 3e8, 1e9), 1e8, 1e9)
+        modelfit.real_poles(frequency, pole_response(frequency, 1000, 3e8, 1e9, 2e9), 1e8, 1e9)
 
 
 # ----------------------------------------------------------------------------
@@ -221,13 +229,13 @@ def test_if_compression_garbled_run_fails(tmp_path):
 @pytest.mark.parametrize("z_if", [1000.0, -1000.0])
 def test_compression_term_keeps_the_ratio(z_if):
     # poles far above the IF leave the ratio of the block run
-    z3 = bench.compression_term(z_if, 1e15, 1e15, 1100.0, -4.4e8)
+    z3 = bench.compression_term(z_if, (1e15, 1e15, 1e15), 1100.0, -4.4e8)
     assert z3 == pytest.approx(z_if * -4e5, rel=1e-9)
 
 
 def test_compression_term_corrects_for_the_poles():
     pole = bench.IF_HZ
-    z3 = bench.compression_term(1000.0, pole, 1e15, 1000.0, -1e8)
+    z3 = bench.compression_term(1000.0, (pole, 1e15, 1e15), 1000.0, -1e8)
     assert z3 == pytest.approx(-2e8, rel=1e-9)
 
 

@@ -22,6 +22,29 @@ def write_point(path, values):
     path.write_text(" ".join(names) + "\n" + " ".join(f"{values[name]:.8e}" for name in names) + "\n")
 
 
+# Leaf netlists as a run's cells.spice holds them, one device of each kind
+# that the synthetic runs name. The x lines of the transconductor are written
+# as extraction writes them.
+CELLS = """\
+* leaves of the synthetic runs
+.subckt transconductor rfp rfn outp outn vrf ngm vss
+xm1 outp gp sp vss sky130_fd_pr__nfet_01v8 w=8 l=0.25
+X7 sp tail sky130_fd_pr__res_generic_po w=13 l=10.65
+X8 tail ngm vss vss sky130_fd_pr__nfet_01v8 ad=0.93 pd=6.31 as=0.93
++ ps=6.31 w=6 l=0.5
+X9 vrf gp vss sky130_fd_pr__res_high_po_1p41 l=20.5
+.ends
+.subckt lo_quad gatep gaten srcp srcn outp outn vss
+xm1 outp gatep srcp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+.ends
+.subckt if_amplifier inp inn outp outn d1p d1n fbp fbn nif vdd vss
+xrl1 vdd inp vss sky130_fd_pr__res_high_po w=5.73 l=4.865
+xm2 d1p inp s1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+xm3 outp d1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25
+.ends
+"""
+
+
 def device_file(path, frequency, powers):
     """One-point .noise file: each device's total and its parts, then the total."""
     values = {"frequency": frequency, "inoise_spectrum": 1e-9}
@@ -42,6 +65,8 @@ def write_run(folder, rf_added=2.0, if_added=3.0, held=(-5.0, 5.0), extra=None,
     rf = sine(time, 0.015, RF_HZ, 0.2)
     if_out = sine(time, 0.06, IF_HZ, 1.0) + sine(time, 0.01, 2.40e9)
     write_wrdata(folder / "noise_tran.txt", ["time", "emf", "rf", "if"], [time, emf, rf, if_out])
+
+    (folder / "cells.spice").write_text(CELLS)
 
     # lone resistors
     write_point(folder / "noise_resistors.txt", {"vdd": 1.8, "r_hpo": 2000.0, "r_gpo": 80.0})
@@ -79,6 +104,77 @@ def test_known_noise_figure(tmp_path, run_main, rf_added, if_added):
     assert figures["rf_added_ratio"] == pytest.approx(rf_added, rel=3e-3)
     assert figures["if_added_ratio"] == pytest.approx(if_added, rel=3e-3)
     assert figures["conversion_gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.02)
+
+
+def test_block_contributions(tmp_path, run_main):
+    # gm pair 3/4 and R_T 1/4 of the RF side; quad 1/2, mixer loads 3/10 and
+    # LO input 1/5 of the IF side; the bench's gate resistor counts in none
+    write_run(tmp_path, 2.0, 3.0)
+    code, figures, _ = run_main(noise, tmp_path, ARGV)
+    assert code == 0
+    expected = {"gm_pair": 1.5, "r_t": 0.5, "quad": 1.5, "mixer_loads": 0.9, "lo_input": 0.6,
+                "r_s": 0.0, "tail": 0.0, "gm_bias": 0.0, "stage_1": 0.0, "stage_2": 0.0,
+                "buffer": 0.0, "bias_generator": 0.0}
+    for block, value in expected.items():
+        assert figures[f"block_{block}_ratio"] == pytest.approx(value, rel=3e-3, abs=1e-9)
+    added = sum(value for name, value in figures.items() if name.startswith("block_"))
+    assert 10 * math.log10(1 + added) == pytest.approx(figures["nf_dsb_db"], abs=1e-3)
+
+
+def test_extracted_leaf_devices_by_their_nets(tmp_path, run_main):
+    # numbered devices of an extracted transconductor and IF amplifier
+    write_run(tmp_path, 2.0, 3.0, extra={
+        "m.xdut.xsig.xif.xm2.msky130_fd_pr__nfet_01v8_lvt": 0.1e-18,
+        "m.xdut.xsig.xif.xm3.msky130_fd_pr__nfet_01v8_lvt": 0.2e-18})
+    for state in "ab":
+        path = tmp_path / f"noise_rf_{state}.txt"
+        device_file(path, RF_HZ, {"rsrcp": 0.5e-18, "rsrcn": 0.5e-18,
+                                  "m.xdut.xsig.xgm.xm1.msky130_fd_pr__nfet_01v8": 1e-18,
+                                  "r.xdut.xsig.xgm.x7.rsky130_fd_pr__res_generic_po": 0.4e-18,
+                                  "m.xdut.xsig.xgm.x8.msky130_fd_pr__nfet_01v8": 0.2e-18,
+                                  "r.xdut.xsig.xgm.x9.x0.rbody": 0.1e-18})
+    code, figures, _ = run_main(noise, tmp_path, ARGV)
+    assert code == 0
+    for block, value in {"gm_pair": 1.0, "r_s": 0.4, "tail": 0.2, "gm_bias": 0.1}.items():
+        assert figures[f"block_{block}_ratio"] == pytest.approx(value, rel=3e-3)
+    assert figures["block_stage_1_ratio"] > 0 and figures["block_stage_2_ratio"] > 0
+    assert figures["block_stage_2_ratio"] == pytest.approx(2 * figures["block_stage_1_ratio"], rel=1e-6)
+
+
+@pytest.mark.parametrize("cell, nets, model, block", [
+    ("transconductor", ["sp", "tail"], "sky130_fd_pr__res_generic_po", "r_s"),
+    ("transconductor", ["vrf", "gn", "vss"], "sky130_fd_pr__res_high_po_1p41", "gm_bias"),
+    ("transconductor", ["sn", "gn", "outn", "vss"], "sky130_fd_pr__nfet_01v8", "gm_pair"),
+    ("transconductor", ["vss", "ngm", "tail", "vss"], "sky130_fd_pr__nfet_01v8", "tail"),
+    ("if_amplifier", ["vdd", "inn", "vss"], "sky130_fd_pr__res_high_po_5p73", "mixer_loads"),
+    ("if_amplifier", ["s1n", "tail1", "vss"], "sky130_fd_pr__res_high_po_5p73", "stage_1"),
+    ("if_amplifier", ["vdd", "d1n", "vss"], "sky130_fd_pr__res_high_po_1p41", "stage_1"),
+    ("if_amplifier", ["outn", "fbn", "vss"], "sky130_fd_pr__res_high_po_2p85", "stage_2"),
+    ("if_amplifier", ["vdd", "outn", "vss"], "sky130_fd_pr__res_high_po_2p85", "stage_2"),
+    ("if_amplifier", ["s1n", "inn", "d1n", "vss"], "sky130_fd_pr__nfet_01v8_lvt", "stage_1"),
+    ("if_amplifier", ["tail1", "ngm", "vss", "vss"], "sky130_fd_pr__nfet_01v8", "stage_1"),
+    ("if_amplifier", ["tail2", "d1n", "outn", "vss"], "sky130_fd_pr__nfet_01v8_lvt", "stage_2"),
+    ("if_amplifier", ["vss", "nif", "tail2", "vss"], "sky130_fd_pr__nfet_01v8", "stage_2"),
+    ("lo_quad", ["outp", "gatep", "srcp", "vss"], "sky130_fd_pr__nfet_01v8_lvt", "quad"),
+    ("output_buffer", ["vdd", "inp", "ifp", "ifp"], "sky130_fd_pr__nfet_01v8_lvt", "buffer"),
+])
+def test_leaf_rules(cell, nets, model, block):
+    assert noise.leaf_block(cell, nets, model) == block
+
+
+def test_device_missing_from_the_leaf_netlist_fails(tmp_path, run_main):
+    write_run(tmp_path, extra={"r.xdut.xsig.xif.x99.x0.rbody": 1e-18})
+    code, _, error = run_main(noise, tmp_path, ARGV)
+    assert code == 1
+    assert "x99" in error
+
+
+def test_missing_leaf_netlists_fail(tmp_path, run_main):
+    write_run(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    code, _, error = run_main(noise, tmp_path, ARGV)
+    assert code == 1
+    assert "cells.spice" in error
 
 
 def test_held_gains_in_either_order(tmp_path, run_main):
@@ -121,7 +217,7 @@ def test_unknown_device_fails(tmp_path, run_main):
     write_run(tmp_path, extra={"r.xstray.rbody": 1e-18})
     code, _, error = run_main(noise, tmp_path, ARGV)
     assert code == 1
-    assert "no noise group" in error
+    assert "no noise block" in error
 
 
 def test_parts_not_adding_up_fails(tmp_path, run_main):
@@ -177,6 +273,7 @@ def write_pair_path(folder, path, rf_added=2.0, if_added=3.0, held=(-5.0, 5.0), 
     if_out = sine(time, 0.06, IF_HZ, 1.0) + sine(time, 0.01, 2.40e9)
     write_wrdata(folder / f"noise_{path}_tran.txt", ["time", "emf", "rf", "if"],
                  [time, emf, rf, if_out])
+    (folder / "cells.spice").write_text(CELLS)
 
     gain_from_source = 0.06 / 0.02
     if_power = if_added * 2 * gain_from_source ** 2 * SOURCE
@@ -210,6 +307,11 @@ def test_pair_path_known_noise_figure(tmp_path, run_main, path, rf_added, if_add
     assert figures[f"nf_dsb_{path}_db"] == pytest.approx(expected, abs=0.01)
     assert figures[f"rf_added_{path}_ratio"] == pytest.approx(rf_added, rel=3e-3)
     assert "nf_dsb_db" not in figures and "hpo_noise_ratio" not in figures
+    # the other path's transconductor bias resistor on the RF side, its IF
+    # load and, for the I path, the Q path's LO input on the IF side
+    other = 0.25 * rf_added + (0.4 if path == "i" else 0.1) * if_added
+    assert figures[f"block_other_path_{path}_ratio"] == pytest.approx(other, rel=3e-3)
+    assert figures[f"block_quad_{path}_ratio"] == pytest.approx(0.4 * if_added, rel=3e-3)
 
 
 def test_pair_reads_its_own_path(tmp_path, run_main):
@@ -225,7 +327,7 @@ def test_pair_single_macro_device_fails(tmp_path, run_main):
     write_pair_path(tmp_path, "i", extra={"m.xdut.xsig.xif.xm1.msky130_fd_pr__nfet_01v8": 1e-18})
     code, _, error = run_main(noise, tmp_path, ARGV + ["--path", "i"])
     assert code == 1
-    assert "no noise group" in error
+    assert "no noise block" in error
 
 
 def test_pair_missing_path_files_fail(tmp_path, run_main):
