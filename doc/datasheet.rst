@@ -11,10 +11,10 @@ Birlo 2.4 GHz downconversion mixer, SKY130 datasheet
 
 Birlo is a double-balanced Gilbert-cell downconversion mixer hard macro on
 SKY130 for a duty-cycled 2.4 GHz receiver. It converts a 2.44 GHz RF input
-to a 40 MHz IF with a conversion gain of 11.13 dB at the typical corner and
-at least 8.20 dB over the corners and the mismatch samples of the CI run of
+to a 40 MHz IF with a conversion gain of 11.25 dB at the typical corner and
+at least 8.96 dB over the corners and the mismatch samples of the CI run of
 section 4, from one 1.62 to 1.98 V supply, and it has a power-down pin with
-a wake-up in under 45 ns.
+a wake-up in under 46 ns.
 birlo_iq is a quadrature macro of two such signal paths on one RF input,
 one termination and one bias generator, for image rejection (section 7).
 
@@ -25,10 +25,10 @@ a Cherry-Hooper IF amplifier lifts it, and two source followers drive the
 resistors around its second stage, whose low node impedances keep the IF
 pole near 300 MHz (reference thesis, Design and Implementation of RF Mixers
 with the Cherry Hooper Technique and Passive Elements, sections 3.3 and
-3.5). A constant-gm beta-multiplier bias generator sets the transconductor
-current, so that the mixer gain holds over process and temperature. It also
-sets a supply-tracking current for the IF stages and the quad and
-transconductor gate biases. There is no trim, and every figure is
+3.5). A constant-gm beta-multiplier bias generator sets the transconductor and IF
+stage-1 currents, so that the gain of both rests on resistor ratios over
+process and temperature. It also sets a supply-tracking current for IF
+stage 2 and the buffer, and the quad and transconductor gate biases. There is no trim, and every figure is
 untrimmed.
 
 2. Pins
@@ -47,7 +47,7 @@ The macro has the pins listed below.
      - one supply of 1.62 to 1.98 V
    * - rfp, rfn
      - input
-     - RF, AC-coupled on chip, 200 ohm across the pins
+     - RF, AC-coupled on chip, 210 ohm across the pins
    * - lop, lon
      - input
      - LO, AC-coupled on chip onto its own bias
@@ -92,7 +92,7 @@ The table below gives each figure at the typical corner (tt, 1.8 V, 27 C)
 and its worst value over the slow corner (ss, 1.62 V, -40 C, res and cap
 high) and the fast corner (ff, 1.98 V, 85 C, res and cap low). The figures
 come from ``signoff run signoff/birlo.toml`` in the whole CI run on a fresh
-clone of d3b1551. The rows on birlo simulate the assembled macro, extracted
+clone of c64e5b9. The rows on birlo simulate the assembled macro, extracted
 flat by Magic with capacitance only. The noise figure and the phase margin
 run on the core level (the schematic of birlo_core over the six extracted
 leaves, with no route capacitance between them).
@@ -107,52 +107,52 @@ leaves, with no route capacitance between them).
      - Where
    * - Conversion gain (dB)
      - at least 8
-     - 11.13
-     - 10.22
+     - 11.25
+     - 10.56
      - ff
    * - Conversion gain after wake-up (dB)
      - at least 8
-     - 11.15
-     - 10.24
+     - 11.27
+     - 10.58
      - ff
    * - IF -3 dB bandwidth (MHz)
      - at least 150
-     - 417
-     - 353
+     - 420
+     - 359
      - ss
    * - Input P1dB (dBm)
      - at least -15
-     - -9.84
-     - -12.55
+     - -9.66
+     - -12.36
      - ss
    * - DSB noise figure, .noise estimate (dB)
      - at most 15, tt
-     - 14.61
+     - 14.24
      -
      -
    * - Power (mW)
      - at most 16, tt
-     - 14.16
+     - 14.63
      -
      -
    * - Power-down current (uA)
      - at most 2, ff
      -
-     - 0.258
+     - 0.264
      - ff
    * - Wake-up to within 1 dB of final gain (ns)
      - at most 200
-     - 32.5
-     - 44.0
-     - ff
+     - 34.0
+     - 45.5
+     - ss
    * - Slowest bias start-up (ns)
      - at most 200
-     - 91.6
-     - 119.9
+     - 91.3
+     - 119.4
      - ss
    * - Cherry-Hooper loop phase margin (deg)
      - at least 45
-     - 93.5
+     - 93.8
      - 90.3
      - ss
 
@@ -160,12 +160,93 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so
 .noise runs with the quad held in each switching state, and noise folded
 from the LO harmonics and the switching instants is left out.
 
+4.1 Noise budget
+----------------
+
+The noise bench prints the noise factor that each block adds, referred to
+the 100 ohm source, as the mean of the two held quad states. RF blocks are
+read at the mixer nodes at 2.44 GHz and IF blocks at the IF pins through the
+DSB conversion gain, so the noise factor is 1 plus the sum of the column.
+The table below gives the figures at tt from the CI run of section 4, on the
+core level (the schematic of birlo_core over the six extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Added noise factor
+     - Share of F (%)
+   * - Source
+     - 100 ohm differential
+     - 1 (reference)
+     - 3.8
+   * - R_T
+     - termination
+     - 0.48
+     - 1.8
+   * - gm pair
+     - xm1, xm2 of transconductor
+     - 6.52
+     - 24.5
+   * - gm bias
+     - gate bias resistors of transconductor
+     - 0.02
+     - 0.1
+   * - R_S
+     - degeneration
+     - 2.44
+     - 9.2
+   * - Tail
+     - transconductor tail
+     - 0.002
+     - 0.0
+   * - Quad
+     - lo_quad
+     - 0.008
+     - 0.0
+   * - Mixer loads
+     - R_L
+     - 3.39
+     - 12.7
+   * - IF stage 1
+     - pair, R_S1, R_1, tail 1
+     - 9.71
+     - 36.5
+   * - IF stage 2
+     - pair, R_D2, R_F, tail 2, feedback links
+     - 2.54
+     - 9.6
+   * - Buffer
+     - output_buffer
+     - 0.46
+     - 1.7
+   * - LO input
+     - lo_input
+     - 0.000
+     - 0.0
+   * - Bias generator
+     - bias_generator
+     - 0.005
+     - 0.0
+   * - Total
+     -
+     - 26.57 (14.24 dB)
+     - 100
+
+IF stage 1 and the gm pair set most of the figure. Within stage 1, R_S1
+gives 52 %, R_1 25 % and the pair 24 % (the same run, split by device), and
+the RF side as a whole adds 9.46 against the IF side's 16.11. The quad
+adds almost nothing here, because it is held in one state. The figures of
+each birlo_iq path are a few percent higher in every block (14.43 dB in
+all), and the other path adds 0.014.
+
 5. Linearity and the model
 ==========================
 
 The Verilog-A model (model/birlo.va, compiled with OpenVAF) carries the RF
 input admittance, a transconductance with a cubic term, a tanh commutation
-of the LO, two real IF poles and a cubic compression term of the IF
+of the LO, three real IF poles and a cubic compression term of the IF
 amplifier and buffer, v = z_if·i + z3·i³, on the IF current behind the
 poles. Its parameters are fitted at each corner from block runs of the
 transistors by the model bench (model/bench.py). A two-tone run of the macro
@@ -185,29 +266,33 @@ parameters of the CI run of section 4 are listed below.
      - ss
      - ff
    * - gm1 (mS)
-     - 6.38
-     - 5.57
-     - 6.81
+     - 7.68
+     - 6.73
+     - 8.13
    * - gm3 (mA/V^3)
-     - -18.0
-     - -25.9
-     - -7.0
+     - -19.6
+     - -29.9
+     - -7.7
    * - IF transimpedance (ohm)
-     - 902
-     - 1018
-     - 759
+     - 757
+     - 822
+     - 659
    * - z3 (ohm/mA^2)
-     - -106
-     - -241
-     - -47
+     - -58
+     - -129
+     - -27
    * - IF poles (MHz)
-     - 533, 894
-     - 489, 763
-     - 556, 1032
+     - 551, 1255, 1255
+     - 516, 1069, 1069
+     - 556, 1505, 1505
    * - Input resistance (ohm) and capacitance (fF)
-     - 196, 76
-     - 218, 77
-     - 172, 75
+     - 204, 95
+     - 227, 97
+     - 179, 94
+
+The second and third poles land together, a pair that two real poles
+could not follow to 5 % from 1 MHz to 1 GHz once stage 1 was widened
+(design review, section 2.9).
 
 The cubic terms come from the third-order products of two tones, not from
 the compression of one tone. At tt a one-tone fit at two levels put both
@@ -215,7 +300,7 @@ the gm pair's and the IF chain's intercept about 1.2 to 2 dB higher than
 their two-tone products show.
 
 The model's conversion gain agrees with the transistors (benches/conversion.sp)
-within 0.02 dB at every corner, against a limit of 0.5 dB. The table below
+within 0.015 dB at every corner, against a limit of 0.5 dB. The table below
 compares the input IP3 of the model and of the transistors, each from
 two-tone runs with the tones and levels of benches/two_tone.sp and the lower
 figure of the two levels. The transistor figure comes from the model bench's
@@ -232,54 +317,56 @@ fit.
      - ss
      - ff
    * - Model
-     - -0.99
-     - -3.27
-     - 2.80
-   * - Transistors
-     - -0.76
-     - -3.36
-     - 2.66
-   * - Difference, at most 1 dB
-     - 0.23
-     - 0.09
-     - 0.14
-   * - gm pair, from the fit
-     - 1.30
-     - -1.15
-     - 6.09
-   * - IF chain, from the fit
+     - -0.66
+     - -3.18
      - 3.02
-     - 0.83
-     - 5.57
+   * - Transistors
+     - -0.53
+     - -3.24
+     - 2.87
+   * - Difference, at most 1 dB
+     - 0.13
+     - 0.06
+     - 0.15
+   * - gm pair, from the fit
+     - 1.65
+     - -1.04
+     - 6.37
+   * - IF chain, from the fit
+     - 3.17
+     - 0.89
+     - 5.78
 
-The IF chain's intercept was 2 dB below the gm pair's at tt and level with
-it at ss before the IF chain was resized for P1dB at ss (lower mixer loads,
-2.4 mA in stage 2 and wider followers). It now lies 1.7 dB above the gm
-pair's at tt and 2.0 dB above it at ss, where the gm pair sets the figure.
-The model adds the two third-order terms in phase, while in the transistors
-at tt the gm pair's products lie off those of the IF chain, and there the
-model reads 0.23 dB low. The stretch row of at least 0 dBm on the model is met at
-ff only.
+The IF chain's intercept lies 1.5 dB above the gm pair's at tt and 1.9 dB
+above it at ss, where the gm pair sets the figure. The model adds the two
+third-order terms in phase, and it reads 0.13 dB low at tt and 0.15 dB high
+at ff. The model runs use a reltol of 1e-4, because at the default its
+third-order products at ff sit only 16 dB over the run's numerical floor.
+The stretch row of at least 0 dBm on the model is met at ff only. The
+transistor figures lie 0.23, 0.12 and 0.21 dB above those of the design
+before the noise and gain work (-0.76, -3.36 and 2.66 dBm in the CI run of
+d3b1551).
 
 6. Crossings and mismatch
 =========================
 
-The crossings come from a run outside CI (``make crossings`` on main at
-d3b1551, design review section 2.7), on the assembled birlo. Over ss at
--40 C and ff at 85 C, at both supplies and with both passive corners, the
-gain spans 8.34 to 12.82 dB, the P1dB -12.55 to -7.15 dBm and the IF
-bandwidth 314 to 571 MHz. About 1.8 dB of the gain spread comes from the
-supply, because the IF currents follow it. In eight fixed-seed mismatch
-samples the CI run of section 4 gives a conversion gain of 10.87 to
-11.48 dB and a P1dB of -10.22 to -9.56 dBm at tt, a P1dB of -12.89 to
--12.31 dBm at ss, and a gain of 8.20 to 8.45 dB at ff, 85 C, 1.62 V.
+The crossings come from a run outside CI (``make crossings`` on the design
+of c64e5b9, design review section 2.10), on the assembled birlo. Over ss
+at -40 C and ff at 85 C, at both supplies and with both passive corners,
+the gain spans 9.17 to 12.09 dB, the P1dB -12.36 to -7.04 dBm and the IF
+bandwidth 316 to 572 MHz. The stage-1 current follows the constant-gm
+line, so the supply moves the gain less than before (4.5 dB of spread
+then, 2.9 dB now). In eight fixed-seed mismatch samples the CI run of
+section 4 gives a conversion gain of 10.90 to 11.45 dB and a P1dB of -9.99
+to -9.45 dBm at tt, a P1dB of -12.70 to -12.21 dBm at ss, and a gain of
+8.96 to 9.28 dB at ff, 85 C, 1.62 V.
 
 7. Quadrature pair
 ==================
 
 birlo_iq (circuits/birlo_iq.spice) holds two signal paths (birlo_signal:
 transconductor, quad, IF amplifier and buffer) on one RF input, with one
-200 ohm termination, one bias generator and an lo_input for each path. Its
+210 ohm termination, one bias generator and an lo_input for each path. Its
 pins are listed below.
 
 .. list-table::
@@ -293,7 +380,7 @@ pins are listed below.
      - one supply of 1.62 to 1.98 V
    * - rfp, rfn
      - input
-     - RF, shared by both paths, 200 ohm across the pins
+     - RF, shared by both paths, 210 ohm across the pins
    * - loip, loin, loqp, loqn
      - input
      - I and Q LO, each as the single macro's LO
@@ -319,30 +406,30 @@ below gives the pair's figures from the CI run of section 4.
      - ff
    * - Image rejection, 8 samples (dB)
      - at least 30
-     - 38.0 to 56.4
-     - 37.2 to 54.4
-     - 39.0 to 66.7
+     - 39.6 to 71.0
+     - 38.7 to 62.2
+     - 41.3 to 63.0
    * - Wake-up of the slower path (ns)
      - at most 200
-     - 35.0
-     - 47.5
-     - 46.0
+     - 39.0
+     - 60.5
+     - 47.0
    * - Bias start-up after a supply ramp (ns)
      - at most 200
      - 122
-     - 166
+     - 165
      - 98
    * - DSB noise figure estimate of each path (dB)
      - at most 15
-     - 14.74
+     - 14.43
      -
      -
 
-The assembled macro alone, with no mismatch, gives 51.9 dB at tt
+The assembled macro alone, with no mismatch, gives 93.0 dB at tt
 (signoff/birlo_iq_macro.toml), so the drawn routes take a small part of the
 budget. The flat extraction draws the mismatch of its devices in another
 order than the six leaves did, so its eight samples are a new draw. On the
-leaves, before the assembly, 32 samples at tt and at ss (``make
+leaves of an earlier design, before the assembly, 32 samples at tt and at ss (``make
 image-rejection``, design review section 2.4) reached down to 41.4 and
 41.3 dB. The wide degeneration, mixer load and feedback resistors of each
 path hold its gain to the other's, and every Q route is the mirror image of
@@ -357,8 +444,8 @@ that sits 0.15 to 0.21 V under vdd, so the LO source needs no DC path. In
 power-down the gate bias is pulled to vdd and the quad gates then reach vdd
 plus the LO peak, so the LO may run in power-down.
 
-The RF pins are terminated on chip by 200 ohm across them, which sets the
-P1dB against the noise figure. A 100 ohm differential source sees the
+The RF pins are terminated on chip by 210 ohm across them, which sets the
+noise figure against the IIP3. A 100 ohm differential source sees the
 termination in parallel with the gate networks (section 10).
 
 The IF pins are DC-coupled source followers biased by about 0.8 mA each at
@@ -368,15 +455,15 @@ against the load.
 
 The pd pin powers the macro down when high and has a weak pull-up, so an
 open pin powers it down too. Wake-up from power-down to within 1 dB of the
-final gain takes at most 44.0 ns, and 47.5 ns for both paths of birlo_iq.
+final gain takes at most 45.5 ns, and 60.5 ns for both paths of birlo_iq.
 
 9. Curves
 =========
 
 The curves below are made by ``make plots`` (doc/plots.py), which runs
 ``signoff sim`` with no mismatch into build/plots and names the runs in
-each figure. They were drawn on main at d3b1551, with the assembled birlo
-extracted.
+each figure. They were drawn on the design of c64e5b9, with the assembled
+birlo extracted.
 
 .. figure:: figures/gain_if.png
 
@@ -412,7 +499,7 @@ are listed below.
      - 23.7 x 7.4
      - switches interdigitated between dummies
    * - if_amplifier
-     - 68.3 x 65.2
+     - 69.9 x 71.9
      - pairs common-centroid, dummies at both ends of every group
    * - transconductor
      - 76.9 x 68.4
@@ -461,8 +548,8 @@ The leaves are placed as instances in the two assembled macros of section
 ================
 
 The port figures below come from ``make ports``, which runs the port bench
-(benches/ports.sp) on the assembled birlo at the three corners (main at
-d3b1551, runs build/ports/tt, ss_cold and ff_hot). The macro is awake with
+(benches/ports.sp) on the assembled birlo at the three corners (a clone of
+c64e5b9, runs build/ports/tt, ss_cold and ff_hot). The macro is awake with
 no RF, and the LO sources rest at DC 0 behind their 50 ohm, so the quad
 sits at its crossing. Every impedance is differential, V_pn over I with an
 AC current I driven into the p pin and out of the n pin, and each port is
@@ -476,40 +563,40 @@ measured with its own source resistors removed.
      - ss_cold
      - ff_hot
    * - RF input impedance at 2.44 GHz (ohm)
-     - 186.0 - j45.6
-     - 203.4 - j56.3
-     - 166.3 - j35.5
+     - 187.2 - j58.9
+     - 202.6 - j72.1
+     - 168.9 - j46.2
    * - RF return loss against 100 ohm at 2.40, 2.44 and 2.48 GHz (dB)
-     - 9.48, 9.47, 9.47
-     - 8.38, 8.37, 8.37
-     - 11.07, 11.06, 11.05
+     - 8.91, 8.90, 8.89
+     - 7.90, 7.89, 7.89
+     - 10.35, 10.34, 10.33
    * - LO input impedance at 2.40 GHz (ohm)
-     - 49.9 - j1113
-     - 45.5 - j1101
-     - 55.4 - j1121
+     - 49.4 - j1109
+     - 45.1 - j1097
+     - 54.9 - j1117
    * - IF output impedance, 1 to 40 MHz (ohm)
-     - 163.3
+     - 163.4
      - 183.8
-     - 145.7
+     - 145.9
    * - IF output common mode (V)
-     - 0.540
-     - 0.455
-     - 0.629
+     - 0.530
+     - 0.454
+     - 0.607
    * - 1 / (2 pi Z_IF 2 pF) (MHz)
      - 487
      - 433
      - 546
    * - Output buffer's own bandwidth into 2 pF (MHz)
-     - 581
-     - 505
-     - 657
+     - 570
+     - 498
+     - 645
 
-The RF input is the 200 ohm termination in parallel with the gate networks
+The RF input is the 210 ohm termination in parallel with the gate networks
 of the transconductor, so it sits above 100 ohm, and the return loss is flat
 across the band. The LO input is nearly a pure capacitance of about 60 fF,
 the 1 pF coupling caps in series with the quad gates. The IF output
 impedance is flat from 1 to 40 MHz. Its RC estimate with the 2 pF load lies
-14 to 17% under the buffer's own bandwidth (signoff/output_buffer.toml in
+13 to 15% under the buffer's own bandwidth (signoff/output_buffer.toml in
 the CI run of section 4) at every corner and in the same order, while half
 the impedance would put it near twice the bandwidth.
 
@@ -527,16 +614,16 @@ holds whole periods of RF, LO and IF.
      - No mismatch, tt
    * - IF differential offset (mV)
      -
-     - -33.2 to +27.5
-     - 1.3
+     - -25.5 to +8.9
+     - 1.2
    * - LO at the IF pins, 2.40 GHz bin (mV)
      -
-     - at most 0.46
-     - 0.10
+     - at most 0.58
+     - 0.07
    * - LO at the RF pins, 2.40 GHz bin (dBm)
      - at most -60
-     - -98.0 to -81.1
-     - -98.8
+     - -97.0 to -77.6
+     - -97.5
 
 .. figure:: figures/return_loss.png
 
@@ -565,16 +652,16 @@ README.
      - Area (um2)
      - Floor plan
    * - birlo
-     - 198.8 x 151.6
-     - 30,144
+     - 200.4 x 158.4
+     - 31,743
      - signal west to east: R_T at the RF pins, the transconductor turned
        so that its caps face them, the quad on the gm drains under
        lo_input, then if_amplifier with output_buffer below it and the IF
        pins on the east edge. The bias generator sits south-west, with pd
        on the south edge.
    * - birlo_iq
-     - 274.3 x 215.4
-     - 59,084
+     - 275.9 x 215.4
+     - 59,433
      - mirror-symmetric about its horizontal axis: R_T and the RF pins on
        the axis at the west edge, the I path in the north half and the Q
        path, drawn as its mirror image, in the south half, the bias
@@ -595,7 +682,7 @@ left corner of the LEF abstract.
      - rfp, rfn
      - west
      - met3
-     - y 103.20 to 104.70, 105.70 to 107.20
+     - y 109.95 to 111.45, 112.45 to 113.95
    * - birlo
      - lop, lon
      - north
@@ -615,12 +702,12 @@ left corner of the LEF abstract.
      - vdd
      - east, west
      - met5
-     - east y 89.50 to 102.10 and 25.50 to 30.90, west y 47.30 to 51.70
+     - east y 96.25 to 108.85 and 25.50 to 30.90, west y 47.30 to 51.70
    * - birlo
      - vss
      - west, east
      - met5
-     - west y 100.20 to 112.20, both edges y 14.40 to 23.90, east y 32.50
+     - west y 106.95 to 118.95, both edges y 14.40 to 23.90, east y 32.50
        to 52.90
    * - birlo_iq
      - rfp, rfn
@@ -641,12 +728,12 @@ left corner of the LEF abstract.
      - ifip, ifin
      - east
      - met2
-     - y 195.33 to 196.36, 197.99 to 199.02
+     - y 202.08 to 203.11, 204.74 to 205.77
    * - birlo_iq
      - ifqp, ifqn
      - east
      - met2
-     - y 19.04 to 20.07, 16.38 to 17.41
+     - y 12.29 to 13.32, 9.63 to 10.66
    * - birlo_iq
      - pd
      - east
@@ -656,13 +743,13 @@ left corner of the LEF abstract.
      - vdd
      - east
      - met5
-     - y 171.20 to 187.20 and 28.20 to 44.20
+     - y 177.95 to 193.95 and 21.45 to 37.45
    * - birlo_iq
      - vss
      - west, east
      - met5
-     - west y 89.70 to 125.70, east y 98.70 to 116.70, 193.70 to 200.70
-       and 14.70 to 21.70
+     - west y 89.70 to 125.70, east y 98.70 to 116.70, 200.45 to 207.45
+       and 7.95 to 14.95
 
 11.1 Supply drop
 ----------------
@@ -672,9 +759,11 @@ rings at the edge, sized for the drop rather than the current density. The
 drops below are computed by the layout scripts from the drawn strap widths
 and lengths and the cut counts (``python3 layout/birlo.py`` and
 ``layout/birlo_iq.py``), with each block's whole current taken at the far
-end of its strap. The currents are the budget of 12 mA for birlo and 22 mA
-for birlo_iq, split by block as an operating point of the schematic splits
-it (the ff_hot operating point draws 11.2 and 20.9 mA). Sheet resistances
+end of its strap. For birlo the currents are the budget of 12 mA split by
+block as a tt run of the schematic splits it, with the transconductor at
+its ff_hot draw of 4.21 mA, which is above its share (the ff_hot run draws
+11.4 mA in all). For birlo_iq they are the block currents of an ff_hot
+operating point of the schematic, 22.5 mA in all. Sheet resistances
 are the kit's at room temperature, and the metals are about 17% more
 resistive at 85 C.
 
@@ -687,22 +776,22 @@ resistive at 85 C.
      - birlo_iq (mV)
    * - Worst vdd drop to a block
      - 3
-     - 1.51 (if_amplifier)
-     - 1.75 (bias_generator)
+     - 1.55 (if_amplifier)
+     - 1.80 (bias_generator)
    * - Worst vss rise at a block
      - 3
-     - 0.84 (transconductor)
-     - 0.90 (bias_generator)
+     - 0.99 (transconductor)
+     - 0.88 (bias_generator)
    * - vss between the bias generator and a mirrored tail
      - 1
-     - 0.50 (transconductor)
-     - 0.40 (output_buffer)
+     - 0.67 (transconductor)
+     - 0.37 (output_buffer)
    * - vdd between the I and Q paths
      -
      -
      - 0.14
 
-At 85 C these become at most 2.05 mV of drop and 0.58 mV of vss
+At 85 C these become at most 2.11 mV of drop and 0.78 mV of vss
 difference. Magic's resistance extraction exits with signal 11 on either
 flat macro, so no extracted drop is given, and the row waits in
 signoff/pending. The drop inside each leaf is not counted.

@@ -1022,3 +1022,157 @@ Three attempts were then made, each recorded in the scratch search logs:
 3. The same search with the transistor IIP3 at the three corners, the IF
    bandwidth at ss_cold, every device's headroom and the power held, then
    the tail counts rounded to whole rows. This is the design kept.
+
+The kept design puts the stage-1 tail on ngm (20 units, 1.0 mA), widens
+the gm pair from 80 to 110 um on a 62-unit tail (3.1 mA), the stage-1 pair
+from 96 to 240 um, and sets R_S 34.9 ohm, R_L 277 ohm, R_S1 308 ohm,
+R_1 1.14 kohm, R_F 2.12 kohm, R_D2 677 ohm and a 40-unit stage-2 tail. The
+search asked for 224 ohm of R_T, which was taken to 210 ohm once the
+extracted leaves showed the IIP3 at ss_cold under its earlier figure
+(failures, section 5.2), and R_F was raised by 1 % once the assembled
+macros were extracted. The figures of its CI run on a fresh clone of c64e5b9
+against the design before are listed below. The rows are those of the CI
+run, and the transistor IIP3 comes from the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (CI run of d3b1551)
+     - Kept design
+   * - Noise figure estimate, birlo, tt (dB)
+     - 14.61
+     - 14.24
+   * - Noise figure estimate, each birlo_iq path, tt (dB)
+     - 14.74
+     - 14.43
+   * - Gain at ff, 85 C, 1.62 V (dB)
+     - 8.34
+     - 9.17
+   * - Gain there, worst of 8 mismatch samples (dB)
+     - 8.20
+     - 8.96
+   * - P1dB at ss_cold, worst of 8 mismatch samples (dBm)
+     - -12.89
+     - -12.70
+   * - Headroom at ss_cold and at ff, 85 C, 1.62 V (mV)
+     - 57.8 and 80.9
+     - 59.3 and 54.5
+   * - IF bandwidth, worst corner (MHz)
+     - 353
+     - 359
+   * - Image rejection, worst of 24 samples (dB)
+     - 37.2
+     - 38.7
+   * - Power, tt (mW)
+     - 14.16
+     - 14.63
+   * - Transistor IIP3, tt, ss_cold and ff_hot (dBm)
+     - -0.76, -3.36 and 2.66
+     - -0.53, -3.24 and 2.87
+   * - Model IIP3, tt, ss_cold and ff_hot (dBm)
+     - -0.99, -3.27 and 2.80
+     - -0.66, -3.18 and 3.02
+
+The smaller of the two margins, the gain in the mismatch samples at ff,
+85 C, 1.62 V, rose from 0.20 to 0.96 dB, and the noise figure's from 0.39
+to 0.76 dB. Neither target of 1 dB is met everywhere, so noise_margin,
+noise_iq_i, noise_iq_q and gain_mismatch_ff_1v62 stay in signoff/pending
+with these figures. The last 0.24 dB of noise figure would cost the IIP3 at
+ss_cold about as much, and the last 0.04 dB of gain in that mismatch draw
+would cost it about 0.03 dB, with 0.03 dB left there. The model bench
+now fits three real IF poles, because the wider stage 1 adds a pole near
+1 GHz that two poles missed by up to 8.9 % in the band.
+
+2.10 Crossings of the kept design
+---------------------------------
+
+``make crossings`` was run on the design of c64e5b9 (a scratch copy of the
+tree before it was committed, identical in circuits and layout), with both
+macros assembled and extracted, in the configuration of section 2.2. Gain,
+P1dB, headroom, bandwidth and start-up come from the assembled birlo, the
+phase margin from birlo_core over the six extracted leaves. No mismatch is
+applied in the table's runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, res and cap
+     - Supply (V)
+     - Gain (dB)
+     - P1dB (dBm)
+     - Headroom (mV)
+     - IF BW (MHz)
+     - Phase margin (deg)
+     - Start-up (ns)
+   * - ss, -40 C, high
+     - 1.62
+     - 10.83
+     - -12.36
+     - 59.3
+     - 359
+     - 90.3
+     - 119.4
+   * - ss, -40 C, high
+     - 1.98
+     - 12.09
+     - -11.61
+     - 66.2
+     - 451
+     - 82.6
+     - 94.8
+   * - ss, -40 C, low
+     - 1.62
+     - 10.38
+     - -10.81
+     - 71.5
+     - 448
+     - 97.0
+     - 103.8
+   * - ss, -40 C, low
+     - 1.98
+     - 11.78
+     - -9.31
+     - 80.2
+     - 572
+     - 87.7
+     - 74.6
+   * - ff, 85 C, low
+     - 1.62
+     - 9.17
+     - -8.40
+     - 54.5
+     - 385
+     - 108.7
+     - 99.4
+   * - ff, 85 C, low
+     - 1.98
+     - 10.56
+     - -7.04
+     - 99.9
+     - 478
+     - 99.3
+     - 76.8
+   * - ff, 85 C, high
+     - 1.62
+     - 10.21
+     - -10.40
+     - 64.7
+     - 316
+     - 100.8
+     - 112.7
+   * - ff, 85 C, high
+     - 1.98
+     - 11.41
+     - -9.45
+     - 73.7
+     - 388
+     - 93.8
+     - 90.7
+
+Every figure meets its limit. The gain spans 9.17 to 12.09 dB, against
+8.34 to 12.82 dB before, so the spread fell from 4.5 to 2.9 dB. In eight
+mismatch samples the gain at ff, 85 C, 1.62 V spans 8.96 to 9.28 dB and at
+ss_cold 10.31 to 11.13 dB, and the P1dB at ss_cold -12.71 to -12.21 dBm.
+birlo_iq wakes in 60.5 ns at ss_cold and 87.5 ns at ss at -40 C with res
+and cap low.

@@ -475,7 +475,11 @@ mixp and mixn 84.8 and 82.2 fF, and ampp and ampn 78.0 and 80.9 fF. A comparison
 with the same nets in the leaves' own extractions, made on the layout just
 before R_T grew to 0.51 um, put the routes' share at 8.4 and 7.5, 11.1 and
 10.5, and 12.5 and 15.7 fF. birlo_iq, whose Q half is the mirror of its
-I half, extracts its I and Q copies equal.
+I half, extracts its I and Q copies equal. After the macros were re-fitted to the
+resized leaves of c64e5b9, the same comparison (made with R_T still at
+0.71 um, which does not touch these nets) gives 9.1 and 8.1, 11.2 and 10.7,
+and 13.4 and 14.2 fF, the srcp line being longer because it now keeps
+Magic's capm spacing from the rfp plate.
 
 5. Noise and gain margins
 =========================

@@ -2,7 +2,7 @@
 
 Birlo is a 2.4 GHz double-balanced downconversion mixer hard macro on SKY130
 for a duty-cycled receiver. It converts 2.44 GHz RF to a 40 MHz IF with
-11.13 dB of conversion gain at tt (CI run of section 1, assembled macro
+11.25 dB of conversion gain at tt (CI run of section 1, assembled macro
 extracted), runs from one 1.8 V supply, and has a power-down pin with a
 bounded wake-up. birlo_iq is a second macro for image rejection: two signal
 paths on one RF input, one input termination and one bias generator, driven
@@ -15,8 +15,9 @@ in doc/.
 A degenerated NMOS pair turns the RF voltage into current, an LO switching
 quad commutes it into the mixer loads, a Cherry-Hooper IF amplifier lifts it,
 and two source followers drive the 2 pF differential IF load. A constant-gm
-bias generator sets the transconductor current, so that the gain holds over
-process and temperature, and a V/R current biases the IF stages.
+bias generator sets the transconductor and IF stage-1 currents, so that the
+gain rests on resistor ratios over process and temperature, and a V/R current
+biases IF stage 2 and the buffer.
 
 ```
  rfp/rfn --R_T--||-- transconductor --> lo_quad --> if_amplifier --> output_buffer --> ifp/ifn
@@ -34,7 +35,7 @@ process and temperature, and a V/R current biases the IF stages.
 
 The table below gives the figures of each locked row at the three corners,
 from `signoff run signoff/birlo.toml` in the whole .ci/run on a fresh clone
-of d3b1551 (section 5). Each row names the netlist that its bench
+of c64e5b9 (section 5). Each row names the netlist that its bench
 simulates. "Macro" is the flat Magic extraction (capacitance only) of the
 assembled birlo or birlo_iq. "Core" is the schematic of the birlo_core or
 birlo_iq_core level over the six leaves extracted one by one, with no route
@@ -45,54 +46,52 @@ corner from block runs of core netlists.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Conversion gain, woken from power-down (dB) | macro | >= 8 | 11.15 | 11.06 | 10.24 |
-| Conversion gain (dB) | macro | >= 8 | 11.13 | 11.04 | 10.22 |
-| IF -3 dB bandwidth (MHz) | macro | >= 150 | 417 | 353 | 475 |
-| Input P1dB (dBm) | macro | >= -15 | -9.84 | -12.55 | -7.15 |
-| DSB noise figure estimate (dB) | core | <= 15, tt | 14.61 | | |
-| Power (mW) | macro | <= 16, tt | 14.16 | | |
-| Power-down current (uA) | macro | <= 2, ff_hot | | | 0.258 |
-| Wake-up to within 1 dB (ns) | macro | <= 200 | 32.5 | 37.5 | 44.0 |
-| Slowest bias start-up (ns) | macro | <= 200 | 91.6 | 119.9 | 76.8 |
-| Cherry-Hooper phase margin (deg) | core | >= 45 | 93.5 | 90.3 | 98.9 |
-| Model against transistor gain (dB, model) | core | <= 0.5 | 0.016 | 0.005 | 0.017 |
-| IIP3 (dBm, model, stretch) | core | >= 0 | -0.99 | -3.27 | 2.80 |
+| Conversion gain, woken from power-down (dB) | macro | >= 8 | 11.27 | 10.85 | 10.58 |
+| Conversion gain (dB) | macro | >= 8 | 11.25 | 10.83 | 10.56 |
+| IF -3 dB bandwidth (MHz) | macro | >= 150 | 420 | 359 | 478 |
+| Input P1dB (dBm) | macro | >= -15 | -9.66 | -12.36 | -7.04 |
+| DSB noise figure estimate (dB) | core | <= 15, tt | 14.24 | | |
+| Power (mW) | macro | <= 16, tt | 14.63 | | |
+| Power-down current (uA) | macro | <= 2, ff_hot | | | 0.264 |
+| Wake-up to within 1 dB (ns) | macro | <= 200 | 34.0 | 45.5 | 44.5 |
+| Slowest bias start-up (ns) | macro | <= 200 | 91.3 | 119.4 | 76.8 |
+| Cherry-Hooper phase margin (deg) | core | >= 45 | 93.8 | 90.3 | 99.3 |
+| Model against transistor gain (dB, model) | core | <= 0.5 | 0.015 | 0.003 | 0.014 |
+| IIP3 (dBm, model, stretch) | core | >= 0 | -0.66 | -3.18 | 3.02 |
 
 The mismatch rows run 8 fixed-seed samples at tt on the macro. The
-conversion gain spans 10.87 to 11.48 dB and P1dB -10.22 to -9.56 dBm. The
+conversion gain spans 10.90 to 11.45 dB and P1dB -9.99 to -9.45 dBm. The
 stretch row IIP3 is printed and gates nothing. It is missed at tt and
 ss_cold, and the model follows the transistors' own two-tone IIP3 within
-0.23 dB at every corner.
+0.15 dB at every corner.
 
 The project keeps rows of its own, from the design reviews and the
 quadrature pair. Their figures, from the same run, are listed below.
 
 | Row | Netlist | Limit | Figure |
 |---|---|---|---|
-| Model against transistor two-tone IIP3 (dB, model) | core | <= 1 | 0.23 at tt, 0.09 at ss_cold, 0.14 at ff_hot |
-| Conversion gain at ff, 85 C, 1.62 V (dB) | macro | >= 8 | 8.34 |
-| Conversion gain there, 8 mismatch samples (dB) | macro | >= 8 | 8.20 to 8.45 |
-| Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | macro | >= 50 | 80.9 |
-| Worst V_DS - V_DSsat at -13 dBm (mV) | macro | >= 50 | 57.8 at ss_cold, 97.9 at ff_hot |
-| P1dB at ss_cold, 8 mismatch samples (dBm) | macro | >= -13.5 | -12.89 to -12.31 |
-| LO at the RF pins, 8 mismatch samples at tt (dBm) | macro | <= -60 | -97.96 to -81.08 |
-| Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | macro | >= 30 | 38.0 to 56.4 at tt, 37.2 to 54.4 at ss_cold, 39.0 to 66.7 at ff_hot |
-| birlo_iq wake-up, slower path (ns) | macro | <= 200 | 35.0 at tt, 47.5 at ss_cold, 46.0 at ff_hot |
-| birlo_iq bias start-up after a supply ramp (ns) | macro | <= 200 | 122.4 at tt, 165.6 at ss_cold, 98.0 at ff_hot |
-| birlo_iq DSB noise figure estimate, each path, tt (dB) | core | <= 15 | 14.74 and 14.74 |
-| Held-state gain over conversion gain, noise testbench, tt | core | >= 0.5 | 1.68 |
-| Supply current with pd left open from vdd/2, ff_hot (uA) | macro | <= 2 | 0.310 |
-| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | macro | <= 1.98 | 1.49 awake, 0.41 powered down |
+| Model against transistor two-tone IIP3 (dB, model) | core | <= 1 | 0.13 at tt, 0.06 at ss_cold, 0.15 at ff_hot |
+| Conversion gain at ff, 85 C, 1.62 V (dB) | macro | >= 9 | 9.17 |
+| Conversion gain there, 8 mismatch samples (dB) | macro | >= 9 | 8.96 to 9.28, open (section 6) |
+| Worst V_DS - V_DSsat at -13 dBm, ff, 85 C, 1.62 V (mV) | macro | >= 50 | 54.5 |
+| Worst V_DS - V_DSsat at -13 dBm (mV) | macro | >= 50 | 59.3 at ss_cold, 99.9 at ff_hot |
+| P1dB at ss_cold, 8 mismatch samples (dBm) | macro | >= -13.5 | -12.70 to -12.21 |
+| LO at the RF pins, 8 mismatch samples at tt (dBm) | macro | <= -60 | -97.02 to -77.55 |
+| Image rejection of birlo_iq, 8 mismatch samples a corner (dB) | macro | >= 30 | 39.6 to 71.0 at tt, 38.7 to 62.2 at ss_cold, 41.3 to 63.0 at ff_hot |
+| birlo_iq wake-up, slower path (ns) | macro | <= 200 | 39.0 at tt, 60.5 at ss_cold, 47.0 at ff_hot |
+| birlo_iq bias start-up after a supply ramp (ns) | macro | <= 200 | 122.0 at tt, 164.8 at ss_cold, 97.9 at ff_hot |
+| DSB noise figure estimate, 1 dB under the specification, tt (dB) | core | <= 14 | 14.24, open (section 6) |
+| birlo_iq DSB noise figure estimate, each path, tt (dB) | core | <= 14 | 14.43 and 14.43, open (section 6) |
+| Held-state gain over conversion gain, noise testbench, tt | core | >= 0.5 | 1.70 |
+| Supply current with pd left open from vdd/2, ff_hot (uA) | macro | <= 2 | 0.316 |
+| Largest channel-terminal voltage on the RF and LO devices, ff_hot (V) | macro | <= 1.98 | 1.45 awake, 0.42 powered down |
 | res_high_po and res_generic_po noise against 4kT/R | bench | 0.98 to 1.02 | 1.00 and 1.00 |
 
 The noise rows run on the core levels, which carry no route capacitance.
-The routes of the assembled birlo add about 8.4 and 7.5 fF on srcp and
-srcn (failures, section 4.5), where
-the earlier estimate of 8 fF a side gave 14.65 dB in the CI run of
-41a821c, against 14.61 dB now. The
-mismatch samples of the flat macro draw their devices in another order
-than the six leaves did, so their ranges are a new draw rather than a
-change of the design (design review, section 2.7).
+The noise measurement prints the noise factor that each block adds, and
+the datasheet, section 4.1, tabulates it. The mismatch samples of the flat
+macro are drawn in the order of its extracted devices, so a change of the
+layout gives a new draw (design review, section 2.7).
 
 The gate of the quad reaches about 2.3 V above the substrate at ff_hot while
 the LO runs, because vlo sits near vdd. That figure is printed as
@@ -108,16 +107,16 @@ LVS.
 
 | Cell | Size (um) | Row | Limit | Worst of tt, ss_cold, ff_hot |
 |---|---|---|---|---|
-| birlo | 198.8 x 151.6 | Conversion gain of the extracted macro, tt (dB) | >= 8 | 11.13 |
-| birlo_iq | 274.3 x 215.4 | Image rejection of the extracted macro, no mismatch, tt (dB) | >= 40 | 51.9 |
+| birlo | 200.4 x 158.4 | Conversion gain of the extracted macro, tt (dB) | >= 8 | 11.25 |
+| birlo_iq | 275.9 x 215.4 | Image rejection of the extracted macro, no mismatch, tt (dB) | >= 40 | 93.0 |
 | lo_quad | 23.7 x 7.4 | Switch on-resistance at the LO peak (ohm) | <= 50 | 40.4 |
-| if_amplifier | 68.3 x 65.2 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 57.3 |
-| if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 390 |
-| transconductor | 76.9 x 68.4 | Differential G_m at 2.44 GHz (mS) | >= 6 | 6.41 |
-| lo_input | 61.0 x 48.9 | LO peak at the quad gates, one side (V) | >= 0.35 | 0.359 |
-| output_buffer | 68.0 x 22.7 | Gain into 2 pF at 40 MHz (dB) | >= -0.5 | -0.20 |
-| output_buffer | | -3 dB bandwidth of that gain (MHz) | >= 450 | 505 |
-| bias_generator | 89.8 x 65.6 | gm tail current from ngm after a supply ramp (mA) | 1.3 to 4.4 | 1.62 to 3.83 |
+| if_amplifier | 69.9 x 71.9 | Mixer current to IF pins at 40 MHz (dBohm) | >= 55 | 56.1 |
+| if_amplifier | | -3 dB bandwidth of that response (MHz) | >= 200 | 398 |
+| transconductor | 76.9 x 68.4 | Differential G_m at 2.44 GHz (mS) | >= 6 | 7.78 |
+| lo_input | 61.0 x 48.9 | LO peak at the quad gates, one side (V) | >= 0.35 | 0.357 |
+| output_buffer | 68.0 x 22.7 | Gain into 2 pF at 40 MHz (dB) | >= -0.5 | -0.19 |
+| output_buffer | | -3 dB bandwidth of that gain (MHz) | >= 450 | 498 |
+| bias_generator | 89.8 x 65.6 | Current of 50 ngm units, whole ngm load, after a supply ramp (mA) | 1.3 to 4.4 | 1.62 to 3.83 |
 | bias_generator | | Buffer sink current from nif after a supply ramp (mA) | 0.95 to 2.5 | 1.19 to 2.14 |
 
 The supply straps of both macros keep the drop under 3 mV to every block
@@ -130,8 +129,7 @@ LO and IF port figures are in the datasheet, section 10, from `make ports`.
 The crossings of the specification's ranges (ss at -40 C and ff at 85 C,
 each at both supplies and with both passive corners) and the mismatch runs
 at ss_cold and at ff, 85 C, 1.62 V are run by `make crossings` outside CI.
-The design review, section 2.7, gives their figures on the assembled
-macros. The specification asks for no logic, so the project has no OpenROAD
+The design review, section 2.10, gives their figures on the final design. The specification asks for no logic, so the project has no OpenROAD
 flow. The pd path is transistors inside bias_generator.
 
 ![birlo](doc/figures/birlo.png)
@@ -199,64 +197,34 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 ## 5. CI run times
 
 The CPU time of a whole .ci/run must stay under 9,000 s, so that CI lands
-within its 120 minutes on a machine with 2 cores. The last whole run, on a
-fresh clone of main at d3b1551 with an empty HOME, alone on the machine with
-8 cores, took 19.6 minutes of wall time and 7,488 CPU-seconds (7,403 s user
-and 85 s system), with both macros assembled and extracted. The three runs
-before the assembly took 6,556, 8,107 and 8,979 CPU-seconds on one design,
-so the machine's speed alone moves the figure by a third. The assembly was
-paid for with leaner start-up, power-down, compression, bandwidth and
-headroom benches, each compared with its old deck (design review, section
-2.6). A second whole run, on a fresh clone of a707065, which changed only
-documents, figures and a bench comment, gave the same figures in every row
-and took 18.0 minutes and 6,785 CPU-seconds (6,713 s user and 72 s system),
-after `make conversion` had run alone on the same clone in 34 s. A third, on
-3cdb937 (documents only again), took 19.4 minutes and 7,377 CPU-seconds
-(7,306 s user and 72 s system).
-
-In the run of d3b1551 the measurement tests took 28 s, the spec check of signoff/birlo.toml
-964 s of wall time and its two planted faults 39 s, and each drawn cell's
-configuration (DRC, LVS, extraction, LEF, its own bench and faults) under
-70 s. The table below gives the CPU time of the ngspice runs of each bench
-in that run. It was read from a log of every ngspice process's user and
-system time, kept by a wrapper on the path of that run only, and it leaves
-out the measurement scripts and the layout tools (about 200 CPU-s in all).
-
-| Configuration | Bench | Runs | CPU (s) |
-|---|---|---|---|
-| birlo | quadrature | 3 corners, 8 mismatch samples each | 1,834 |
-| birlo | compression | 3 corners, 8 mismatch samples at tt and at ss_cold | 1,652 |
-| birlo | conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 948 |
-| birlo | model | 3 corners, 7 ngspice runs each | 727 |
-| birlo | function_iq | 3 corners | 470 |
-| birlo | function | 3 corners | 405 |
-| birlo | bandwidth | 3 corners | 364 |
-| birlo | startup_iq | 3 corners | 249 |
-| birlo | powerdown | ff_hot | 160 |
-| birlo | headroom | ss_cold, ff_hot, ff 1.62 V | 91 |
-| birlo | startup | 3 corners | 91 |
-| birlo | noise_iq | tt | 77 |
-| birlo | noise | tt | 47 |
-| birlo | stability | 3 corners | 7 |
-| birlo, faults | noise | tt, two faults | 69 |
-| birlo_iq_macro | quadrature | tt | 56 |
-| birlo_macro | conversion | tt | 30 |
-| the six leaves | one bench each | 3 corners each | 10 |
-| all | | | 7,289 |
+within its 120 minutes on a machine with 2 cores. The first whole run of
+the resized design, on a fresh clone of c64e5b9 with an empty HOME, was
+green and took 37.2 minutes and 10,240 CPU-seconds (10,146 s user and 94 s
+system), but four crossing runs of `make crossings` shared the 8 cores with
+it for most of its length. One conversion run on the extracted birlo at tt
+took 69 CPU-s inside that run and 35 CPU-s alone on the same clone, so
+that figure is not the design's. A run alone on the machine is recorded
+below once made.
 
 ## 6. Open rows
 
-No row of the sign-off stands unmet. The stretch row IIP3 on the model is
-missed at tt (-0.99 dBm) and ss_cold (-3.27 dBm) and gates nothing. The
-model follows the transistors' own two-tone IIP3 within 0.23 dB, so the
-miss is the circuit's.
+Four rows of the project's own stand unmet and are listed in
+signoff/pending with their best figures, so `signoff run
+signoff/birlo.toml` ends in SIGNOFF OPEN. They keep 1 dB of margin over
+the specification's limits (Birlo architecture, section 11.5): the noise
+figure estimate of at most 14 dB for birlo (14.24 dB) and for each path of
+birlo_iq (14.43 dB), and the gain of at least 9 dB at ff, 85 C, 1.62 V in
+its eight mismatch samples (8.96 dB in the worst, 9.17 dB without
+mismatch). The lever table and three recorded attempts are in the design
+review, section 2.9. Each of the last steps to 1 dB costs transistor IIP3
+at ss_cold, which is held at its earlier figure. Every limit of the
+specification itself is met.
 
-signoff/pending holds one entry. The supply drop of the macros on a
-resistance extraction cannot be run, because Magic's resistance
-extraction exits with signal 11 on either flat macro while every leaf
-extracts alone. The drops computed from the drawn straps stand in
-(datasheet section 11.1).
+The stretch row IIP3 on the model is missed at tt (-0.66 dBm) and ss_cold
+(-3.18 dBm) and gates nothing. The model follows the transistors' own
+two-tone IIP3 within 0.15 dB, so the miss is the circuit's.
 
-The noise figure estimate (14.61 dB, 14.74 dB a birlo_iq path) and the gain
-at ff, 85 C, 1.62 V (8.34 dB, 8.20 dB in its mismatch samples) keep under
-0.4 dB of margin. Raising both to 1 dB is the next piece of work.
+signoff/pending also holds the supply drop of the macros on a resistance
+extraction, which cannot be run, because Magic's resistance extraction
+exits with signal 11 on either flat macro while every leaf extracts alone.
+The drops computed from the drawn straps stand in (datasheet section 11.1).
