@@ -9,7 +9,8 @@ Birlo input 1 dB compression point
 * Stimulus
 * ----------------------------------------------------------------------------
 * The RF available power steps every 35 ns after 20 ns of settling, and each
-* level is read over its last 25 ns. A step settles within 5 ns. The levels
+* level is read over its last 25 ns. A step settles within 5 ns. Steps of
+* 15 ps read P1dB within 0.03 dB of 10 ps steps. The levels
 * must match the --levels-dbm list of the post script, and bracket the
 * compression point at every corner.
 *   segment   0    1    2    3    4
@@ -52,7 +53,7 @@ cload ifp   ifn   2p
 set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn) v(ifp) v(ifn)
-tran 10p 195n 0 10p
+tran 15p 195n 0 15p
 let rf  = v(rfp) - v(rfn)
 let if  = v(ifp) - v(ifn)
 wrdata compression.txt rf if

@@ -42,12 +42,13 @@ cload ifp   ifn   2p
 * ----------------------------------------------------------------------------
 * 30 ns of settling, then one 25 ns common period of RF, LO and IF. The gain
 * reads the same from 25 ns on as from 100 ns on.
+* Steps of 10 ps read the gain 0.015 dB above 5 ps steps.
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn) v(ifp) v(ifn) vsup#branch
-tran 5p 55n 25n 5p
+tran 10p 55n 25n 10p
 let rf  = v(rfp) - v(rfn)
 let if  = v(ifp) - v(ifn)
 let idd = -i(vsup)

@@ -679,6 +679,15 @@ the thinnest margin (gain_ff_1v62).
 The CPU times of the old and new decks were taken in runs that shared the
 machine with other work, so they show the ratio rather than the CI figure.
 
+The resized design's first whole CI run took 10,240 CPU-seconds, over the
+budget, so three more benches were made leaner, each compared at one or
+two corners on the assembled macro of c64e5b9 with no mismatch. The
+compression bench went from 10 to 15 ps steps (P1dB -12.335 against
+-12.363 dBm at ss_cold and -9.648 against -9.656 dBm at tt), the conversion
+bench from 5 to 10 ps (9.182 against 9.167 dB at ff, 85 C, 1.62 V) and the
+function bench from 10 to 15 ps (11.290 against 11.269 dB and the same
+wake-up time at tt). No row changed its limit, samples or corners.
+
 2.7 Crossings and mismatch on the assembled macros
 --------------------------------------------------
 

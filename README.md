@@ -203,8 +203,11 @@ green and took 37.2 minutes and 10,240 CPU-seconds (10,146 s user and 94 s
 system), but four crossing runs of `make crossings` shared the 8 cores with
 it for most of its length. One conversion run on the extracted birlo at tt
 took 69 CPU-s inside that run and 35 CPU-s alone on the same clone, so
-that figure is not the design's. A run alone on the machine is recorded
-below once made.
+that figure is not the design's. A second run of the same tree, alone on
+the machine, had used 8,277 CPU-s in ngspice 21 minutes in, short of the
+end, so the first figure was the design's after all. It was stopped, and
+the compression, conversion and function benches were made leaner (design
+review, section 2.6).
 
 ## 6. Open rows
 
