@@ -147,10 +147,10 @@ power) once at the typical corner, with no mismatch or crossing runs:
 
     make conversion
 
-On a fresh clone of d3b1551, with both macros assembled, it took 35 s of
-wall time and 35 CPU-seconds (one ngspice run on the extracted birlo, about
-a second for the layout, and seconds for Magic's extraction of the eight
-cells), while the machine ran two other simulations. `CORNER=ss_cold` or `CORNER=ff_hot` runs it at another corner. The
+On a fresh clone of bb70d4c, alone on the machine, it took 38 s of wall
+time and 39 CPU-seconds (one ngspice run of 33 CPU-s on the extracted
+birlo, about a second for the layout, and seconds for Magic's extraction of
+the eight cells), and gave 11.26 dB and 14.63 mW. `CORNER=ss_cold` or `CORNER=ff_hot` runs it at another corner. The
 tests run the measurement tests and then `signoff run` on every
 configuration in signoff/:
 
@@ -197,17 +197,45 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 ## 5. CI run times
 
 The CPU time of a whole .ci/run must stay under 9,000 s, so that CI lands
-within its 120 minutes on a machine with 2 cores. The first whole run of
-the resized design, on a fresh clone of c64e5b9 with an empty HOME, was
-green and took 37.2 minutes and 10,240 CPU-seconds (10,146 s user and 94 s
-system), but four crossing runs of `make crossings` shared the 8 cores with
-it for most of its length. One conversion run on the extracted birlo at tt
-took 69 CPU-s inside that run and 35 CPU-s alone on the same clone, so
-that figure is not the design's. A second run of the same tree, alone on
-the machine, had used 8,277 CPU-s in ngspice 21 minutes in, short of the
-end, so the first figure was the design's after all. It was stopped, and
-the compression, conversion and function benches were made leaner (design
-review, section 2.6).
+within its 120 minutes on a machine with 2 cores. The last whole run, on a
+fresh clone of main at bb70d4c with an empty HOME, alone on the machine with
+8 cores and right after `make conversion` on the same clone, was green and
+took 20.5 minutes of wall time and 7,711 CPU-seconds (7,628 s user and 83 s
+system). The first run of the resized design, on c64e5b9, took 10,240
+CPU-seconds (37.2 minutes, with four crossing runs beside it), so bb70d4c
+made the compression, conversion and function benches leaner (design
+review, section 2.6). The figures of section 1 come from the run of
+c64e5b9. In the run of bb70d4c the rows of those three benches move by at
+most 0.03 dB (the gain at ff, 85 C, 1.62 V reads 9.18 dB and its worst
+mismatch sample 8.98 dB), and every other row reads the same.
+
+The table below gives the CPU time of the ngspice runs of each bench in
+the run of bb70d4c. It was read from a log of every ngspice process's user
+and system time, kept by a wrapper on the path of that run only, and it
+leaves out the measurement scripts and the layout tools (about 190 CPU-s in
+all).
+
+| Configuration | Bench | Runs | CPU (s) |
+|---|---|---|---|
+| birlo | quadrature | 3 corners, 8 mismatch samples each | 2,017 |
+| birlo | compression | 3 corners, 8 mismatch samples at tt and at ss_cold | 1,463 |
+| birlo | model | 3 corners, 7 ngspice runs each | 889 |
+| birlo | conversion | 3 corners, ff 1.62 V, 16 mismatch samples | 622 |
+| birlo | function_iq | 3 corners | 568 |
+| birlo | bandwidth | 3 corners | 476 |
+| birlo | function | 3 corners | 377 |
+| birlo | startup_iq | 3 corners | 258 |
+| birlo | powerdown | ff_hot | 201 |
+| birlo | startup | 3 corners | 139 |
+| birlo | headroom | ss_cold, ff_hot, ff 1.62 V | 121 |
+| birlo | noise_iq | tt | 89 |
+| birlo | noise | tt | 83 |
+| birlo, faults | noise | tt, two faults | 75 |
+| birlo_iq_macro | quadrature | tt | 60 |
+| birlo_macro | conversion | tt | 28 |
+| birlo | stability | 3 corners | 8 |
+| the six leaves | one bench each | 3 corners each | 11 |
+| all | | | 7,485 |
 
 ## 6. Open rows
 
