@@ -501,7 +501,9 @@ size moves them with it. DRC and LVS of both macros in CI cover it.
 
 The sizes were chosen on the schematic, where the transconductor's 110 um
 pair and the 240 um stage-1 pair gave 0.17 dB more IIP3 at ss_cold than
-the earlier design. On the six extracted leaves the same sizes gave
+the earlier design. On the six extracted leaves, with the core levels as
+schematics (``signoff sim`` runs of the two-tone bench on a scratch copy
+before c64e5b9, not kept), the same sizes gave
 -3.38 dBm, 0.1 dB under the -3.28 dBm of the earlier design, because the
 extraction now lowers the IIP3 at ss_cold less than it did before. R_T was
 taken down from 224 to 210 ohm, which gives -3.22 dBm on the extracted
