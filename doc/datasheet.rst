@@ -13,8 +13,9 @@ Birlo is a double-balanced Gilbert-cell downconversion mixer hard macro on
 SKY130 for a duty-cycled 2.4 GHz receiver. It converts a 2.44 GHz RF input
 to a 40 MHz IF with a conversion gain of 11.25 dB at the typical corner and
 at least 8.96 dB over the corners and the mismatch samples of the CI run of
-section 4, from one 1.62 to 1.98 V supply, and it has a power-down pin with
-a wake-up in under 46 ns.
+section 4, from one 1.62 to 1.98 V supply. It has a power-down pin with a
+wake-up of at most 45.5 ns at the corners of section 4, longer at ss and
+-40 C (section 8), and within the specification's 200 ns in every case run.
 birlo_iq is a quadrature macro of two such signal paths on one RF input,
 one termination and one bias generator, for image rejection (section 7).
 
@@ -62,7 +63,8 @@ The macro has the pins listed below.
 3. Operating conditions
 =======================
 
-Every figure of this datasheet holds under the conditions below.
+The macro is specified for the conditions below. Each figure of this
+datasheet is given at the corners or crossings that its section names.
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +457,17 @@ against the load.
 
 The pd pin powers the macro down when high and has a weak pull-up, so an
 open pin powers it down too. Wake-up from power-down to within 1 dB of the
-final gain takes at most 45.5 ns, and 60.5 ns for both paths of birlo_iq.
+final gain takes at most 45.5 ns at the corners of section 4, and 60.5 ns
+for both paths of birlo_iq. It is longer at ss and -40 C: birlo takes
+55.0 ns at 1.98 V with res and cap high and 80.0 ns at 1.62 V with res and
+cap low, and birlo_iq takes 87.5 ns at 1.62 V with res and cap low (design
+review section 2.10). The two birlo figures come from ``signoff sim`` of
+the function bench on the extracted birlo at those crossings
+(signoff/crossings/birlo_crossings.toml, --samples 0, on main at ec07be7,
+outside CI). Wake-up was not run at the other crossings. The
+specification's limit is 200 ns, which CI checks at the corners of section
+4, so a receiver that must settle under every condition of section 3
+should allow 200 ns.
 
 9. Curves
 =========

@@ -20,7 +20,8 @@ and the plan of the work after the specification was read by a fresh
 reviewer who had only the specification, the plan and the netlists (G1 to
 G4). The six drawn leaves and the quadrature macro were read and run (X1 to
 X5), and the plan for the assembled macros was read by a fresh reviewer
-(M1 to M5). Each finding is listed below with the fix that the design carries and
+(M1 to M5). A reading of the datasheet against the crossings gave C1.
+Each finding is listed below with the fix that the design carries and
 the test or run that covers it. Severity is the one given in the review.
 
 .. list-table::
@@ -395,6 +396,12 @@ the test or run that covers it. Severity is the one given in the review.
        fails.
      - make ports at three corners, cross-checked against the buffer's
        bandwidth into 2 pF.
+   * - C1
+     - The datasheet gave the corners' wake-up for all conditions. At ss,
+       -40 C birlo takes 55.0 and 80.0 ns.
+     - medium
+     - Datasheet sections 1, 3 and 8 name each figure's corners.
+     - function at two crossings, outside CI (datasheet section 8).
 
 
 
@@ -1183,5 +1190,5 @@ Every figure meets its limit. The gain spans 9.17 to 12.09 dB, against
 8.34 to 12.82 dB before, so the spread fell from 4.5 to 2.9 dB. In eight
 mismatch samples the gain at ff, 85 C, 1.62 V spans 8.96 to 9.28 dB and at
 ss_cold 10.31 to 11.13 dB, and the P1dB at ss_cold -12.71 to -12.21 dBm.
-birlo_iq wakes in 60.5 ns at ss_cold and 87.5 ns at ss at -40 C with res
-and cap low.
+birlo_iq wakes in 60.5 ns at ss_cold and 87.5 ns at ss, -40 C, 1.62 V with
+res and cap low.
