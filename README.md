@@ -198,10 +198,18 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 
 The CPU time of a whole .ci/run must stay under 9,000 s, so that CI lands
 within its 120 minutes on a machine with 2 cores. The last whole run, on a
-fresh clone of main at bb70d4c with an empty HOME, alone on the machine with
-8 cores and right after `make conversion` on the same clone, was green and
-took 20.5 minutes of wall time and 7,711 CPU-seconds (7,628 s user and 83 s
-system). The first run of the resized design, on c64e5b9, took 10,240
+fresh clone of main at e707aa8 with an empty HOME, alone on the machine with
+8 cores and right after `make conversion` on the same clone, was green but
+took 37.1 minutes of wall time and 13,827 CPU-seconds (13,715 s user and
+112 s system), over the budget. Its circuits, benches and configurations
+are those of bb70d4c; only documents changed after it. The same run of
+bb70d4c took 20.5 minutes and 7,711 CPU-seconds (7,628 s user and 83 s
+system). `make conversion` alone took 55 CPU-seconds on the clone of
+e707aa8 against 39 on that of bb70d4c, so one ngspice run alone ran about
+1.4 times slower on the machine of the later run, and the rest of the rise
+came with eight runs at once. No bench was made leaner after that run, so
+the budget is unmet on a machine of that speed: 13,827 CPU-seconds over 2
+cores would be 115 minutes. The first run of the resized design, on c64e5b9, took 10,240
 CPU-seconds (37.2 minutes, with four crossing runs beside it), so bb70d4c
 made the compression, conversion and function benches leaner (design
 review, section 2.6). The figures of section 1 come from the run of
