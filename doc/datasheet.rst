@@ -464,10 +464,9 @@ cap low, and birlo_iq takes 87.5 ns at 1.62 V with res and cap low (design
 review section 2.10). The two birlo figures come from ``signoff sim`` of
 the function bench on the extracted birlo at those crossings
 (signoff/crossings/birlo_crossings.toml, --samples 0, on main at ec07be7,
-outside CI). Wake-up was not run at the other crossings. The
-specification's limit is 200 ns, which CI checks at the corners of section
-4, so a receiver that must settle under every condition of section 3
-should allow 200 ns.
+outside CI). Wake-up was not run at the other crossings, so a receiver
+that must settle under every condition of section 3 should allow the
+specification's 200 ns, which CI checks at the corners of section 4.
 
 9. Curves
 =========

@@ -401,7 +401,8 @@ the test or run that covers it. Severity is the one given in the review.
        -40 C birlo takes 55.0 and 80.0 ns.
      - medium
      - Datasheet sections 1, 3 and 8 name each figure's corners.
-     - function at two crossings, outside CI (datasheet section 8).
+     - function on the extracted birlo at two crossings, outside CI
+       (datasheet section 8).
 
 
 
