@@ -147,10 +147,12 @@ power) once at the typical corner, with no mismatch or crossing runs:
 
     make conversion
 
-On a fresh clone of bb70d4c, alone on the machine, it took 38 s of wall
-time and 39 CPU-seconds (one ngspice run of 33 CPU-s on the extracted
-birlo, about a second for the layout, and seconds for Magic's extraction of
-the eight cells), and gave 11.26 dB and 14.63 mW. `CORNER=ss_cold` or `CORNER=ff_hot` runs it at another corner. The
+On a fresh clone of c05baa3 with an empty HOME, alone on the machine, it
+took 57 s of wall time and 58 CPU-seconds (39 CPU-seconds on the faster
+machine of the run of bb70d4c; one ngspice run on the extracted birlo,
+about a second for the layout, and seconds for Magic's extraction of the
+eight cells), and gave 11.26 dB and 14.63 mW. `CORNER=ss_cold` or
+`CORNER=ff_hot` runs it at another corner. The
 tests run the measurement tests and then `signoff run` on every
 configuration in signoff/:
 
@@ -197,19 +199,21 @@ exist, and calls `make test`, which builds the layout before the sign-off.
 ## 5. CI run times
 
 The CPU time of a whole .ci/run must stay under 9,000 s, so that CI lands
-within its 120 minutes on a machine with 2 cores. The last whole run, on a
-fresh clone of main at e707aa8 with an empty HOME, alone on the machine with
-8 cores and right after `make conversion` on the same clone, was green but
-took 37.1 minutes of wall time and 13,827 CPU-seconds (13,715 s user and
-112 s system), over the budget. Its circuits, benches and configurations
-are those of bb70d4c; only documents changed after it. The same run of
-bb70d4c took 20.5 minutes and 7,711 CPU-seconds (7,628 s user and 83 s
-system). `make conversion` alone took 55 CPU-seconds on the clone of
-e707aa8 against 39 on that of bb70d4c, so one ngspice run alone ran about
-1.4 times slower on the machine of the later run, and the rest of the rise
-came with eight runs at once. No bench was made leaner after that run, so
-the budget is unmet on a machine of that speed: 13,827 CPU-seconds over 2
-cores would be 115 minutes. The first run of the resized design, on c64e5b9, took 10,240
+within its 120 minutes on a machine with 2 cores. That budget is unmet on
+the machine of the last runs, and listed in signoff/pending. The last whole
+run, on a fresh clone of main at c05baa3 with an empty HOME, alone on the
+machine with 8 cores and right after `make conversion` on the same clone,
+was green and took 39.1 minutes of wall time and 14,587 CPU-seconds
+(14,475 s user and 112 s system, from /usr/bin/time -v); a run of e707aa8
+the same day took 13,827. Their circuits, benches and configurations are
+those of bb70d4c, whose run took 20.5 minutes and 7,711 CPU-seconds (7,628
+s user and 83 s system). `make conversion` alone took 58 CPU-seconds
+against 39, so one ngspice run alone ran about 1.5 times slower on the
+later machine; the rest of the rise was not traced bench by bench. At that
+speed, 14,587 CPU-seconds over 2 cores would be 122 minutes, over CI's hard
+limit. No bench has been made leaner for it yet.
+
+The first run of the resized design, on c64e5b9, took 10,240
 CPU-seconds (37.2 minutes, with four crossing runs beside it), so bb70d4c
 made the compression, conversion and function benches leaner (design
 review, section 2.6). The figures of section 1 come from the run of
